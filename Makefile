@@ -1,0 +1,38 @@
+# DABIM
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/dabim.toml
+CELL_SPREAD_PCT ?= 8.23
+
+.PHONY: all setup typical test pytest signoff array pending clean
+
+all: rtl
+
+include mk/rtl.mk
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# regenerate the array level from the sizing table
+array:
+	$(PYTHON) model/write_array.py $(CELL_SPREAD_PCT) $(if $(LSB_RATIOS),--ratios $(LSB_RATIOS))
+
+# main job: the whole circuit at the typical corner, both ranges
+typical: rtl
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --at full_scale_ua=10,40
+
+pytest: rtl
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+test: pytest pending signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,238 @@
+"""Whole-circuit testbench with the controller co-simulated through d_cosim."""
+
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = 13
+PERIOD_US = 1.0
+RELEASE_US = 3.0          # reset released on a falling clock edge
+SAMPLE_BEFORE_EDGE_US = 0.1
+IREF_UA = 5.0
+TIA_VOLTS = 0.7
+
+CONTROL_INPUTS = ["clk", "rst_n", "range"] + [f"code{b}" for b in range(7, -1, -1)] + \
+    ["cmp"] + [f"wsel{b}" for b in range(3, -1, -1)]
+CONTROL_OUTPUTS = [f"dp{j}" for j in range(SOURCES - 1, -1, -1)] + \
+    [f"dn{j}" for j in range(SOURCES - 1, -1, -1)] + \
+    ["range_q", "fast", "calen", "ready"] + [f"weight{b}" for b in range(12, -1, -1)]
+DRIVEN = [f"dp{j}" for j in range(SOURCES)] + [f"dn{j}" for j in range(SOURCES)] + \
+    ["range_q", "fast", "calen"]
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vddd: float
+    full_scale_ua: float
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: str
+
+    @property
+    def range_bit(self):
+        return 1 if self.full_scale_ua > 20 else 0
+
+
+def corner_from_env():
+    """Read the corner that the sign-off command sets; fail on anything missing."""
+    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+             "SIGNOFF_FULL_SCALE_UA"]
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise SystemExit(f"missing environment: {', '.join(missing)}")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    return Corner(
+        name=os.environ["SIGNOFF_CORNER"],
+        vdd=vdd,
+        vddd=float(os.environ.get("SIGNOFF_VDDD") or vdd),
+        full_scale_ua=float(os.environ["SIGNOFF_FULL_SCALE_UA"]),
+        header=Path(os.environ["SIGNOFF_HEADER"]),
+        netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+        folder=Path(os.environ["SIGNOFF_DIR"]),
+        seed=os.environ.get("SIGNOFF_SEED", ""),
+    )
+
+
+def pwl_bits(values, width, period=PERIOD_US, vhigh=1.2, start=0.0):
+    """PWL sources, MSB first, that hold value k from start + k periods, edges of 1 ns."""
+    waves = []
+    for bit in range(width - 1, -1, -1):
+        level = vhigh if (values[0] >> bit) & 1 else 0.0
+        points = [(0.0, level)]
+        for k, value in enumerate(values):
+            new = vhigh if (value >> bit) & 1 else 0.0
+            if new != level:
+                t = start + k * period
+                points.append((t, level))
+                points.append((t + 1e-3, new))
+                level = new
+        waves.append(" ".join(f"{t:.4f}u {v:g}" for t, v in points))
+    return waves
+
+
+def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=True, max_step_ns=100):
+    """Text of the whole-circuit deck.
+
+    codes and wsel give the pin values a cycle, changed on the falling edges. Without
+    cosim the controller is left out and its outputs come from the VOP_* sources alone,
+    for operating points; the device netlist is the same, so the mismatch draws are too.
+    """
+    v = corner.vddd
+    lines = [f"* DABIM whole circuit with co-simulated controller, {corner.name}",
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             f".include {ROOT}/cells/array.spice",
+             f".include {ROOT}/cells/dabim.spice",
+             "",
+             "* supply and reference: 5 uA source with 10 MOhm and 1 pF",
+             "VDD vdd 0 {vdd}",
+             "VSS vss 0 0",
+             f"IREF vdd iref {IREF_UA}u",
+             "RIREF vdd iref 10meg",
+             "CIREF vdd iref 1p",
+             "",
+             "* clock and pins: 1 ns edges through 1 kOhm",
+             f"VCLK clk_s 0 pulse(0 {v} {PERIOD_US / 2}u 1n 1n {PERIOD_US / 2 - 0.001}u {PERIOD_US}u)",
+             "RCLK clk_s clk 1k",
+             f"VRST rst_s 0 pwl(0 0 {RELEASE_US}u 0 {RELEASE_US + 0.001}u {v})",
+             "RRST rst_s rst_n 1k",
+             f"VRANGE range_s 0 {v * corner.range_bit}",
+             "RRANGE range_s range 1k"]
+    for name, wave in zip([f"code{b}" for b in range(7, -1, -1)], pwl_bits(codes, 8, vhigh=v, start=0.0)):
+        lines += [f"V{name} {name}_s 0 pwl({wave})", f"R{name} {name}_s {name} 1k", f"C{name} {name} 0 5f"]
+    for name, wave in zip([f"wsel{b}" for b in range(3, -1, -1)], pwl_bits(wsel, 4, vhigh=v, start=0.0)):
+        lines += [f"V{name} {name}_s 0 pwl({wave})", f"R{name} {name}_s {name} 1k", f"C{name} {name} 0 5f"]
+    lines += ["CRST rst_n 0 5f", "CRANGE range 0 5f", "CCMP cmp 0 5f", ""]
+
+    if not cosim:
+        lines += ["* controller outputs held by DC sources through 1 kOhm"]
+        for n in DRIVEN:
+            lines += [f"VOP_{n} op_{n} 0 0", f"R_{n} op_{n} {n} 1k"]
+        lines.append("")
+    else:
+        lines += ["* controller",
+                  f"AIN [{' '.join(CONTROL_INPUTS)}] [{' '.join('d_' + n for n in CONTROL_INPUTS)}] to_logic",
+                  "* one threshold: a band between in_low and in_high reads as x, and Verilog",
+                  "* counts both 0 to x and x to 1 as rising edges",
+                  f".model to_logic adc_bridge(in_low={0.5 * v:.4f} in_high={0.5 * v:.4f})",
+                  f"ACTRL [{' '.join('d_' + n for n in CONTROL_INPUTS)}] [{' '.join('q_' + n for n in CONTROL_OUTPUTS)}] ctrl",
+                  f".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
+                  f"AOUT [{' '.join('q_' + n for n in CONTROL_OUTPUTS)}] [{' '.join('c_' + n for n in CONTROL_OUTPUTS)}] to_analog",
+                  f".model to_analog dac_bridge(out_low=0 out_high={v} t_rise=1n t_fall=1n)",
+                  ""]
+        lines += ["* controller outputs into the analog top through 1 kOhm; sel = 1 holds them at",
+                  "* the VOP_* word instead, for one operating point after the transient",
+                  "VSEL sel 0 0"]
+        for n in DRIVEN:
+            lines += [f"VOP_{n} op_{n} 0 0",
+                      f"B_{n} m_{n} 0 v = v(sel) > 0.5 ? v(op_{n}) : v(c_{n})",
+                      f"R_{n} m_{n} {n} 1k"]
+        for b in ["ready"] + [f"weight{b}" for b in range(13)]:
+            lines.append(f"C_{b} c_{b} 0 5f")
+        lines.append("")
+
+    dp = " ".join(f"dp{j}" for j in range(SOURCES))
+    dn = " ".join(f"dn{j}" for j in range(SOURCES))
+    lines += ["* device",
+              f"XDUT vdd vss iref clk ioutp ioutn cmp range_q fast calen {dp} {dn} dabim",
+              "",
+              "* TIA input models: 0.7 V behind 1 kOhm with 5 pF; the 0 V sources sense the current",
+              "CTIAP ioutp 0 5p", "RTIAP ioutp tiap 1k", "VSENSEP tiap tiaq 0", f"VTIAP tiaq 0 {TIA_VOLTS}",
+              "CTIAN ioutn 0 5p", "RTIAN ioutn tian 1k", "VSENSEN tian tiar 0", f"VTIAN tiar 0 {TIA_VOLTS}",
+              "",
+              "* XSPICE drops trtol to 1 by default, which doubles the run time here",
+              ".options method=gear xtrtol=7",
+              ".control",
+              "set num_threads=1"]
+    if cosim:
+        lines += [f"save {' '.join(record_nodes)}",
+                  f"tran 10n {cycles * PERIOD_US}u 0 {max_step_ns}n",
+                  f"wrdata record.txt {' '.join(record_nodes)}"]
+    lines += control_lines
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class StepTooSmall(Exception):
+    """ngspice stopped a transient with a time step too small."""
+
+
+def run_ngspice(folder, deck_text, name):
+    """Run one deck; exit non-zero when ngspice fails or reports an error."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, check=False)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SystemExit(f"ngspice failed on {path} (exit {result.returncode}); see {log}")
+
+    # A rejected analog step after a clock event reaches Icarus, which cannot step back, as a
+    # "time reversal"; the logic then sees that edge about a nanosecond late. The replay check
+    # of the linearity bench catches any decision that this changes.
+    reversals = [line for line in text.splitlines() if "time reversal" in line and "Icarus Shim" in line]
+    if reversals:
+        print(f"{name}: {len(reversals)} rejected steps after a logic event (time reversal in Icarus)",
+              file=sys.stderr)
+    checked = "\n".join(line for line in text.splitlines() if line not in reversals)
+    if "Timestep too small" in checked:
+        raise StepTooSmall(f"ngspice stopped with a time step too small in {log}")
+    for bad in ("Error:", "error:", "simulation(s) aborted"):
+        if bad in checked:
+            raise SystemExit(f"ngspice reported '{bad.strip()}' in {log}")
+    return text
+
+
+def run_transient(folder, make_deck, name):
+    """Run a co-simulated transient; after a time step too small, once more with a 20 ns step limit.
+
+    The start-up transient at 100 ns steps has stopped once in a few runs right after a latch
+    decision, always with the cause unrecorded; the same deck at 20 ns runs through, at
+    about twice the CPU time.
+    """
+    try:
+        return run_ngspice(folder, make_deck(100), name)
+    except StepTooSmall as stop:
+        print(f"{name}: {stop}; running again with a 20 ns step limit", file=sys.stderr)
+    try:
+        return run_ngspice(folder, make_deck(20), f"{name}_fine")
+    except StepTooSmall as stop:
+        raise SystemExit(str(stop)) from None
+
+
+def read_record(path, nodes):
+    """Read wrdata output: time and value columns a node."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(nodes):
+        raise SystemExit(f"{path}: expected {2 * len(nodes)} columns, found {data.shape}")
+    time = data[:, 0]
+    return time, {n: data[:, 2 * i + 1] for i, n in enumerate(nodes)}
+
+
+def sample_edges(time, values, cycles, vhigh):
+    """Logic levels of each recorded node just before each rising clock edge."""
+    edges = (np.arange(cycles) + 0.5) * PERIOD_US * 1e-6
+    before = edges - SAMPLE_BEFORE_EDGE_US * 1e-6
+    sampled = {}
+    for name, wave in values.items():
+        level = np.interp(before, time, wave)
+        if np.any((level > 0.3 * vhigh) & (level < 0.7 * vhigh)):
+            bad = int(np.argmax((level > 0.3 * vhigh) & (level < 0.7 * vhigh)))
+            raise SystemExit(f"{name} is between logic levels before edge {bad} ({level[bad]:.3f} V)")
+        sampled[name] = (level > 0.5 * vhigh).astype(int)
+    return sampled
+
+
+def fail(message):
+    print(message, file=sys.stderr)
+    raise SystemExit(1)

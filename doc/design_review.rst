@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was built, by reading it and
+recomputing its budgets with small arithmetic models. No circuit was simulated in the review. Each
+finding below was then fixed in the plan; the last column names the test or run that covers it in
+this repository, or says plainly that it is not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Operating points after the start-up transient cannot see the registered map, since d_cosim
+       restarts with its outputs at zero; decks that relied on the controller would measure nothing.
+     - serious
+     - Weight readout on WSEL and WEIGHT; the linearity bench replays the recorded comparator
+       decisions into the same RTL and takes every code's switch word from the replay. Compliance
+       and noise decks hold the drivers at the all-OP word.
+     - ``linearity`` fails when a replayed weight differs from the co-simulation's readout;
+       ``compliance`` prints ``fs_error_pct``, held to 5 % by a goal in the sign-off configuration.
+   * - R2
+     - The NMOS preamp loses its gain with inputs near VDD or, at ss_cold, near VDD - 0.4 V, so the
+       latch offset reaches the input undivided.
+     - serious
+     - The preamp keeps its gain over the whole input range at every corner.
+     - The comparator block bench prints gain and offset at both ends of the input range at each
+       corner. Not yet part of the model bench, which is not built.
+   * - R3
+     - A 70 kOhm calibration resistor drops up to 0.386 V for source 12 at wcs and -20 C.
+     - serious
+     - 63 kOhm and 15.8 kOhm, sized for the drop at wcs and cold with the switch.
+     - ``linearity`` prints ``cal_lowest_v``, the lowest OP or ON voltage during calibration.
+   * - R4
+     - A 360-cell thirteenth source leaves an 83 LSB gap and overflows 13-bit weights.
+     - serious
+     - Thirteen sources sized from the cold spread, source 12 of 105 cells, 13-bit weights.
+     - ``tests/test_sizing.py`` reproduces the thesis table at 7.5 % and checks the project table;
+       the logic bench runs with full-size weights.
+   * - R5
+     - The decision-noise budget left out the sources' shot noise.
+     - serious
+     - Decision noise budget of 0.13 LSB rms with shot noise; R_cal C_out of 50 to 80 ns.
+     - The comparator block bench's .noise estimate. The model bench that uses it is not built.
+   * - R6
+     - READY rose with the last search pattern still on the switches, putting 124 LSB on IOUTP and a
+       1 % gain step behind the filter.
+     - serious
+     - End in three steps: mid-scale with FAST and CALEN high, then CALEN low, then FAST low and READY.
+     - The logic bench checks the order. The supply bench's output error after READY is not printed yet.
+   * - R7
+     - A noise bench reading the voltage over the 1 kOhm TIA model counts that resistor's noise.
+     - serious
+     - The noise deck senses the current through a 0 V source in series with the TIA model.
+     - ``tests/test_noise_sense.py``: a lone 1 kOhm gives 4.06 pA/rtHz at 25 C through the same sense.
+   * - R8
+     - The controller was left out of the supply and area budgets.
+     - serious
+     - Controller budget of 20 uA; the supply bench adds its estimate from Liberty energies.
+     - ``supply`` prints ``logic_estimate_ua`` apart. The flow's power report is not built yet.
+   * - R9
+     - Sources 0 to 4 of another geometry shift their ratio to the cell at the corners.
+     - serious
+     - Built from the cell's own device; the model takes each corner's ratio.
+     - ``lsb_source`` is a stack of the cell's current device; the dnl row at every corner. The
+       model is not built yet.
+   * - R10
+     - J0 = 5 leaves source 5 too little redundancy to span the offset in some instances.
+     - serious
+     - J0 chosen with the model, saturating searches included.
+     - The logic bench has a case whose offset saturates a search. The model is not built yet.
+   * - R11
+     - The 5-minute linearity run was an estimate with no margin.
+     - serious
+     - Time one ss_cold run in the first stage; save only the needed nodes.
+     - The README's table of run times.
+   * - M1
+     - The output-resistance budget equalled the limit.
+     - minor
+     - Budget of 4 MOhm.
+     - ``compliance`` row.
+   * - M2
+     - The isolation PMOS has little gate drive at ss_cold.
+     - minor
+     - Sized at ss_cold, W/L near 460; leakage at ff_hot budgeted.
+     - ``compliance`` row at ss_cold.
+   * - M3
+     - At ff_hot the comparator LSB shrinks to 2.25 mV.
+     - minor
+     - Offset budget of 1.3 mV at ff_hot.
+     - Comparator block bench at ff_hot.
+   * - P1
+     - No sign-off configuration checks DRC and LVS of the drawn array, so an array with a spacing
+       error that extracts as intended would pass every row.
+     - serious
+     - A configuration of kind analog for the drawn array, with its DRC, LVS and a planted layout
+       fault, and the benches use the netlist extracted from that layout.
+     - Not built yet: the array is not drawn. Listed as open in the pending list.

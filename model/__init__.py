@@ -1,0 +1,1 @@
+"""DABIM behavioural model"""

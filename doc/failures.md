@@ -1,0 +1,30 @@
+# Design failures
+
+Each entry gives what failed, the cause and the fix. Figures come from schematic runs at the named corner.
+
+## Isolation switch drop at the slow corner
+The output isolation PMOS at W = 40 um, L = 0.13 um dropped 37.9 mV at 40 uA, ss_cold, against a 30 mV budget. The cause is its small gate drive (0.6 V against a threshold raised by body effect, the body being at VDD). The width was raised to 60 um (12 fingers), which gives 27.8 mV.
+
+## Sub-cell source stacks broken in the sign-off netlist
+`lsb_source` selects its stack height with `.if (k == N)` blocks. The sign-off command rewrites a schematic netlist with its dot cards ahead of the devices, so every branch's devices landed outside the conditions and ngspice stopped with "device already exists". The cell is now given to the sign-off command as a netlist that is included as written (`[[cell]] netlist`). A version with one fixed stack of eight was tried first: it coarsened sources 0 to 4 to steps of 0.5 u, cut the spare redundancy of sources 5 and 6 to 0.70 LSB and moved J0 to 7, so it was dropped.
+
+## Controller outputs wider than 32 bits in d_cosim
+With one 43-bit output vector, ngspice hung as soon as any of bits 11 to 31 changed. The Icarus bridge of d_cosim keeps one 32-bit word a port. The co-simulation wrapper now has two output vectors, 26 and 17 bits wide, in the same order.
+
+## Controller counting twice as many clock edges
+In the first whole-circuit transient the controller reached READY at edge 105 instead of 179 and its weights were nonsense against the replay. The adc_bridge in front of the logic had a band between `in_low` and `in_high` that reads as x, and Verilog counts both 0 to x and x to 1 as rising edges, so slow or disturbed clock edges counted more than once. The bridge now has a single threshold at half the logic supply.
+
+## Operating points without their sensed currents
+The operating points after the transient printed empty currents, because the `save` list of the transient, which holds only node voltages, also applies to later analyses. The operating-point script saves the two sense-source branches itself.
+
+## Slow whole-circuit transient
+A 20 us piece of the start-up took 52 s, 175 time points a microsecond. XSPICE lowers `trtol` to 1 when event-driven devices are present, and the 20 ns maximum step forced points through every quiet part of the cycle. With `xtrtol=7` and a 100 ns maximum step it took 33 s.
+
+## Noise density not found by measure
+`meas noise ... find onoise_spectrum at=100e3` failed, and indexing a noise vector with `[0]` returned nothing. The noise analysis now runs at the single frequency of 100 kHz and takes the mean of the one-point vector.
+
+## Controller synthesis not finishing
+With the code multiplier and the thirteen add and subtract stages in one logic cone, Yosys and ABC did not finish in 15 minutes. The starting residue (2X - 255) W is now registered when the code is sampled, which separates the multiplier from the chain without adding latency.
+
+## Bias filter capacitor leakage
+A thin-oxide MOS capacitor of 32 pF leaks about 1 nA, which shifts VG by several mV across the 6 MOhm filter resistor. The filter uses MIM capacitors instead, at a cost of about 0.022 mm2 against 0.003 mm2.
