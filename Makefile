@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dabim.toml
 CELL_SPREAD_PCT ?= 8.23
 
-.PHONY: all setup typical test pytest signoff array pending clean
+.PHONY: all setup typical spread test pytest signoff array pending clean
 
 all: rtl
 
@@ -21,6 +21,10 @@ array:
 # main job: the whole circuit at the typical corner, both ranges
 typical: rtl
 	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --at full_scale_ua=10,40
+
+# unit cell spread for the sizing: ss_cold, 10 uA range, three seeds
+spread:
+	$(SIGNOFF) sim $(CONFIG) unit_spread --corner ss_cold --at full_scale_ua=10 --samples 3
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests

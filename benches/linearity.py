@@ -155,8 +155,10 @@ def main():
     script = word_script(points, corner.vddd, corner.range_bit, "points.txt")
     text = run_ngspice(folder, deck(corner, CYCLES, codes, wsel, RECORD, script, vvp, cosim=False), "points")
     currents = read_currents(folder / "points.txt", len(points), text)
-    # results carry six digits, so the two decks agree to 1e-5 when their circuits are the same
-    if abs(currents[0] - check_current) > 1e-5 * abs(check_current):
+    # Operating points converge to about 1e-4 of a current at the default reltol, so the two
+    # decks agree to 2e-4 when their circuits are the same; another mismatch draw of the 213
+    # cells moves full scale by about 5e-3.
+    if abs(currents[0] - check_current) > 2e-4 * abs(check_current):
         fail(f"the operating-point deck does not reproduce the transient deck's circuit "
              f"({currents[0]:.6e} A against {check_current:.6e} A on the all-OP word)")
 

@@ -28,3 +28,20 @@ With the code multiplier and the thirteen add and subtract stages in one logic c
 
 ## Bias filter capacitor leakage
 A thin-oxide MOS capacitor of 32 pF leaks about 1 nA, which shifts VG by several mV across the 6 MOhm filter resistor. The filter uses MIM capacitors instead, at a cost of about 0.022 mm2 against 0.003 mm2.
+
+## Operating points that need gmin stepping
+At ss_cold the all-OP operating point of the whole circuit failed gmin and source stepping and fell back to a transient operating point. The bias block alone needs gmin stepping too. A shunt of 1 TOhm on every node (`rshunt`, in the sign-off configuration's spice options) lets every operating point converge; it adds about 1 pA at 1 V, far below one LSB.
+
+## Operating points run in the co-simulation deck
+After about 60 operating points in the deck of the start-up transient, ngspice stopped with "Too many module paths specified": every analysis restarts the d_cosim instance, which loads the compiled RTL again. The operating points now run in a second deck with the same device netlist and the controller left out, and the bench checks that both decks give the same full-scale current on the all-OP word, which they only do with the same mismatch draws.
+
+A DC sweep of all 270 switch words in one analysis was tried to reuse each point's solution for the next. Each point still needed gmin stepping, at about 2.5 s a point against 1.1 s for separate operating points, so separate operating points stayed.
+
+## Time step too small in the start-up transient
+The 40 uA transient at tt stopped at 100.014 us, just after a latch decision, with the time step too small and the cause unrecorded, and a later ss_cold run at 10 uA stopped the same way. The same deck ran through with a 20 ns step limit (398 s for 102 us), with the default trtol (549 s) and with reltol = 1e-4 (603 s); trapezoidal integration stopped earlier on the reference input, and itl4 = 50 did not help. The bench now runs the transient once more with a 20 ns step limit whenever it stops this way.
+
+## Interleaved operating-point results
+Results echoed to the terminal after each operating point were cut by ngspice's convergence notes ("OPRES 114 4.54Note: Starting dynamic gmin stepping"), and the bench failed on the garbled line as it should. The results now go to a file of their own.
+
+## Lowest calibration voltage taken from switching glitches
+The first version of `cal_lowest_v` took the lowest OP or ON voltage anywhere in calibration and found 0.51 V at tt, a glitch at a switching edge, and then 0.69 V after the outputs had already connected. It now samples OP and ON just before each falling clock edge, where the latch decides, up to the last decision with CALEN high: 0.888 V at tt, 10 uA.
