@@ -20,7 +20,7 @@ array:
 
 # main job: the whole circuit at the typical corner, both ranges
 typical: rtl
-	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --at full_scale_ua=10,40
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --at full_scale_ua=10,40 --samples 0
 
 # unit cell spread for the sizing: ss_cold, 10 uA range, three seeds
 spread:

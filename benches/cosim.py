@@ -113,7 +113,10 @@ def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=Tr
     lines += ["CRST rst_n 0 5f", "CRANGE range 0 5f", "CCMP cmp 0 5f", ""]
 
     if not cosim:
-        lines += ["* controller outputs held by DC sources through 1 kOhm"]
+        lines += ["* skip the first plain Newton attempt: every point of this circuit needs gmin",
+                  "* stepping, and the attempt costs a fifth of the time",
+                  ".options noopiter",
+                  "* controller outputs held by DC sources through 1 kOhm"]
         for n in DRIVEN:
             lines += [f"VOP_{n} op_{n} 0 0", f"R_{n} op_{n} {n} 1k"]
         lines.append("")

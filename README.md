@@ -25,17 +25,20 @@ DABIM is an 8-bit differential current-steering DAC for IHP SG13G2 that cancels 
 
 ## Results
 
-Every figure below comes from the schematic netlists (junction areas from the kit, estimated wire loads), simulated with ngspice through `signoff sim`, with no mismatch unless a sample is named. The array is not drawn yet, so no figure comes from an extracted layout.
+Every figure below comes from the schematic netlists (junction areas from the kit, estimated wire loads), simulated with ngspice through `signoff sim` or one `signoff run`, with no mismatch unless a sample is named. The array is not drawn yet, so no figure comes from an extracted layout. The linearity figures at the other corners and with mismatch come from a whole sign-off run that was stopped after its first 11 linearity runs, to save time; the other samples had not run then.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| INL, 10 uA | 0.086 LSB | 1.0 | `linearity`, tt, no mismatch |
-| DNL, 10 uA | 0.109 LSB | 0.75 | `linearity`, tt, no mismatch |
-| INL, 40 uA | INL40 LSB | 1.0 | `linearity`, tt, no mismatch |
-| DNL, 40 uA | DNL40 LSB | 0.75 | `linearity`, tt, no mismatch |
-| Weight error, 10 uA | 0.0095 LSB rms | 0.4 | `linearity`, tt, no mismatch |
+| INL, 10 uA | 0.089 LSB | 1.0 | `linearity`, tt, no mismatch |
+| DNL, 10 uA | 0.114 LSB | 0.75 | `linearity`, tt, no mismatch |
+| INL and DNL, 10 uA, mismatch | 0.154 and 0.186 LSB; 0.163 and 0.151 LSB | 1.0, 0.75 | `linearity`, tt, samples 1 and 2 |
+| INL and DNL at ss_cold, 10 uA and 40 uA | 0.123 and 0.179; 0.104 and 0.151 LSB | 1.0, 0.75 | `linearity`, ss_cold, no mismatch |
+| INL and DNL at ff_hot, 10 uA and 40 uA | 0.089 and 0.109; 0.108 and 0.151 LSB | 1.0, 0.75 | `linearity`, ff_hot, no mismatch |
+| INL, 40 uA | 0.106 LSB | 1.0 | `linearity`, tt, no mismatch |
+| DNL, 40 uA | 0.154 LSB | 0.75 | `linearity`, tt, no mismatch |
+| Weight error, 10 uA | 0.009 LSB rms (0.030 and 0.032 with mismatch) | 0.4 | `linearity`, tt, no mismatch, samples 1 and 2; 0.175 at ff_hot |
 | Start-up | 178 cycles | 200 (stretch) | `linearity`, tt, 10 uA: 2 reset synchroniser cycles and 176 of sequence |
-| Lowest OP or ON at a decision, 10 uA | 0.888 V | | `linearity`, tt |
+| Lowest OP or ON at a decision | 0.888 V (10 uA, tt), 0.740 V (40 uA, ss_cold) | | `linearity` |
 | Full-scale change, 0.6 V to 0.8 V | 0.042 LSB | 0.5 | `compliance`, ss_cold, 40 uA |
 | Output noise at 100 kHz | 2.79 pA/rtHz | 6 | `noise`, tt, 40 uA (2.71 at ss_cold, 2.91 at ff_hot) |
 | Supply current, codes at 1 MHz | 75.4 uA | 120 | `supply`, tt, 40 uA: 20.3 analog, 41.6 output, 13.5 controller estimate |
@@ -106,11 +109,14 @@ Benches load each output with a TIA input model (0.7 V behind 1 kOhm, with 5 pF)
 
 ## Run times
 
-| Run | CPU time |
+| Run | Time |
 |---|---|
-| `linearity`, tt, 10 uA | TIME_TT |
-| `linearity`, ss_cold, 10 uA | TIME_SS |
-| whole CI run | TIME_CI |
+| `linearity`, tt, 10 uA, alone on the machine | 5 min transient and 5 min of operating points (earlier version of the bench, one core) |
+| `linearity`, tt, 10 uA, in a whole sign-off run | 23.5 min wall: 8.5 min transient and 15 min of operating points, ten simulations sharing 8 cores |
+| `linearity`, ss_cold, 10 uA, in a whole sign-off run | 29.5 min wall: 1.5 min until the time step stopped the first transient, 9 min for the second at 20 ns, 19 min of operating points |
+| whole CI run | not measured yet: the first whole run was stopped before its end |
+
+The operating points dominate: each needs gmin stepping, about 1.1 s alone and three times as long when eight runs share the machine. The 24 linearity runs of a sign-off run three batches of eight on 8 cores.
 
 The start-up transient normally runs with a 100 ns step limit. It once stopped with a time step too small at 40 uA, tt, just after a latch decision; the bench then runs it again with a 20 ns limit, which takes about twice as long.
 

@@ -54,7 +54,7 @@ The first pair is sized for offset (128 um2 per device). It also adds about 0.3 
 
 The latch resets while CLK is high and evaluates after CLK falls. CMP changes 22 ns to 31 ns after the falling edge for the smallest input seen in the testbench and holds until the next decision, so the controller can read it at the next rising edge. With EN low the internal clock is held in reset, no current flows and CMP is low.
 
-Three details keep the latch offset at about 1 mV, small against the preamplifier gain of 5 or more:
+Three details keep the latch offset at about 1 mV rms, small against the preamplifier gain of about 5 or more:
 
 - The tail is a weak device (w=0.5u l=8u), so the input pair (w=24u l=1.5u) works near weak inversion and integrates with high gain before the cross-coupled pair takes over. With a strong tail the cross-coupled NMOS offset reached the input doubled.
 - The tail clock is delayed by two inverters, so the reset devices are off before the pair draws current. The reset devices are w=1u l=0.5u, because their release still races the pair.
@@ -84,7 +84,7 @@ signoff sim signoff/dabim.toml comparator --corner ss_cold --at full_scale_ua=40
 signoff sim signoff/dabim.toml comparator --corner ff_hot --samples 10
 ```
 
-A run takes about 70 s of CPU time on one thread.
+A run takes 70 s to 100 s of CPU time on one thread, depending on the load of the machine.
 
 ## Results
 
@@ -103,15 +103,24 @@ The offset resolution is 0.05 mV, so the nominal offsets are zero within it.
 
 With mismatch, samples 1 to 10, rms over the samples (mean in brackets), from the schematic:
 
-| Corner | Range | offset_low_mv | offset_high_mv | Limit |
+| Corner | Range | offset_low_mv | offset_high_mv | Budget, mV rms |
 |---|---|---|---|---|
-MCROWS
+| tt | 10 uA | 0.58 (0.14) | 0.57 (0.13) | 1.4 |
+| tt | 40 uA | TT40ROW | 1.4 |
+| ss_cold | 10 uA | 0.53 (0.11) | 0.53 (0.12) | 1.4 |
+| ss_cold | 40 uA | 0.52 (0.12) | 0.54 (0.10) | 1.4 |
+| ff_hot | 10 uA | 0.79 (0.23) | 0.78 (0.25) | 1.3 |
+| ff_hot | 40 uA | 0.80 (0.24) | 0.80 (0.26) | 1.3 |
 
-The same seeds draw the same mismatch at every corner, so the rows are not independent. Ten samples give the rms within about 25 %.
+The same seeds draw the same mismatch at every corner, so the rows are not independent. Ten samples give the rms within about 25 %. With mismatch the gain stays between 4.95 (ff_hot, high end) and 13.7 (ss_cold, high end), and the supply current between 5.1 uA and 7.8 uA.
+
+Sample 6 has the largest offset, 2.19 mV at ff_hot and 1.31 mV at ss_cold. At ff_hot about 1.1 mV of it comes from the first stage and the rest from the latch, which sees 6.4 mV at its inputs at the flip. With ideal buffers between the preamplifier and the latch, the latch offset in that sample falls to 4.3 mV, so about 2 mV is kickback from the latch input pair into the 130 kOhm preamplifier outputs. If you need more margin at ff_hot, reduce that kickback first.
 
 ## Noise
 
 The noise figures come from `.noise` with the comparator inputs quiet. The output noise of the preamplifier is integrated from 1 kHz to 10 GHz and divided by its DC gain. This holds the resistor pair and its switches, band-limited by the node time constant, and the preamplifier, band-limited by its own poles, which are faster than the node. It is therefore larger than the preamplifier noise in the node bandwidth alone.
+
+Without mismatch:
 
 | Corner | Range | noise_low_uv | noise_high_uv |
 |---|---|---|---|
@@ -122,7 +131,7 @@ The noise figures come from `.noise` with the comparator inputs quiet. The outpu
 | ff_hot | 10 uA | 172 | 176 |
 | ff_hot | 40 uA | 166 | 172 |
 
-The shot noise of the array sources is not in these figures, because the testbench currents are ideal. If the sources are in weak inversion, it adds q I R / (2 C) per side, about 240 uV rms differential with 0.4 V across the resistors and 1.1 pF in the 10 uA range, and about 120 uV in the 40 uA range with its MIM capacitors. The sum with the figures above is 280 uV at tt and 300 uV at ff_hot in the 10 uA range. The latch adds its own noise, divided by the preamplifier gain, which is not estimated here.
+The shot noise of the array sources is not in these figures, because the testbench currents are ideal. If the sources are in weak inversion, it adds q I R / (2 C) per side, about 240 uV rms differential with 0.4 V across the resistors and 1.1 pF in the 10 uA range, and about 125 uV in the 40 uA range with its MIM capacitors. Added in quadrature to the figures above, this gives 280 uV at tt and 300 uV at ff_hot in the 10 uA range. With mismatch the figures rise by up to 7 %. The latch adds its own noise, divided by the preamplifier gain, which is not estimated here.
 
 ## Node time constant
 
