@@ -45,3 +45,6 @@ Results echoed to the terminal after each operating point were cut by ngspice's 
 
 ## Lowest calibration voltage taken from switching glitches
 The first version of `cal_lowest_v` took the lowest OP or ON voltage anywhere in calibration and found 0.51 V at tt, a glitch at a switching edge, and then 0.69 V after the outputs had already connected. It now samples OP and ON just before each falling clock edge, where the latch decides, up to the last decision with CALEN high: 0.888 V at tt, 10 uA.
+
+## Isolation switch leakage in calibration (open)
+At ff_hot with CALEN high, each output isolation PMOS (60 um / 0.13 um, gate at VDD) carries about 101 nA out of OP or ON when that node sits 5 mV below VDD and the output at 0.7 V, which is 2.6 LSB of the 10 uA range; at VDD - 0.4 V it falls to 0.2 nA. The comparator block bench found it with a probe of the switch alone. During a search both nodes sit near the same voltage, so most of it is common, but it depends steeply on the node voltage, and the self-measured weights at ff_hot, 10 uA, are 0.175 LSB rms off against 0.009 at tt. Not fixed yet; a longer channel or a switch whose gate is driven above its source in calibration are the candidates.

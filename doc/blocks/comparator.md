@@ -15,7 +15,7 @@ All figures below come from the schematic netlists, simulated with `signoff sim`
 
 Each side has four equal segments, each an rppd resistor (w=0.5u l=112u) from a PMOS switch (w=4u l=0.5u) at VDD. One segment, 59.5 kOhm at tt, is connected while CALEN is high. The other three join it when RANGE is high as well, which gives 14.9 kOhm. One LSB is then 2.33 mV at the comparator in both ranges at tt (2.13 mV at ff_hot, 2.54 mV at ss_cold).
 
-The resistance was set by the drop rather than by the LSB voltage. A current of 0.49 of full scale plus 10 % must drop at most 0.35 V at ss_cold, with rppd at wcs and -20 C, switch included. The 63 kOhm that an LSB of 2.47 mV asks for drops 0.365 V there, and 59.5 kOhm drops 0.347 V.
+The resistance was set by the drop rather than by the LSB voltage. A current of 0.49 of full scale plus 10 % must drop at most 0.35 V at ss_cold, with rppd at wcs and -20 C, switch included. The 63 kOhm that an LSB of 2.47 mV asks for drops 0.365 V there, and 59.5 kOhm drops 0.347 V (0.349 V in the worst of ten mismatch samples).
 
 In the 40 uA range a MIM capacitor of 2.5 pF (w=l=41u) is switched onto each side by a PMOS (w=1u l=0.3u), so that the node time constant stays in the same 50 ns to 80 ns window as in the 10 uA range. A thin-oxide MOS capacitor of that size would leak about 0.7 uA through its gate at ff_hot, so it is not used. While the capacitor is not in use, a small PMOS ties its plate to VDD. A floating plate stalled the operating point at ss_cold and would drift on silicon.
 
@@ -106,7 +106,7 @@ With mismatch, samples 1 to 10, rms over the samples (mean in brackets), from th
 | Corner | Range | offset_low_mv | offset_high_mv | Budget, mV rms |
 |---|---|---|---|---|
 | tt | 10 uA | 0.58 (0.14) | 0.57 (0.13) | 1.4 |
-| tt | 40 uA | TT40ROW | 1.4 |
+| tt | 40 uA | 0.60 (0.15) | 0.59 (0.13) | 1.4 |
 | ss_cold | 10 uA | 0.53 (0.11) | 0.53 (0.12) | 1.4 |
 | ss_cold | 40 uA | 0.52 (0.12) | 0.54 (0.10) | 1.4 |
 | ff_hot | 10 uA | 0.79 (0.23) | 0.78 (0.25) | 1.3 |
@@ -114,7 +114,7 @@ With mismatch, samples 1 to 10, rms over the samples (mean in brackets), from th
 
 The same seeds draw the same mismatch at every corner, so the rows are not independent. Ten samples give the rms within about 25 %. With mismatch the gain stays between 4.95 (ff_hot, high end) and 13.7 (ss_cold, high end), and the supply current between 5.1 uA and 7.8 uA.
 
-Sample 6 has the largest offset, 2.19 mV at ff_hot and 1.31 mV at ss_cold. At ff_hot about 1.1 mV of it comes from the first stage and the rest from the latch, which sees 6.4 mV at its inputs at the flip. With ideal buffers between the preamplifier and the latch, the latch offset in that sample falls to 4.3 mV, so about 2 mV is kickback from the latch input pair into the 130 kOhm preamplifier outputs. If you need more margin at ff_hot, reduce that kickback first.
+Sample 6 has the largest offset, 2.19 mV at ff_hot, 1.54 mV at tt and 1.31 mV at ss_cold. At ff_hot about 1.1 mV of it comes from the first stage and the rest from the latch, which sees 6.4 mV at its inputs at the flip. With ideal buffers between the preamplifier and the latch, the latch offset in that sample falls to 4.3 mV, so about 2 mV is kickback from the latch input pair into the 130 kOhm preamplifier outputs. If you need more margin at ff_hot, reduce that kickback first.
 
 ## Noise
 
