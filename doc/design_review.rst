@@ -30,12 +30,15 @@ this repository, or says plainly that it is not covered yet.
      - serious
      - The preamp keeps its gain over the whole input range at every corner.
      - The comparator block bench prints gain and offset at both ends of the input range at each
-       corner. Not yet part of the model bench, which is not built.
+       corner: gain 5.3 to 12.5, offset 0.80 mV rms or less over ten samples. Not yet part of the
+       model bench, which is not built.
    * - R3
      - A 70 kOhm calibration resistor drops up to 0.386 V for source 12 at wcs and -20 C.
      - serious
-     - 63 kOhm and 15.8 kOhm, sized for the drop at wcs and cold with the switch.
-     - ``linearity`` prints ``cal_lowest_v``, the lowest OP or ON voltage during calibration.
+     - Sized for the drop at wcs and cold with the switch. The built pair is 59.5 kOhm and 14.9 kOhm,
+       since 63 kOhm still dropped 0.365 V at ss_cold; 1 LSB is then 2.33 mV at the comparator.
+     - ``linearity`` prints ``cal_lowest_v``, the lowest OP or ON voltage at the comparator's
+       decisions: 0.740 V at ss_cold, 40 uA. The comparator block bench prints the resistor drop.
    * - R4
      - A 360-cell thirteenth source leaves an 83 LSB gap and overflows 13-bit weights.
      - serious
