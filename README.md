@@ -111,10 +111,11 @@ Benches load each output with a TIA input model (0.7 V behind 1 kOhm, with 5 pF)
 
 | Run | Time |
 |---|---|
-| `linearity`, tt, 10 uA, alone on the machine | 5 min transient and 5 min of operating points (earlier version of the bench, one core) |
-| `linearity`, tt, 10 uA, in a whole sign-off run | 23.5 min wall: 8.5 min transient and 15 min of operating points, ten simulations sharing 8 cores |
-| `linearity`, ss_cold, 10 uA, in a whole sign-off run | 29.5 min wall: 1.5 min until the time step stopped the first transient, 9 min for the second at 20 ns, 19 min of operating points |
-| whole CI run | not measured yet: the first whole run was stopped before its end |
+| `linearity`, tt, 10 uA, alone on the machine | about 5 min transient and 5 min of operating points (one core) |
+| `linearity`, tt, 10 uA, in the CI sign-off run | 18 min wall: 8 min transient, 10 min of operating points, eight runs sharing 8 cores |
+| `linearity`, ss_cold, 10 uA, in the CI sign-off run | 23 min wall: 10 min transient, 13 min of operating points |
+| `linearity` after a time step too small | about 10 min more for the second transient at a 20 ns step limit (two of 24 runs in the CI sign-off run) |
+| whole CI run | about 80 min on 8 cores, estimated from the CI sign-off run in a clean clone; its end was not seen here |
 
 The operating points dominate: each needs gmin stepping, about 1.1 s alone and three times as long when eight runs share the machine. The 24 linearity runs of a sign-off run three batches of eight on 8 cores.
 
