@@ -22,8 +22,9 @@ this repository, or says plainly that it is not covered yet.
      - Weight readout on WSEL and WEIGHT; the linearity bench replays the recorded comparator
        decisions into the same RTL and takes every code's switch word from the replay. Compliance
        and noise decks hold the drivers at the all-OP word.
-     - ``linearity`` fails when a replayed weight differs from the co-simulation's readout;
-       ``compliance`` prints ``fs_error_pct``, held to 5 % by a goal in the sign-off configuration.
+     - ``linearity`` fails when a replayed weight differs from the co-simulation's readout.
+       ``compliance`` prints ``fs_error_pct`` (0.04 % at ss_cold, 40 uA), but nothing holds it to
+       5 % yet: a sign-off goal reads only row figures. Listed as open.
    * - R2
      - The NMOS preamp loses its gain with inputs near VDD or, at ss_cold, near VDD - 0.4 V, so the
        latch offset reaches the input undivided.
