@@ -115,7 +115,7 @@ Benches load each output with a TIA input model (0.7 V behind 1 kOhm, with 5 pF)
 | `linearity`, tt, 10 uA, in the CI sign-off run | 18 min wall: 8 min transient, 10 min of operating points, eight runs sharing 8 cores |
 | `linearity`, ss_cold, 10 uA, in the CI sign-off run | 23 min wall: 10 min transient, 13 min of operating points |
 | `linearity` after a time step too small | about 10 min more for the second transient at a 20 ns step limit (two of 24 runs in the CI sign-off run) |
-| whole CI run | about 80 min on 8 cores, estimated from the CI sign-off run in a clean clone; its end was not seen here |
+| whole CI run | 60 min wall (425 min CPU) on 8 cores: `.ci/run` in a clean clone with an empty HOME |
 
 The operating points dominate: each needs gmin stepping, about 1.1 s alone and three times as long when eight runs share the machine. The 24 linearity runs of a sign-off run three batches of eight on 8 cores.
 
