@@ -9,7 +9,7 @@ CELL_SPREAD_PCT ?= 8.23
 
 all: rtl
 
-include mk/rtl.mk
+include mk/rtl.mk mk/layout.mk mk/crossed.mk
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -33,7 +33,8 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 
-signoff: rtl
+signoff: rtl layout
+	$(SIGNOFF) run signoff/array.toml
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest pending signoff

@@ -23,12 +23,15 @@ X15 D G C S unit_cell
 .ends row15
 
 * supply and reference
+* Feed IREF from a supply of its own at VDD, as on the chip: its 10 MOhm then adds to the
+* reference instead of taking from it, and VDD still carries the block's current alone.
 VDD vdd 0 {vdd}
-IREF 0 iref dc 5u ac 1
+VREF ref_supply 0 {vdd}
+IREF ref_supply iref dc 5u ac 1
 * start the input mirror near its bias to avoid a singular first step
 .nodeset v(iref)=0.5 v(vg)=0.3 v(vc)=0.5
-RREF iref 0 10meg
-CREF iref 0 1p
+RREF ref_supply iref 10meg
+CREF ref_supply iref 1p
 
 * logic inputs through 1 kOhm
 VRANGE range_drive 0 {range_level}

@@ -29,14 +29,23 @@ vclk clks 0 pulse({vdd} 0 0.5u 1n 1n 499n 1u)
 rclk clks clk 1k
 
 * Load, preamplifier and latch
-xload vdd op on range calen cal_load
+xload vdd 0 op on range calen cal_load
 xpre vdda 0 op on outp outn vbn en preamp
 xlat vdda 0 outp outn clk en cmp latch
 ccmp cmp 0 5f
 
-* Array drains, isolation switches and wiring
-cop op 0 0.7p
-con on 0 0.7p
+* Array side of OP and ON: the array itself, every source and switch off, so that
+* the node carries its buses and switch drains as drawn
+xarray op on 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 array
+
+* Open isolation switches into the TIA input models
+xiso op on ioutp ioutn calen vdd out_switch
+ctiap ioutp 0 5p
+rtiap ioutp tiap 1k
+vtiap tiap 0 0.7
+ctian ioutn 0 5p
+rtian ioutn tian 1k
+vtian tian 0 0.7
 
 * Array currents, a differential ramp of 100 cycles at each end of the input range
 bop op 0 i = {icm_low} + ({icm_high}-{icm_low})*(time > 107u ? 1 : 0) - 0.5*{id_span}*(2*min(max(((time < 107u ? time-4u : time-110u))/100u, 0), 1) - 1)
@@ -49,7 +58,13 @@ iac op 0 dc 0 ac 1
 vleakp leakp 0 0.6
 vleakn leakn 0 0.8
 voff off 0 0
-xleak vdd leakp leakn range off cal_load
+xleak vdd 0 leakp leakn range off cal_load
+
+* Open isolation switch alone, its nodes at both ends of the input range, outputs at 0.7 V
+vprobep probep 0 {vdd - 5m}
+vproben proben 0 {vdd - 0.4}
+vprobeo probeo 0 0.7
+xprobe probep proben probeo probeo calen vdd out_switch
 
 .control
 set num_threads=1
@@ -160,6 +175,14 @@ end
 echo "leak_diff_lsb = $&leak_diff"
 echo "leak_na = $&leak_worst"
 
+* Leakage of the open isolation switch in calibration
+let iso_high = -i(vprobep)/1n
+let iso_low = -i(vproben)/1n
+let iso_high_lsb = iso_high*1n/lsb_current
+echo "iso_leak_high_na = $&iso_high"
+echo "iso_leak_low_na = $&iso_low"
+echo "iso_leak_high_lsb = $&iso_high_lsb"
+
 * Drop for 0.49 FS plus 10 %
 let idrop = 0.539*full_scale
 set idrop = "$&idrop"
@@ -188,6 +211,10 @@ set g0 = "$&g0"
 meas ac f3 when zin=$&z3 fall=1 > /dev/null
 let tau = 1/(2*pi*f3)/1n
 echo "rc_low_ns = $&tau"
+let cnode = -imag(1/v(op))/(2*pi*frequency)/1p
+meas ac cap_low find cnode at=1meg > /dev/null
+set range_cap_low = "$&cap_low"
+echo "range_cap_low_pf = $range_cap_low"
 noise v(outp,outn) iac dec 20 1k 10g
 let vn = onoise_total/$g0/1u
 echo "noise_low_uv = $&vn"
@@ -203,8 +230,39 @@ set g0 = "$&g0"
 meas ac f3 when zin=$&z3 fall=1 > /dev/null
 let tau = 1/(2*pi*f3)/1n
 echo "rc_high_ns = $&tau"
+let cnode = -imag(1/v(op))/(2*pi*frequency)/1p
+meas ac cap_high find cnode at=1meg > /dev/null
+set range_cap_high = "$&cap_high"
+echo "range_cap_high_pf = $range_cap_high"
 noise v(outp,outn) iac dec 20 1k 10g
 let vn = onoise_total/$g0/1u
 echo "noise_high_uv = $&vn"
+
+* Node capacitance without the range capacitor: the same node with RANGE low
+if full_scale gt 20e-6
+  alterparam range_level = 0
+  alterparam icm_low = 1u
+  reset
+  op
+  let ilow10 = 0.4*1u/(v(vdd) - v(op))
+  let ihigh10 = 0.005*1u/(v(vdd) - v(op))
+  set ilow10 = "$&ilow10"
+  set ihigh10 = "$&ihigh10"
+  alterparam icm_low = $ilow10
+  reset
+  ac lin 1 1meg 1meg
+  let cap_low = -imag(1/v(op))/(2*pi*1meg)/1p
+  set node_cap_low = "$&cap_low"
+  alterparam icm_low = $ihigh10
+  reset
+  ac lin 1 1meg 1meg
+  let cap_high = -imag(1/v(op))/(2*pi*1meg)/1p
+  set node_cap_high = "$&cap_high"
+else
+  set node_cap_low = "$range_cap_low"
+  set node_cap_high = "$range_cap_high"
+end
+echo "node_cap_low_pf = $node_cap_low"
+echo "node_cap_high_pf = $node_cap_high"
 .endc
 .end

@@ -1,6 +1,7 @@
 """Whole-circuit testbench with the controller co-simulated through d_cosim."""
 
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -78,18 +79,24 @@ def pwl_bits(values, width, period=PERIOD_US, vhigh=1.2, start=0.0):
     return waves
 
 
-def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=True, max_step_ns=100):
+def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=True, max_step_ns=100,
+         nodeset=None, drive=None):
     """Text of the whole-circuit deck.
 
     codes and wsel give the pin values a cycle, changed on the falling edges. Without
     cosim the controller is left out and its outputs come from the VOP_* sources alone,
     for operating points; the device netlist is the same, so the mismatch draws are too.
+    nodeset maps node names to starting voltages for the operating points, and drive
+    maps a driven pin to the source line that replaces its DC source.
     """
     v = corner.vddd
+    netlist = corner.folder / "netlist.spice"
+    netlist_without_dummies(corner.netlist, netlist)
+    own_array = [] if ARRAY_SUBCKT.search(netlist.read_text()) else [f".include {ROOT}/cells/array.spice"]
     lines = [f"* DABIM whole circuit with co-simulated controller, {corner.name}",
              f".include {corner.header}",
-             f".include {corner.netlist}",
-             f".include {ROOT}/cells/array.spice",
+             f".include {netlist}",
+             *own_array,
              f".include {ROOT}/cells/dabim.spice",
              "",
              "* supply and reference: 5 uA source with 10 MOhm and 1 pF",
@@ -113,12 +120,11 @@ def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=Tr
     lines += ["CRST rst_n 0 5f", "CRANGE range 0 5f", "CCMP cmp 0 5f", ""]
 
     if not cosim:
-        lines += ["* skip the first plain Newton attempt: every point of this circuit needs gmin",
-                  "* stepping, and the attempt costs a fifth of the time",
-                  ".options noopiter",
-                  "* controller outputs held by DC sources through 1 kOhm"]
+        if nodeset:
+            lines += nodeset_cards(nodeset)
+        lines += ["* controller outputs held by DC sources through 1 kOhm"]
         for n in DRIVEN:
-            lines += [f"VOP_{n} op_{n} 0 0", f"R_{n} op_{n} {n} 1k"]
+            lines += [(drive or {}).get(n, f"VOP_{n} op_{n} 0 0"), f"R_{n} op_{n} {n} 1k"]
         lines.append("")
     else:
         lines += ["* controller",
@@ -162,6 +168,65 @@ def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=Tr
     lines += control_lines
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+ARRAY_SUBCKT = re.compile(r"(?im)^\.subckt\s+array\s")
+SHORTED_MOS = re.compile(r"(?im)^x\S+\s+(\S+)\s+\1\s+\1\s+\1\s+sg13_\S*mos\b.*\n")
+
+
+def netlist_without_dummies(source, target):
+    """Copy the sign-off netlist without transistors whose four terminals share one net.
+
+    The extracted array keeps its dummy cells, every terminal at VSS. They carry no
+    current and join no two nets, so leaving them out changes no node of the circuit,
+    and the whole-circuit runs evaluate about a sixth fewer transistors.
+    """
+    text, dropped = SHORTED_MOS.subn("", source.read_text())
+    target.write_text(text)
+    if dropped:
+        print(f"netlist: {dropped} shorted dummy transistors left out", file=sys.stderr)
+    return dropped
+
+
+# Nodes that follow the switch word: the driver chains, the switch gates and the source drains.
+WORD_NODES = re.compile(r"^xdut\.(xd\d+\..*|g[pn]\d+|xarray\.(com\d+|g[pn]\d+))$")
+
+
+def read_nodeset(path):
+    """Node voltages of the DUT from an operating point printed with 'print all', less the word's own nodes."""
+    if not path.exists():
+        raise SystemExit(f"{path} is missing: the operating point after the transient did not print its nodes")
+    voltages = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        name = name.strip()
+        if not equals:
+            continue
+        if not (name.startswith("xdut.") or name == "iref") or "#" in name or WORD_NODES.match(name):
+            continue
+        try:
+            voltages[name] = float(value)
+        except ValueError:
+            raise SystemExit(f"{path}: garbled line '{line}'") from None
+    if "iref" not in voltages or len(voltages) < 100:
+        raise SystemExit(f"{path}: only {len(voltages)} DUT nodes found")
+    return voltages
+
+
+def nodeset_cards(voltages, per_card=40):
+    """Nodeset cards that start the operating points from a solved one.
+
+    The kit's MOS models have no voltage limiting, so Newton from the default start
+    (every node at 0 V, the reference input pushed far out by its current source) diverges
+    and falls back to gmin stepping, about 260 to 570 iterations. Started from the solved
+    all-OP point with the word's own nodes left free, it converges in about 20.
+    """
+    names = sorted(voltages)
+    cards = ["* start from the all-OP operating point of the transient deck"]
+    for first in range(0, len(names), per_card):
+        chunk = names[first:first + per_card]
+        cards.append(".nodeset " + " ".join(f"v({n})={voltages[n]:.9g}" for n in chunk))
+    return cards
 
 
 class StepTooSmall(Exception):

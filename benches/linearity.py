@@ -8,10 +8,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.cosim import (ROOT, SOURCES, DRIVEN, PERIOD_US, SAMPLE_BEFORE_EDGE_US, corner_from_env, deck,  # noqa: E402
-                           run_ngspice, run_transient, read_record, sample_edges, fail)
+                           read_nodeset, run_ngspice, run_transient, read_record, sample_edges, fail)
 from benches.measure import inl_dnl, weight_error_rms  # noqa: E402
 
-READ_START = 200          # first cycle of the weight readout; start-up ends by cycle 180
+READ_START = 184          # first cycle of the weight readout; READY rises at cycle 181
 CYCLES = READ_START + SOURCES + 1
 LOGIC_NODES = ["rst_n", "range", "cmp", "c_ready", "c_calen"] + \
     [f"code{b}" for b in range(7, -1, -1)] + [f"wsel{b}" for b in range(3, -1, -1)] + \
@@ -68,12 +68,12 @@ def replay(folder, vddd):
     return np.array(replayed) / 8.0, words
 
 
-def word_script(words, vddd, range_bit, out):
+def word_script(words, vddd, range_bit, out, save="vsensep#branch vsensen#branch"):
     """Control lines that hold each switch word and append the two output currents to out.
 
     ngspice prints its convergence notes on the same terminal, so the results go to a file.
     """
-    script = ["save vsensep#branch vsensen#branch", f"alter vop_range_q dc={vddd * range_bit}",
+    script = [f"save {save}", f"alter vop_range_q dc={vddd * range_bit}",
               "alter vop_fast dc=0", "alter vop_calen dc=0"]
     level = {n: None for n in DRIVEN}
     for index, (dp, dn) in enumerate(words):
@@ -84,6 +84,64 @@ def word_script(words, vddd, range_bit, out):
                     level[name] = bit
         script += ["op", "let ip = -i(vsensep)", "let in = -i(vsensen)", f"echo \"{index} $&ip $&in\" >> {out}"]
     return script
+
+
+# Driver input levels, as fractions of the logic supply, between two words of the sweep. The
+# switch drivers have no voltage limiting in their models, so Newton from the last word fails
+# wherever an input steps more than about a tenth of the supply through the drivers' switching
+# region; the last step, past it, may be larger.
+RAMP = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7)
+STEPS_PER_WORD = len(RAMP) + 1
+
+
+def sweep_drive(words, vddd):
+    """B sources that set each driver input from the swept word index idx."""
+    drive = {}
+    for j in range(SOURCES):
+        for name, side in ((f"dp{j}", 0), (f"dn{j}", 1)):
+            bits = [(word[side] >> j) & 1 for word in words]
+            points = [(0.0, bits[0])]
+            for k in range(1, len(words)):
+                if bits[k] != bits[k - 1]:
+                    if points[-1][0] < k - 1.0:
+                        points.append((k - 1.0, bits[k - 1]))
+                    points += [(k - 1.0 + s / STEPS_PER_WORD, bits[k - 1] + (bits[k] - bits[k - 1]) * f)
+                               for s, f in enumerate(RAMP, start=1)]
+                    points.append((float(k), bits[k]))
+            if points[-1][0] < len(words):
+                points.append((float(len(words)), bits[-1]))
+            pairs = ", ".join(f"{x:g},{vddd * level:.6g}" for x, level in points)
+            drive[name] = f"BOP_{name} op_{name} 0 v = pwl(v(word_index), {pairs})"
+    return drive
+
+
+def sweep_script(words, vddd, range_bit, out):
+    """Control lines that sweep the word index over every word and its ramps, writing both output currents."""
+    return ["save vsensep#branch vsensen#branch", f"alter vop_range_q dc={vddd * range_bit}",
+            "alter vop_fast dc=0", "alter vop_calen dc=0",
+            f"dc vword 0 {len(words) - 1} {1.0 / STEPS_PER_WORD:g}",
+            "let ip = -i(vsensep)", "let in = -i(vsensen)", f"wrdata {out} ip in"]
+
+
+def read_sweep(path, count, log):
+    """Current into IOUTP at each whole word index of the sweep; fail on a gap or a garbled line."""
+    if not path.exists():
+        fail(f"{path} is missing: the operating-point sweep did not run")
+    found = {}
+    for line in path.read_text().splitlines():
+        field = line.split()
+        try:
+            index, current = float(field[0]), float(field[1])
+            float(field[3])
+        except (ValueError, IndexError):
+            fail(f"{path}: garbled line '{line}'")
+        if abs(index - round(index)) < 1e-6:
+            found[int(round(index))] = current
+    if sorted(found) != list(range(count)):
+        fail(f"{path}: expected {count} words, found {len(found)}")
+    if "transient op" in log.lower():
+        fail("an operating point of the sweep did not converge")
+    return np.array([found[k] for k in range(count)])
 
 
 def read_currents(path, count, log):
@@ -133,14 +191,15 @@ def main():
     vvp = ROOT / "build/rtl/dabim_ctrl_cosim.vvp"
     if not vvp.exists():
         fail(f"{vvp} is missing: run make rtl")
-    for stale in ("record.txt", "replay_out.txt", "replay_weights.txt", "check.txt", "points.txt"):
+    for stale in ("record.txt", "replay_out.txt", "replay_weights.txt", "check.txt", "points.txt", "nodes.txt"):
         (folder / stale).unlink(missing_ok=True)
 
     codes = [128] * CYCLES
     wsel = [0] * READ_START + list(range(SOURCES)) + [0]
     full = (1 << SOURCES) - 1
     check_word = [(full, 0)]
-    check = ["alter vsel dc=1"] + word_script(check_word, corner.vddd, corner.range_bit, "check.txt")
+    check = ["alter vsel dc=1"] + word_script(check_word, corner.vddd, corner.range_bit, "check.txt", save="all") + \
+        ["print all > nodes.txt"]
     print(f"linearity: {corner.name}, {corner.full_scale_ua:g} uA, transient of {CYCLES} cycles", file=sys.stderr)
     text = run_transient(folder, lambda step: deck(corner, CYCLES, codes, wsel, RECORD, check, vvp,
                                                    max_step_ns=step), "linearity")
@@ -152,9 +211,16 @@ def main():
     # single sources: j on OP, every other source on ON; the check word comes first
     singles = [(1 << j, full & ~(1 << j)) for j in range(SOURCES)]
     points = check_word + words + singles
-    script = word_script(points, corner.vddd, corner.range_bit, "points.txt")
-    text = run_ngspice(folder, deck(corner, CYCLES, codes, wsel, RECORD, script, vvp, cosim=False), "points")
-    currents = read_currents(folder / "points.txt", len(points), text)
+    # Sweep the words as one DC analysis: each point starts from the last, where separate
+    # operating points would each set the circuit up again.
+    script = sweep_script(points, corner.vddd, corner.range_bit, "points.txt")
+    sweep = deck(corner, CYCLES, codes, wsel, RECORD, script, vvp, cosim=False,
+                 nodeset=read_nodeset(folder / "nodes.txt"), drive=sweep_drive(points, corner.vddd))
+    sweep = sweep.replace("* device\n", "VWORD word_index 0 0\n\n* device\n", 1)
+    text = run_ngspice(folder, sweep, "points")
+    stepped = text.count("Starting dynamic gmin stepping")
+    print(f"linearity: {len(points)} words swept, {stepped} sweep points by gmin stepping", file=sys.stderr)
+    currents = read_sweep(folder / "points.txt", len(points), text)
     # Operating points converge to about 1e-4 of a current at the default reltol, so the two
     # decks agree to 2e-4 when their circuits are the same; another mismatch draw of the 213
     # cells moves full scale by about 5e-3.

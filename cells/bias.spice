@@ -43,12 +43,12 @@ XPC4 cascode_feed pmos_gate VDD VDD sg13_lv_pmos w=2u l=4u ; cascode bias feed
 XPCC VC pmos_gate cascode_feed VDD sg13_lv_pmos w=16u l=0.5u ; cascode as on the diode side
 
 * copy the unit cell as the reference
-XREF1 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u m=26 ; the cell's source device: 26 for the nominal 27, which makes up for gate leakage through the filter and the reference source's loss
-XREF2 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u m=26 ; the cell's cascode
+XREF1 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u m=27 ; the cell's source device, 27 for 1.25 uA: with IREF fed from VDD, 26 put full scale 7 % high at ff_hot, 10 uA
+XREF2 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u m=27 ; the cell's cascode
 
 * set the cascode gate
 XCB VC VC cascode_source VSS sg13_lv_nmos w=0.3u l=1u m=2 ; two cascodes at 13 times the cell density: their extra gate voltage grows with temperature like the source device's saturation voltage
-XLA cascode_source ladder VSS rppd w=0.5u l=37u ; about 19 kOhm, sets the source device's drain at the 40 uA range
+XLA cascode_source ladder VSS rppd w=0.5u l=33.5u ; about 17 kOhm: at the 40 uA range it splits the headroom left by the narrowest switch, source 9, between the cascodes at ss_cold and the source devices at ff_hot
 XLB ladder VSS VSS rppd w=0.5u l=140u ; about 72 kOhm more at the 10 uA range
 XLS ladder RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u ; shorts the lower part at the 40 uA range
 

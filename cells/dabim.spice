@@ -21,7 +21,7 @@ XD11 DP11 DN11 GP11 GN11 VDD VSS driver
 XD12 DP12 DN12 GP12 GN12 VDD VSS driver
 
 * calibration path
-XLOAD VDD OP ON RANGE_Q CALEN cal_load
+XLOAD VDD VSS OP ON RANGE_Q CALEN cal_load
 XPRE VDD VSS OP ON PREP PREN VBN CALEN preamp
 XLATCH VDD VSS PREP PREN CLK CALEN CMP latch
 

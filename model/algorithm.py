@@ -179,6 +179,38 @@ def map_all(weights):
     return [map_code(code, weights) for code in range(CODE_MAX + 1)]
 
 
+@dataclass(frozen=True)
+class Cycle:
+    dp: int
+    dn: int
+    calen: int
+    fast: int
+    ready: int
+
+
+def startup_sequence(run, first=FIRST_MEASURED):
+    """Outputs of every cycle from the synchronised reset release up to READY.
+
+    Every source is off while the bias settles. The mid-scale word of the
+    stored weights follows the last search word on the next cycle and holds
+    through the three end steps, so no cycle after the searches turns every
+    source off.
+    """
+    searches = 2 * sum(range(check_first(first), SOURCES))
+    if len(run.trace) != searches:
+        raise ValueError(f"expected {searches} search words, got {len(run.trace)}")
+
+    sequence = [Cycle(0, 0, 1, 1, 0)] * SETTLE_CYCLES
+    sequence += [Cycle(dp, dn, 1, 1, 0) for dp, dn in run.trace]
+
+    # End steps: mid-scale, outputs connected, filter in, then READY
+    dp, dn = map_code(MIDSCALE_CODE, run.weights)
+    for step in range(END_STEPS):
+        sequence += [Cycle(dp, dn, int(step < 1), int(step < 2), 0)] * STEP_CYCLES
+    sequence.append(Cycle(dp, dn, 0, 0, 1))
+    return sequence
+
+
 def current_comparator(currents, offset):
     """Comparator on source currents with an input offset.
 

@@ -79,6 +79,7 @@ module dabim_ctrl #(
 
   // Weights, nominal below J0
   logic [SOURCES-1:0][WEIGHT_BITS-1:0] weight;
+  logic [SOURCES-1:0][WEIGHT_BITS-1:0] weight_map;
   logic [SUM_BITS-1:0]                 weight_sum;
 
   for (genvar j = 0; j < SOURCES; j++) begin : g_weight
@@ -86,13 +87,6 @@ module dabim_ctrl #(
       assign weight[j] = NOMINAL[j*WEIGHT_BITS +: WEIGHT_BITS];
     end else begin : g_measured
       assign weight[j] = measured[j];
-    end
-  end
-
-  always_comb begin
-    weight_sum = '0;
-    for (int j = 0; j < SOURCES; j++) begin
-      weight_sum = weight_sum + SUM_BITS'(weight[j]);
     end
   end
 
@@ -127,14 +121,6 @@ module dabim_ctrl #(
     return word;
   endfunction
 
-  // The code is registered as its starting residue, so that a register
-  // separates the multiplier from the add and subtract chain. In one cone the
-  // two keep ABC's SAT sweeping busy for hours. Mid-scale (code 128) starts at
-  // W itself and is taken from the current weights.
-  logic [SOURCES-1:0] map_word;
-
-  assign map_word = precorrect((phase == OPERATE) ? residue_q : RESIDUE_BITS'(weight_sum), weight);
-
   // Search decision
   logic                   keep;
   logic [SUM_BITS-1:0]    result_sum;
@@ -153,6 +139,33 @@ module dabim_ctrl #(
   assign pair_sum = {1'b0, result_a} + {1'b0, result_sum};
   assign pair_mean = pair_sum[SUM_BITS:1] + SUM_BITS'(pair_sum[0] & pair_sum[1]);
   assign weight_new = (pair_mean > SUM_BITS'({WEIGHT_BITS{1'b1}})) ? '1 : pair_mean[WEIGHT_BITS-1:0];
+
+  // Take the weight of source 12 from the search while it runs. The last
+  // decision stores that weight on the edge that applies the mid-scale word,
+  // and waiting a cycle for it would turn every source off, pull OP and ON to
+  // VDD and collapse every COM node.
+  always_comb begin
+    weight_map = weight;
+    if (phase == SEARCH) begin
+      weight_map[SOURCES-1] = weight_new;
+    end
+  end
+
+  // Sum of the weights
+  always_comb begin
+    weight_sum = '0;
+    for (int j = 0; j < SOURCES; j++) begin
+      weight_sum = weight_sum + SUM_BITS'(weight_map[j]);
+    end
+  end
+
+  // The code is registered as its starting residue, so that a register
+  // separates the multiplier from the add and subtract chain. In one cone the
+  // two keep ABC's SAT sweeping busy for hours. Mid-scale (code 128) starts at
+  // W itself.
+  logic [SOURCES-1:0] map_word;
+
+  assign map_word = precorrect((phase == OPERATE) ? residue_q : RESIDUE_BITS'(weight_sum), weight_map);
 
   // Next state
   phase_t              phase_next;
@@ -262,7 +275,7 @@ module dabim_ctrl #(
         dp_next = SOURCES'(1) << source_next;
         dn_next = kept_next | (SOURCES'(1) << trial_next);
       end
-    end else if (!restart && phase != SETTLE && phase != SEARCH) begin
+    end else if (phase_next != SETTLE) begin
       dp_next = map_word;
       dn_next = ~map_word;
     end

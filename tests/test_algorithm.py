@@ -20,6 +20,7 @@ from model.algorithm import (  # noqa: E402
     sign_add_subtract,
     startup,
     startup_cycles,
+    startup_sequence,
 )
 
 # A fixed table for the known answers below, independent of the product's nominal weights
@@ -84,6 +85,39 @@ def test_search_timing():
     assert run.trace[0] == (1 << 5, 1 << 4)
     for dp, dn in run.trace:
         assert dp & dn == 0
+
+
+def test_startup_goes_straight_to_midscale():
+    comparator = current_comparator([1] * 13, 0)
+    run = startup(comparator, NOMINAL)
+    sequence = startup_sequence(run)
+    assert len(sequence) == startup_cycles() + 1
+    assert [cycle.ready for cycle in sequence].index(1) == startup_cycles()
+
+    # Every source off only while the bias settles
+    settle = algorithm.SETTLE_CYCLES
+    assert all(cycle.dp == cycle.dn == 0 for cycle in sequence[:settle])
+    assert all(cycle.dp | cycle.dn for cycle in sequence[settle:])
+
+    # Mid-scale on the cycle after the last search word
+    search_end = settle + len(run.trace)
+    assert (sequence[search_end - 1].dp, sequence[search_end - 1].dn) == run.trace[-1]
+    midscale = map_code(algorithm.MIDSCALE_CODE, run.weights)
+    assert all((cycle.dp, cycle.dn) == midscale for cycle in sequence[search_end:])
+
+    # CALEN, then FAST fall a step apart
+    calen = [cycle.calen for cycle in sequence].index(0)
+    fast = [cycle.fast for cycle in sequence].index(0)
+    assert (calen - search_end, fast - search_end) == (8, 16)
+
+
+def test_startup_sequence_rejects_a_short_trace():
+    run = startup(current_comparator([1] * 13, 0), NOMINAL)
+    run.trace.pop()
+    with pytest.raises(ValueError):
+        startup_sequence(run)
+    with pytest.raises(ValueError):
+        startup_sequence(startup(current_comparator([1] * 13, 0), NOMINAL), first=6)
 
 
 def test_average_rounding():

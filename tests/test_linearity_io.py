@@ -57,3 +57,93 @@ def test_pwl_bits_msb_first():
     assert "1.0000u 1" in waves[0] and "1.0010u 0" in waves[0]
     assert waves[1].startswith("0.0000u 0")
     assert "1.0010u 1" in waves[1]
+
+
+def test_sweep_read_at_whole_word_indices(tmp_path):
+    # ramp points between words are skipped; the words come back in order
+    path = tmp_path / "points.txt"
+    lines = [f"{k / 8:.4f} {1e-6 * k / 8:.6e} {k / 8:.4f} 0\n" for k in range(17)]
+    path.write_text("".join(lines))
+    assert list(linearity.read_sweep(path, 3, "")) == pytest.approx([0.0, 1e-6, 2e-6])
+
+
+@pytest.mark.parametrize("text", ["0 1e-06 0 0\n1 2e-06 1 0\n",             # a word is missing
+                                  "0 1e-06 0 0\n1 2e-06 1\n2 3e-06 2 0\n",  # a column is missing
+                                  "0 1e-06 0 0\n1 2.5E 1 0\n2 3e-06 2 0\n"])  # cut number
+def test_garbled_sweep_fails(tmp_path, text):
+    path = tmp_path / "points.txt"
+    path.write_text(text)
+    with pytest.raises(SystemExit):
+        linearity.read_sweep(path, 3, "")
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        linearity.read_sweep(tmp_path / "none.txt", 1, "")
+
+
+def test_sweep_falling_back_to_transient_op_fails(tmp_path):
+    path = tmp_path / "points.txt"
+    path.write_text("0 1e-06 0 0\n")
+    with pytest.raises(SystemExit):
+        linearity.read_sweep(path, 1, "Note: Transient op started\n")
+
+
+def pwl_level(source_line, x):
+    pairs = source_line.split("pwl(v(word_index), ")[1].rstrip(")").split(", ")
+    points = [tuple(float(v) for v in pair.split(",")) for pair in pairs]
+    return float(np.interp(x, [p[0] for p in points], [p[1] for p in points]))
+
+
+def test_sweep_drive_holds_each_word_at_its_index():
+    words = [(0b1, 0b10), (0b10, 0b1), (0b10, 0b1), (0b11, 0)]
+    drive = linearity.sweep_drive(words, 1.2)
+    for k, (dp, dn) in enumerate(words):
+        for j in range(2):
+            assert pwl_level(drive[f"dp{j}"], k) == pytest.approx(1.2 * ((dp >> j) & 1))
+            assert pwl_level(drive[f"dn{j}"], k) == pytest.approx(1.2 * ((dn >> j) & 1))
+
+
+def test_sweep_drive_ramps_rising_and_falling_inputs():
+    words = [(0b1, 0), (0, 0b1)]
+    drive = linearity.sweep_drive(words, 1.0)
+    half = linearity.RAMP.index(0.5) + 1
+    # dp0 falls and dn0 rises through half the supply at the same sweep point
+    assert pwl_level(drive["dp0"], half / linearity.STEPS_PER_WORD) == pytest.approx(0.5)
+    assert pwl_level(drive["dn0"], 1 / linearity.STEPS_PER_WORD) == pytest.approx(linearity.RAMP[0])
+    assert pwl_level(drive["dp0"], 1 / linearity.STEPS_PER_WORD) == pytest.approx(1 - linearity.RAMP[0])
+
+
+def test_nodeset_keeps_solved_nodes_and_frees_the_word(tmp_path):
+    path = tmp_path / "nodes.txt"
+    rows = [f"xdut.xbias.n{k} = {0.01 * k:.3e}" for k in range(120)]
+    rows += ["iref = 5.9e-01", "xdut.xd3.dpb = 1.2e+00", "xdut.gp3 = 0.0e+00", "xdut.xarray.com12 = 4.5e-01",
+             "vsensep#branch = -1e-05", "op_dp3 = 1.2e+00"]
+    path.write_text("\n".join(rows) + "\n")
+    voltages = cosim.read_nodeset(path)
+    assert voltages["iref"] == pytest.approx(0.59)
+    assert voltages["xdut.xbias.n7"] == pytest.approx(0.07)
+    for free in ("xdut.xd3.dpb", "xdut.gp3", "xdut.xarray.com12", "vsensep#branch", "op_dp3"):
+        assert free not in voltages
+
+
+@pytest.mark.parametrize("text", ["iref = 0.5\n", "iref = 0.5\n" + "xdut.n1 = 0.5V\n" * 120])
+def test_short_or_garbled_nodeset_fails(tmp_path, text):
+    path = tmp_path / "nodes.txt"
+    path.write_text(text)
+    with pytest.raises(SystemExit):
+        cosim.read_nodeset(path)
+
+
+def test_only_shorted_transistors_are_left_out(tmp_path):
+    source = tmp_path / "in.spice"
+    source.write_text(".subckt array OP VSS\n"
+                      "X1 OP VG mid VSS sg13_lv_nmos w=0.3u l=1u\n"
+                      "X2 VSS VSS VSS VSS sg13_lv_nmos w=0.15u l=5u\n"
+                      "X3 VSS VSS VSS OP sg13_lv_nmos w=0.15u l=5u\n"
+                      "X4 VSS VSS VSS VSS rppd w=0.5u l=10u\n"
+                      ".ends\n")
+    target = tmp_path / "out.spice"
+    assert cosim.netlist_without_dummies(source, target) == 1
+    text = target.read_text()
+    assert "X1 " in text and "X3 " in text and "X4 " in text and "X2 " not in text

@@ -16,7 +16,8 @@ STEPS_PER_U = 1024
 # Full scale of the 40 uA range against the 10 uA range
 RANGE_SCALE = (1, 4)
 
-TRACE_MAX = 2 * sum(range(1, algorithm.SOURCES))
+# Longest start-up, with J0 at 1, and its READY cycle
+SCHEDULE_MAX = algorithm.startup_cycles(1) + 1
 
 
 @dataclass(frozen=True)
@@ -83,6 +84,12 @@ def word(dp, dn):
     return f"{dp << 13 | dn:07x}"
 
 
+def cycle_line(cycle):
+    """One start-up cycle as DP, DN, CALEN, FAST and READY in 29 bits."""
+    bits = (cycle.dp << 13 | cycle.dn) << 3 | cycle.calen << 2 | cycle.fast << 1 | cycle.ready
+    return f"{bits:08x}\n"
+
+
 def write(case, directory):
     """Write the case files that tb_dabim_ctrl reads; return a progress line."""
     directory = Path(directory)
@@ -118,9 +125,10 @@ def write(case, directory):
 
     lines = []
     for run, _ in runs:
-        padded = run.trace + [(0, 0)] * (TRACE_MAX - len(run.trace))
-        lines += [word(dp, dn) + "\n" for dp, dn in padded]
-    (directory / "trace.mem").write_text("".join(lines))
+        sequence = algorithm.startup_sequence(run, case.first)
+        lines += [cycle_line(cycle) for cycle in sequence]
+        lines += ["0" * 8 + "\n"] * (SCHEDULE_MAX - len(sequence))
+    (directory / "schedule.mem").write_text("".join(lines))
 
     top = [run.weights[-1] for run, _ in runs]
     return (f"{case.about}; offsets {offset(case, 0)} and {offset(case, 1)} steps, "

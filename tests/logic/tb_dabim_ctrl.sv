@@ -7,12 +7,11 @@ module tb_dabim_ctrl;
 
   localparam int SOURCES = 13;
   localparam int CODES = 256;
-  localparam int TRACE_MAX = 156;
+  localparam int SCHEDULE_MAX = 197;
   // Edges from a pin change to the first controller response
   localparam int RESET_LATENCY = 2;
   localparam int RANGE_LATENCY = 3;
   localparam int SETTLE_CYCLES = 16;
-  localparam int STEP_CYCLES = 8;
   localparam int REPORT_LIMIT = 20;
 
   logic        CLK = 1'b0;
@@ -39,7 +38,7 @@ module tb_dabim_ctrl;
   logic signed [31:0] currents [2*SOURCES];
   logic        [12:0] weights [2*SOURCES];
   logic        [25:0] codes [2*CODES];
-  logic        [25:0] trace [2*TRACE_MAX];
+  logic        [28:0] schedule [2*SCHEDULE_MAX];
 
   int first_range;
   int startup_cycles;
@@ -98,8 +97,8 @@ module tb_dabim_ctrl;
                                 input logic in_operation);
     logic [12:0] mid_dp;
     logic [12:0] mid_dn;
+    logic [28:0] expected;
     int search_end;
-    int step;
     int ready_cycle;
     int calen_cycle;
     int fast_cycle;
@@ -132,7 +131,7 @@ module tb_dabim_ctrl;
       range_q = (cycle == 0 && latency == RESET_LATENCY) ? 1'bx : range[0];
 
       // Note when each end step begins
-      if (midscale_cycle < 0 && cycle > search_end && {DP, DN} === {mid_dp, mid_dn}) begin
+      if (midscale_cycle < 0 && cycle >= search_end && {DP, DN} === {mid_dp, mid_dn}) begin
         midscale_cycle = cycle;
       end
       if (calen_cycle < 0 && cycle >= SETTLE_CYCLES && CALEN === 1'b0) begin
@@ -145,18 +144,11 @@ module tb_dabim_ctrl;
         ready_cycle = cycle;
       end
 
-      if (cycle < SETTLE_CYCLES) begin
-        expect_cycle(where, '0, '0, 1'b1, 1'b1, 1'b0, range_q);
-      end else if (cycle < search_end) begin
-        expect_cycle(where, trace[range*TRACE_MAX + cycle - SETTLE_CYCLES][25:13],
-                     trace[range*TRACE_MAX + cycle - SETTLE_CYCLES][12:0],
-                     1'b1, 1'b1, 1'b0, range_q);
-      end else if (cycle == search_end) begin
-        // Every source off while the map takes the last weight
-        expect_cycle(where, '0, '0, 1'b1, 1'b1, 1'b0, range_q);
-      end else if (cycle <= startup_cycles) begin
-        step = (cycle - search_end) / STEP_CYCLES;
-        expect_cycle(where, mid_dp, mid_dn, step < 1, step < 2, step >= 3, range_q);
+      // Compare with the model's cycle
+      if (cycle <= startup_cycles) begin
+        expected = schedule[range*SCHEDULE_MAX + cycle];
+        expect_cycle(where, expected[28:16], expected[15:3], expected[2], expected[1], expected[0],
+                     range_q);
       end
       if (ready_cycle >= 0 && cycle > ready_cycle) begin
         break;
@@ -166,6 +158,10 @@ module tb_dabim_ctrl;
     if (!(midscale_cycle >= 0 && midscale_cycle < calen_cycle && calen_cycle < fast_cycle
           && fast_cycle < ready_cycle)) begin
       fail($sformatf("%s, range %0d: end steps out of order", event_name, range));
+    end
+    if (midscale_cycle != search_end) begin
+      fail($sformatf("%s, range %0d: mid-scale at cycle %0d, expected straight after the search at %0d",
+                     event_name, range, midscale_cycle, search_end));
     end
     if (ready_cycle != startup_cycles) begin
       fail($sformatf("%s, range %0d: READY after %0d cycles, expected %0d",
@@ -216,7 +212,7 @@ module tb_dabim_ctrl;
     $readmemh({case_dir, "/currents.mem"}, currents);
     $readmemh({case_dir, "/weights.mem"}, weights);
     $readmemh({case_dir, "/codes.mem"}, codes);
-    $readmemh({case_dir, "/trace.mem"}, trace);
+    $readmemh({case_dir, "/schedule.mem"}, schedule);
     first_range = setup[0];
     startup_cycles = setup[1];
     trace_length = setup[2];

@@ -1,0 +1,31 @@
+# Crossed corners
+
+CROSSED_CONFIG := crossed/crossed.toml
+CROSSED_OUT := build/work/crossed
+CROSSED_BENCHES := bias comparator compliance noise
+CROSSED_SIM = $(SIGNOFF) sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) -j 2 --at full_scale_ua=10,40
+
+# Worst crossing for the linearity run
+CROSSED_LINEARITY_CORNER ?= ss_cold
+CROSSED_LINEARITY_AT ?= --at vdd=1.32 --at vddd=1.32 --at full_scale_ua=40
+CROSSED_LINEARITY_TAG ?= linearity_ss_high_cold_40
+
+.PHONY: crossed crossed-linearity
+
+# Supply and temperature are crossed through --at, the passives through the corners of
+# crossed.toml. The pipe through tee drops the exit status of a missed row on purpose, so
+# that every crossing runs; each keeps its printed figures beside its run folder.
+crossed:
+	@mkdir -p $(CROSSED_OUT)
+	$(CROSSED_SIM) --corner ss_cold --at vdd=1.32 --out $(CROSSED_OUT)/ss_high_cold 2>&1 | tee $(CROSSED_OUT)/ss_high_cold.log
+	$(CROSSED_SIM) --corner ss_cold --at temp=85 --out $(CROSSED_OUT)/ss_low_hot 2>&1 | tee $(CROSSED_OUT)/ss_low_hot.log
+	$(CROSSED_SIM) --corner ff_hot --at vdd=1.08 --out $(CROSSED_OUT)/ff_low_hot 2>&1 | tee $(CROSSED_OUT)/ff_low_hot.log
+	$(CROSSED_SIM) --corner ff_hot --at temp=-20 --out $(CROSSED_OUT)/ff_high_cold 2>&1 | tee $(CROSSED_OUT)/ff_high_cold.log
+	$(CROSSED_SIM) --corner ss_bcs --out $(CROSSED_OUT)/ss_bcs 2>&1 | tee $(CROSSED_OUT)/ss_bcs.log
+	$(CROSSED_SIM) --corner ff_wcs --out $(CROSSED_OUT)/ff_wcs 2>&1 | tee $(CROSSED_OUT)/ff_wcs.log
+
+# The logic supply is a corner parameter that --at vdd leaves alone, so it is set here as well
+crossed-linearity: rtl
+	@mkdir -p $(CROSSED_OUT)
+	$(SIGNOFF) sim $(CROSSED_CONFIG) linearity -j 1 --samples 0 --corner $(CROSSED_LINEARITY_CORNER) \
+		$(CROSSED_LINEARITY_AT) --out $(CROSSED_OUT)/$(CROSSED_LINEARITY_TAG)

@@ -3,7 +3,7 @@
 Each entry gives what failed, the cause and the fix. Figures come from schematic runs at the named corner.
 
 ## Isolation switch drop at the slow corner
-The output isolation PMOS at W = 40 um, L = 0.13 um dropped 37.9 mV at 40 uA, ss_cold, against a 30 mV budget. The cause is its small gate drive (0.6 V against a threshold raised by body effect, the body being at VDD). The width was raised to 60 um (12 fingers), which gives 27.8 mV.
+The output isolation PMOS at W = 40 um, L = 0.13 um dropped 37.9 mV at 40 uA, ss_cold, against a 30 mV budget, and the width was raised to 60 um (12 fingers). The 27.8 mV first recorded for 60 um does not reproduce. Once the compliance deck printed the drop, it found 101.6 mV at ss_cold, 40 uA, output 0.6 V: the minimum-length device has a much higher threshold at the slow corner, where 0.2 um at the same W/L drops 22 mV. The compliance row still passed (0.042 LSB) because the cascodes kept some margin. The switch is now 100 um / 0.3 um and drops 20.1 mV (`compliance`, ss_cold, 40 uA).
 
 ## Sub-cell source stacks broken in the sign-off netlist
 `lsb_source` selects its stack height with `.if (k == N)` blocks. The sign-off command rewrites a schematic netlist with its dot cards ahead of the devices, so every branch's devices landed outside the conditions and ngspice stopped with "device already exists". The cell is now given to the sign-off command as a netlist that is included as written (`[[cell]] netlist`). A version with one fixed stack of eight was tried first: it coarsened sources 0 to 4 to steps of 0.5 u, cut the spare redundancy of sources 5 and 6 to 0.70 LSB and moved J0 to 7, so it was dropped.
@@ -46,8 +46,44 @@ Results echoed to the terminal after each operating point were cut by ngspice's 
 ## Lowest calibration voltage taken from switching glitches
 The first version of `cal_lowest_v` took the lowest OP or ON voltage anywhere in calibration and found 0.51 V at tt, a glitch at a switching edge, and then 0.69 V after the outputs had already connected. It now samples OP and ON just before each falling clock edge, where the latch decides, up to the last decision with CALEN high: 0.888 V at tt, 10 uA.
 
-## Isolation switch leakage in calibration (open)
-At ff_hot with CALEN high, each output isolation PMOS (60 um / 0.13 um, gate at VDD) carries about 101 nA out of OP or ON when that node sits 5 mV below VDD and the output at 0.7 V, which is 2.6 LSB of the 10 uA range; at VDD - 0.4 V it falls to 0.2 nA. The comparator block bench found it with a probe of the switch alone. During a search both nodes sit near the same voltage, so most of it is common, but it depends steeply on the node voltage, and the self-measured weights at ff_hot, 10 uA, are 0.175 LSB rms off against 0.009 at tt. Not fixed yet; a longer channel or a switch whose gate is driven above its source in calibration are the candidates.
+## Weight error at ff_hot from an output offset
+`weight_error_rms_lsb` was 0.175 LSB at ff_hot, 10 uA, against 0.009 LSB at tt, and was first blamed on the isolation PMOS, which leaked about 101 nA out of OP or ON at ff_hot with the node 5 mV below VDD. That leakage is nearly the same on both nodes and cancels at the comparator's balance. The cause was 4.2 nA leaking from the open `cal_load` switches into OP and ON in operation. The bench counts it in every single-source current, and across 13 sources scaled to full scale it made 0.17 LSB rms, while subtracting the code-0 current gives 0.006 LSB. Narrower, longer segment switches (2 um / 1 um) and the idle capacitor plate held at VSS cut the offset to 0.40 nA, and the weight error to 0.014 LSB (`linearity`, ff_hot, 10 uA, no mismatch, schematic). The longer isolation switch also leaks less, 32 nA against 101 nA at ff_hot (`comparator`).
+
+## Node time constant below 50 ns
+With the array side taken from the schematic estimate and the real isolation switch in the bench, the comparator bench found 0.50 pF to 0.54 pF on OP, so 30 ns to 32 ns at tt. The bench's earlier 0.7 pF stand-in had hidden it. A 0.52 pF MIM per side in `cal_load` and a 3.2 pF capacitor for the 40 uA range give 54 ns to 78 ns at every corner in both ranges (`comparator`, schematic array estimate). The bench now carries the array itself, extracted.
+
+## Capacitor switch too weak at the cold corner
+A 2 um / 0.3 um PMOS in series with the 40 uA capacitor measured 10 kOhm at ss_cold with the node 0.4 V down, and the time constant reached 90 ns. At 12 um / 0.3 um (1.7 kOhm) it is 78.2 ns (`comparator`, ss_cold, 40 uA).
+
+## Full scale 7 % high at ff_hot
+With the full-scale row in place, `compliance` at ff_hot, 10 uA gave 7.13 % against 5 %. The reference stack of 26 cells had been centred on the bias bench, whose IREF resistor went to ground, while the chip and the whole-circuit benches feed IREF from VDD. A stack of 27 gives -3.7 % to +3.4 % at every corner in both ranges (`compliance`, schematic).
+
+## Cascode margin of source 9 at ss_cold
+Source 9's cascode kept 34 mV at ss_cold, 40 uA, and still 44.6 mV after the isolation fix, against a 50 mV budget. Its switch (0.5 um for 14 cells) runs out of gate drive, and COM stays 0.67 V below the switch gate whatever the output does. The 40 uA ladder resistor went from about 19 kOhm to about 17 kOhm, which leaves 54 mV on source 9's cascode at ss_cold and 54 mV on the source devices at ff_hot (`compliance`, schematic).
 
 ## Full-scale goal that the sign-off could not read
 The compliance deck prints `fs_error_pct`, and a goal in the sign-off configuration was meant to hold it to 5 %. The whole CI run in a clean clone ended in SIGNOFF FAIL on that goal alone: a goal reads only row figures, and this one was not measured. The goal was removed and the check is on the open list until it has a gate of its own. Every specification row in that run was met or on the open list, and both planted faults were caught.
+
+## Metal1 minimum area at the shared heads of the array
+The first DRC of the drawn array (`signoff run signoff/array.toml`) gave 546 M1.d violations. Where the source device's drain and the cascode's source share a 0.3 um head, the kit PCell's pad is 0.16 um by 0.26 um (0.042 um2), and the via landings were 0.063 um2. Every head pad and Via1 landing now reaches 0.15 um further down, to about 0.095 um2.
+
+## Dummy gate contacts close to the row below
+DRC of the array gave 20 Gat.b violations. The dummies tie their gates to VSS through a poly contact under the tie's metal, and centred on the tie that poly came 0.135 um from the VC contact of the row below. The contact moved up by 45 nm.
+
+## Switch gate via against the COM via
+DRC of the array gave 32 M2.b violations, because the Metal2 of each switch gate via came within 0.185 um of the pair's COM via. The gate via moved up by 0.15 um.
+
+## OP and ON buses unequal
+The first extraction of the array gave 25.5 fF of wiring on OP and 28.6 fF on ON, 12 % apart against a 5 % budget. The ON riser was longer, the risers were not symmetric about the COM head, and the ring lay 0.6 um above the ON bus. Both risers now run past both buses, symmetric about the COM head, and the ring is 1.5 um away. The wiring differs by 2.7 % and the node capacitance by 1.9 % (`array_loads`, extracted).
+
+## COM lines coupled in the channel
+COM12 coupled 27.7 fF to COM11, whose channel line ran beside it across the whole array at minimum spacing, and COM12 carried 75.5 fF of wiring. The switch pairs moved over the middle of the array, and the long lines of sources 10 to 12 now keep 1 um from their neighbours. COM12 carries 58.0 fF of wiring.
+
+## VG and VC coupling raised the output noise
+In every row of the first drawing VG and VC ran side by side 0.18 um apart and coupled 0.59 pF. The whole-circuit `noise` bench (tt, 40 uA) gave 3.02 pA/rtHz with the extracted array against 2.79 pA/rtHz with the schematic, and removing only the VG to VC capacitors from the extracted netlist brought back 2.79. A VSS line now runs between them. The coupling is 46 fF and the noise 2.75 pA/rtHz against 2.74. The row pitch grew from 1.89 um to 2.28 um and the array from 7227 um2 to 8431 um2.
+
+## Every source off for one cycle after the search
+In the start-up record of the linearity bench (ss_cold, 10 uA, schematic), OP and ON rose to VDD between 156.5 us and 157.5 us, and every COM node collapsed before the mid-scale step. The controller mapped mid-scale from the stored weights, and the weight of source 12 is stored on the edge of the last decision, so it held both switch gates of every source low for one cycle while it waited. This served no purpose. The map now takes that weight straight from the search, so the mid-scale word follows the last search word on the next edge, and the start-up length is unchanged at 176 cycles. The logic bench checks every start-up cycle against the model. In the linearity run at ss, 1.32 V, -20 C, 40 uA, OP and ON now go from 0.992 V straight to 0.983 V.
+
+## Isolation switch at the high supply and the cold end
+At ss, 1.32 V, -20 C and 40 uA (`make crossed`, schematic), the compliance deck gave a full-scale change of 30.3 LSB against 0.5 LSB. With IOUTP at 0.6 V, the isolation PMOS (60 um / 0.13 um, gate at 0 V, n-well at VDD) sees 0.72 V between source and well. Its threshold rises to 0.602 V against 0.600 V of gate drive, so it dropped 0.46 V and left OP at 0.14 V, where the cells leave saturation. At 1.08 V it drops 0.10 V. The repaired switch of the isolation-leakage fix gives 0.140 LSB with a 40 mV drop at the same crossing, and the crossing is now a row of the project's own configuration.

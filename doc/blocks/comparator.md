@@ -1,27 +1,43 @@
-# Calibration load, preamplifier and latch
+# Calibration load, isolation switches, preamplifier and latch
 
-During start-up the array's switch drains OP and ON are cut off from the outputs and pulled up to VDD through a resistor pair in `cal_load`. A two-stage resistor-loaded NMOS preamplifier (`preamp`) amplifies the difference, and a StrongARM latch with a set and reset latch (`latch`) turns it into CMP once a clock cycle. CMP is high when V(OP) > V(ON), that is when OP carries the smaller current. After calibration CALEN and EN fall, the resistors are disconnected and the comparator draws no current apart from leakage.
+During start-up the array's switch drains OP and ON are cut off from the outputs by the isolation switches (`out_switch`) and pulled up to VDD through a resistor pair in `cal_load`. A two-stage resistor-loaded NMOS preamplifier (`preamp`) amplifies the difference, and a StrongARM latch with a set and reset latch (`latch`) turns it into CMP once a clock cycle. CMP is high when V(OP) > V(ON), that is when OP carries the smaller current. After calibration CALEN and EN fall, the resistors are disconnected, the isolation switches close and the comparator draws no current apart from leakage.
 
-All figures below come from the schematic netlists, simulated with `signoff sim` on the comparator testbench (`benches/comparator.sp`) at the corners of the project's limits file. ngspice devices are silent in transient, so the offsets are noise-free and the noise is an estimate from `.noise`.
+All figures below come from the schematic netlists, simulated with `signoff sim` on the comparator testbench (`benches/comparator.sp`) at the corners of the project's limits file, unless another bench is named. ngspice devices are silent in transient, so the offsets are noise-free and the noise is an estimate from `.noise`.
 
 ## Calibration load
 
 | Port | Function |
 |---|---|
 | VDD | supply, also the top of the resistors |
+| VSS | ground of the switch logic, the resistor bodies and the capacitors |
 | OP, ON | array switch drains |
 | RANGE | 0 for the 10 uA range, VDD for 40 uA |
 | CALEN | VDD connects the resistors |
 
-Each side has four equal segments, each an rppd resistor (w=0.5u l=112u) from a PMOS switch (w=4u l=0.5u) at VDD. One segment, 59.5 kOhm at tt, is connected while CALEN is high. The other three join it when RANGE is high as well, which gives 14.9 kOhm. One LSB is then 2.33 mV at the comparator in both ranges at tt (2.13 mV at ff_hot, 2.54 mV at ss_cold).
+Each side has four equal segments, each an rppd resistor (w=0.5u l=102u) from a PMOS switch (w=2u l=1u) at VDD. One segment, 59.4 kOhm at tt, is connected while CALEN is high. The other three join it when RANGE is high as well, which gives 14.8 kOhm. One LSB is then 2.33 mV at the comparator in both ranges at tt (2.21 mV at ff_hot, 2.52 mV at ss_cold).
 
-The resistance was set by the drop rather than by the LSB voltage. A current of 0.49 of full scale plus 10 % must drop at most 0.35 V at ss_cold, with rppd at wcs and -20 C, switch included. The 63 kOhm that an LSB of 2.47 mV asks for drops 0.365 V there, and 59.5 kOhm drops 0.347 V (0.349 V in the worst of ten mismatch samples).
+The resistance was set by the drop rather than by the LSB voltage. A current of 0.49 of full scale plus 10 % must drop at most 0.35 V at ss_cold, with rppd at wcs and -20 C, switch included. The 63 kOhm that an LSB of 2.47 mV asks for drops 0.365 V there, and 59.4 kOhm drops 0.345 V.
 
-In the 40 uA range a MIM capacitor of 2.5 pF (w=l=41u) is switched onto each side by a PMOS (w=1u l=0.3u), so that the node time constant stays in the same 50 ns to 80 ns window as in the 10 uA range. A thin-oxide MOS capacitor of that size would leak about 0.7 uA through its gate at ff_hot, so it is not used. While the capacitor is not in use, a small PMOS ties its plate to VDD. A floating plate stalled the operating point at ss_cold and would drift on silicon.
+The segment switches are long and narrow because their leakage, once they are open, flows into OP and ON in operation and adds to the output current of every code. At W/L of 2 each leaks about 0.3 nA at ff_hot and makes about 7 kOhm of its segment at ss_cold, and the resistor is shortened to keep the segment at 59.4 kOhm.
 
-The block has no VSS pin. Its switch logic (an inverter for CALEN and a NAND of CALEN and RANGE) and the resistor bodies use the global ground, so you must connect node 0 to VSS in the layout.
+Each side carries a MIM capacitor of 0.52 pF (w=l=18.5u), which brings the node in calibration to about 1.05 pF together with the array, the isolation switch and the preamplifier (see Node time constant). In the 40 uA range a second MIM capacitor of 3.2 pF (w=l=46u), three times the node, is switched onto each side by a PMOS (w=12u l=0.3u, 1.7 kOhm at ss_cold), so that both ranges share one time constant. A thin-oxide MOS capacitor of that size would leak about 0.7 uA through its gate at ff_hot, so it is not used.
 
-With CALEN low every switch is open. The leakage of the open switches then reaches 4.5 nA per side at ff_hot (0.12 LSB in the 10 uA range). It is nearly the same on both sides, and the differential part is 0.0017 LSB with OP at 0.6 V and ON at 0.8 V.
+While the 3.2 pF capacitor is not in use, a small NMOS holds its plate at VSS. A floating plate stalled the operating point at ss_cold and would drift on silicon. With the plate at VSS, the capacitor switch has its gate at least 0.5 V above its source in operation and leaks nothing into the output.
+
+With CALEN low every switch is open. The leakage of the open load then reaches 1.3 nA per side at ff_hot with OP at 0.6 V (0.03 LSB of the 10 uA range), and its differential part is 0.001 LSB with OP at 0.6 V and ON at 0.8 V. In the whole circuit the output current at code 0 is -0.40 nA (`linearity`, ff_hot, 10 uA, no mismatch).
+
+## Output isolation switches
+
+| Port | Function |
+|---|---|
+| OP, ON | array switch drains |
+| IOUTP, IOUTN | outputs |
+| CALEN | VDD opens both switches |
+| VDD | body |
+
+Each output has one PMOS (w=100u l=0.3u, 20 fingers) from OP to IOUTP and from ON to IOUTN, with its gate at CALEN. With the whole array on one output it drops 20 mV at ss_cold and 40 uA with the output at 0.6 V (`compliance`), within the 30 mV budget of the headroom. The first cut used the minimum length of 0.13 um with a W/L of 460 and dropped 102 mV there, because the shortest device has the highest threshold at the slow corner. At 0.2 um the same W/L drops 22 mV.
+
+While CALEN is high the gate sits at VDD and the switch leaks from OP or ON into the output whenever that node is near VDD: 32 nA at ff_hot with the node 5 mV below VDD (0.83 LSB of the 10 uA range) and 0.3 nA with it 0.4 V below. Both nodes carry the same leakage at the same voltage, so it cancels where the comparator balances, and only its mismatch, a few percent of it, reaches a weight. Beyond 0.3 um the leakage for a given drop no longer falls, since it then scales with W/L alone.
 
 ## Preamplifier
 
@@ -62,9 +78,11 @@ Three details keep the latch offset at about 1 mV rms, small against the preampl
 
 ## Testbench
 
-The testbench connects `cal_load`, `preamp` and `latch` as in the DAC, with 0.7 pF on OP and ON for the array drains, the isolation switches and wiring. With the preamplifier and the load, the nodes carry about 1.1 pF. CLK, EN, CALEN and RANGE come through 1 kOhm with 1 ns edges, VBN comes from 2 uA into a 2u/1u diode, and CMP is loaded with 5 fF. The array is modelled by two current sources with 100 MOhm in parallel.
+The testbench connects `cal_load`, `preamp`, `latch` and `out_switch` as in the DAC, with the outputs on the TIA input model (0.7 V behind 1 kOhm, with 5 pF). The array's side of OP and ON is the schematic estimate, 60 fF of bus wiring and the drains of the 13 switch pairs with their sources off, in the subcircuit `array_side`. Once the array is extracted, replace that subcircuit with the extracted capacitance of the OP and ON buses and run the bench again. CLK, EN, CALEN and RANGE come through 1 kOhm with 1 ns edges, VBN comes from 2 uA into a 2u/1u diode, and CMP is loaded with 5 fF. The array currents are two current sources with 100 MOhm in parallel.
 
 The testbench first measures the load resistance, then sets the common current so that OP and ON sit 0.4 V below VDD. A differential ramp of 10 mV over 100 cycles is then applied (0.1 mV a decision), the common current is moved to put the nodes 5 mV below VDD, and the ramp is repeated. The offset is the mean of V(OP) - V(ON) at the two decisions around the point where CMP changes. The testbench fails if CMP was high before a ramp, changed more than once in a ramp, or stayed high with EN low.
+
+A separate `out_switch` instance, with CALEN high, holds one node at VDD - 5 mV and the other at VDD - 0.4 V, its outputs at 0.7 V, and gives the leakage of the open isolation switch. The node capacitance is the imaginary part of the node's admittance at 1 MHz. In the 40 uA range the testbench takes it once more with RANGE low, so that it prints the node without the 3.2 pF capacitor in both ranges.
 
 | Figure | Meaning |
 |---|---|
@@ -72,12 +90,24 @@ The testbench first measures the load resistance, then sets the common current s
 | gain_low, gain_high | preamplifier gain between 30 % and 70 % of each ramp |
 | supply_on_ua | comparator supply current, larger of the two ramps, uA |
 | supply_off_na | comparator supply current with EN low, nA |
-| leak_na, leak_diff_lsb | leakage into each side with CALEN low, and its difference in LSB, with OP at 0.6 V and ON at 0.8 V |
+| leak_na, leak_diff_lsb | leakage of the open load into each side, and its difference in LSB, with OP at 0.6 V and ON at 0.8 V |
+| iso_leak_high_na, iso_leak_low_na | leakage of an open isolation switch out of a node at VDD - 5 mV and VDD - 0.4 V, nA |
+| iso_leak_high_lsb | the first of them in LSB of the range |
 | drop_v | largest drop across a side for 0.539 of full scale, switch included, V |
 | rc_low_ns, rc_high_ns | node time constant from the -3 dB frequency of V(OP), ns |
+| range_cap_low_pf, range_cap_high_pf | node capacitance in the range at hand, pF |
+| node_cap_low_pf, node_cap_high_pf | node capacitance without the 3.2 pF capacitor, pF |
 | noise_low_uv, noise_high_uv | input-referred noise estimate, uV rms |
 
-The testbench reads `full_scale_ua` (10 if you leave it out) and sets RANGE from it. Run it as follows:
+The testbench reads `full_scale_ua` (10 if you leave it out) and sets RANGE from it. Its bench entry is
+
+```toml
+[[bench]]
+name = "comparator"
+deck = "benches/comparator.sp"
+```
+
+and you run it as follows:
 
 ```
 signoff sim signoff/dabim.toml comparator --corner ss_cold --at full_scale_ua=40
@@ -88,20 +118,30 @@ A run takes 70 s to 100 s of CPU time on one thread, depending on the load of th
 
 ## Results
 
-Without mismatch, from the schematic:
+Without mismatch, from the schematic, with the array side of the node from the schematic estimate:
 
-| Corner | Range | offset_low_mv | offset_high_mv | gain_low | gain_high | supply_on_ua | supply_off_na | drop_v | rc_low_ns | rc_high_ns |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10 uA | -0.008 | -0.008 | 8.61 | 9.31 | 6.36 | 0.81 | 0.318 | 65.1 | 67.0 |
-| tt | 40 uA | -0.006 | -0.006 | 8.61 | 9.31 | 6.36 | 0.81 | 0.317 | 63.9 | 59.7 |
-| ss_cold | 10 uA | -0.008 | -0.009 | 11.27 | 12.51 | 5.55 | 0.48 | 0.347 | 70.3 | 72.4 |
-| ss_cold | 40 uA | -0.007 | -0.007 | 11.27 | 12.51 | 5.55 | 0.48 | 0.346 | 76.9 | 70.1 |
-| ff_hot | 10 uA | -0.007 | -0.008 | 5.84 | 5.33 | 7.54 | 16.4 | 0.290 | 60.1 | 67.2 |
-| ff_hot | 40 uA | -0.005 | -0.005 | 5.85 | 5.31 | 7.54 | 16.4 | 0.289 | 52.7 | 52.0 |
+| Corner | Range | offset_low_mv | offset_high_mv | gain_low | gain_high | supply_on_ua | supply_off_na | drop_v |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10 uA | -0.007 | -0.008 | 8.61 | 9.31 | 6.36 | 0.86 | 0.317 |
+| tt | 40 uA | -0.007 | -0.007 | 8.61 | 9.31 | 6.36 | 0.86 | 0.317 |
+| ss_cold | 10 uA | -0.008 | -0.009 | 11.27 | 12.51 | 5.55 | 0.53 | 0.345 |
+| ss_cold | 40 uA | -0.008 | -0.008 | 11.27 | 12.51 | 5.55 | 0.53 | 0.344 |
+| ff_hot | 10 uA | -0.006 | -0.007 | 5.86 | 5.41 | 7.54 | 16.5 | 0.294 |
+| ff_hot | 40 uA | -0.005 | -0.005 | 5.87 | 5.33 | 7.54 | 16.5 | 0.292 |
 
 The offset resolution is 0.05 mV, so the nominal offsets are zero within it.
 
-With mismatch, samples 1 to 10, rms over the samples (mean in brackets), from the schematic:
+Leakage, same runs:
+
+| Corner | leak_na | leak_diff_lsb, 10 uA | iso_leak_high_na | iso_leak_low_na | iso_leak_high_lsb, 10 uA |
+|---|---|---|---|---|---|
+| tt | 0.011 | 0.0001 | 0.38 | 0.013 | 0.010 |
+| ss_cold | 0.011 | 0.0001 | 0.0035 | 0.0017 | 0.0001 |
+| ff_hot | 1.33 | 0.0011 | 32.4 | 0.32 | 0.83 |
+
+Before the repairs of the load and the isolation switches, the same bench gave 4.5 nA for leak_na and 101 nA for iso_leak_high_na at ff_hot.
+
+With mismatch, samples 1 to 10, rms over the samples (mean in brackets), from the schematic. These runs were made before the calibration load and the isolation switches took their present sizes and have not been repeated. The preamplifier and the latch, which set the offset, have not changed.
 
 | Corner | Range | offset_low_mv | offset_high_mv | Budget, mV rms |
 |---|---|---|---|---|
@@ -124,15 +164,30 @@ Without mismatch:
 
 | Corner | Range | noise_low_uv | noise_high_uv |
 |---|---|---|---|
-| tt | 10 uA | 135 | 126 |
-| tt | 40 uA | 127 | 118 |
-| ss_cold | 10 uA | 113 | 105 |
-| ss_cold | 40 uA | 105 | 96 |
-| ff_hot | 10 uA | 172 | 176 |
-| ff_hot | 40 uA | 166 | 172 |
+| tt | 10 uA | 137 | 128 |
+| tt | 40 uA | 125 | 116 |
+| ss_cold | 10 uA | 116 | 107 |
+| ss_cold | 40 uA | 103 | 94 |
+| ff_hot | 10 uA | 175 | 177 |
+| ff_hot | 40 uA | 164 | 171 |
 
-The shot noise of the array sources is not in these figures, because the testbench currents are ideal. If the sources are in weak inversion, it adds q I R / (2 C) per side, about 240 uV rms differential with 0.4 V across the resistors and 1.1 pF in the 10 uA range, and about 125 uV in the 40 uA range with its MIM capacitors. Added in quadrature to the figures above, this gives 280 uV at tt and 300 uV at ff_hot in the 10 uA range. With mismatch the figures rise by up to 7 %. The latch adds its own noise, divided by the preamplifier gain, which is not estimated here.
+The shot noise of the array sources is not in these figures, because the testbench currents are ideal. If the sources are in weak inversion, it adds q I R / (2 C) per side, about 240 uV rms differential with 0.4 V across the resistors and 1.05 pF in the 10 uA range, and about 120 uV in the 40 uA range with its 3.2 pF capacitors. Added in quadrature to the figures above, this gives 280 uV at tt and 300 uV at ff_hot in the 10 uA range. With mismatch the figures rise by up to 7 %. The latch adds its own noise, divided by the preamplifier gain, which is not estimated here.
 
 ## Node time constant
 
-The time constant depends on the capacitance of the array and the isolation switches, which is outside these blocks. At tt, 59.5 kOhm keeps it between 50 ns and 80 ns for a total node capacitance from 0.84 pF to 1.34 pF. With rppd at bcs (ff_hot) the lower end rises to 0.92 pF, and with rppd at wcs (ss_cold) the upper end falls to 1.23 pF.
+The node time constant sets how far each trial settles before the latch decides and how much noise the node passes. It must stay between 50 ns and 80 ns at every corner in both ranges. With the resistance fixed by the drop, this holds the node, everything on OP or ON except the 3.2 pF capacitor, between 0.95 pF and 1.15 pF, and the capacitor at about three times the node.
+
+On the schematic the array, the isolation switch, the preamplifier and the load without its capacitors make about 0.52 pF at tt. The 0.52 pF MIM capacitor of the load brings this to the window:
+
+| Corner | Range | node_cap_low_pf | node_cap_high_pf | range_cap_low_pf | range_cap_high_pf | rc_low_ns | rc_high_ns |
+|---|---|---|---|---|---|---|---|
+| tt | 10 uA | 1.035 | 1.071 | 1.035 | 1.071 | 61.5 | 63.4 |
+| tt | 40 uA | 1.035 | 1.071 | 4.25 | 4.29 | 64.8 | 63.9 |
+| ss_cold | 10 uA | 1.074 | 1.111 | 1.074 | 1.111 | 69.4 | 71.4 |
+| ss_cold | 40 uA | 1.074 | 1.111 | 4.60 | 4.64 | 78.2 | 75.1 |
+| ff_hot | 10 uA | 0.999 | 1.112 | 0.999 | 1.112 | 54.7 | 58.4 |
+| ff_hot | 40 uA | 0.999 | 1.112 | 3.90 | 4.02 | 54.2 | 54.7 |
+
+The array side in these runs is the schematic estimate, 60 fF of bus and the switch drains, 69 fF at tt in all, not an extraction. Run the bench again with the extracted array. The bus budget of the array is 0.3 pF, about 0.23 pF more than the estimate, so if the extracted bus comes out near its budget, shrink the load's capacitor by the difference (w=l=14u gives 0.30 pF). The corners pull both ways at once: at ff_hot rppd and MIM are both at bcs, at ss_cold both at wcs, which is why the window is used from 54 ns to 78 ns.
+
+The time constant from the -3 dB frequency stays within 6 % of the product of the load resistance and the node capacitance. In the 40 uA range the capacitor switch, 0.9 kOhm at tt and 1.7 kOhm at ss_cold in series with the 3.2 pF, makes most of the difference. When a source is on, its COM line also joins the node through its switch, about 0.2 pF for source 12, which these runs leave out.
