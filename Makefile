@@ -19,7 +19,7 @@ array:
 	$(PYTHON) model/write_array.py $(CELL_SPREAD_PCT) $(if $(LSB_RATIOS),--ratios $(LSB_RATIOS))
 
 # main job: the whole circuit at the typical corner, both ranges
-typical: rtl
+typical: rtl layout
 	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --at full_scale_ua=10,40 --samples 0
 
 # unit cell spread for the sizing: ss_cold, 10 uA range, three seeds

@@ -79,7 +79,7 @@ def pwl_bits(values, width, period=PERIOD_US, vhigh=1.2, start=0.0):
     return waves
 
 
-def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=True, max_step_ns=100,
+def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=True, max_step_ns=40,
          nodeset=None, drive=None):
     """Text of the whole-circuit deck.
 
@@ -262,14 +262,15 @@ def run_ngspice(folder, deck_text, name):
 
 
 def run_transient(folder, make_deck, name):
-    """Run a co-simulated transient; after a time step too small, once more with a 20 ns step limit.
+    """Run a co-simulated transient at a 40 ns step limit; after a time step too small, once more at 20 ns.
 
-    The start-up transient at 100 ns steps has stopped once in a few runs right after a latch
-    decision, always with the cause unrecorded; the same deck at 20 ns runs through, at
-    about twice the CPU time.
+    At a 100 ns limit about one start-up in three stopped at a rising clock edge: Newton
+    failed at every step size from the edge, with no node or device named or with the
+    first node, iref, at NaN. At 40 ns it ran through at ss_cold in both runs made and took
+    fewer iterations than at 100 ns, because fewer steps are rejected for truncation error.
     """
     try:
-        return run_ngspice(folder, make_deck(100), name)
+        return run_ngspice(folder, make_deck(40), name)
     except StepTooSmall as stop:
         print(f"{name}: {stop}; running again with a 20 ns step limit", file=sys.stderr)
     try:

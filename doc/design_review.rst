@@ -23,8 +23,8 @@ this repository, or says plainly that it is not covered yet.
        decisions into the same RTL and takes every code's switch word from the replay. Compliance
        and noise decks hold the drivers at the all-OP word.
      - ``linearity`` fails when a replayed weight differs from the co-simulation's readout.
-       ``compliance`` prints ``fs_error_pct`` (0.04 % at ss_cold, 40 uA), but nothing holds it to
-       5 % yet: a sign-off goal reads only row figures. Listed as open.
+       The row ``full_scale`` of the project's configuration holds ``compliance.fs_error_pct`` to
+       5 % at every corner in both ranges.
    * - R2
      - The NMOS preamp loses its gain with inputs near VDD or, at ss_cold, near VDD - 0.4 V, so the
        latch offset reaches the input undivided.
@@ -104,4 +104,62 @@ this repository, or says plainly that it is not covered yet.
      - serious
      - A configuration of kind analog for the drawn array, with its DRC, LVS and a planted layout
        fault, and the benches use the netlist extracted from that layout.
-     - Not built yet: the array is not drawn. Listed as open in the pending list.
+     - ``signoff/array.toml``: DRC, LVS, ``array_compliance`` and the layout budgets; the planted
+       fault ``layout_cell_on_neighbour_line`` is caught by LVS. ``signoff/dabim.toml`` gives the
+       array its layout, so every whole-circuit bench simulates the extracted array.
+   * - L1
+     - Full-height columns of one source each cannot hold 105, 53, 27, 14 and 7 cells with mirror
+       symmetry, so four sources miss a common centroid.
+     - serious
+     - Columns of 13 rows for the bulk of sources 10 to 12, mirrored, and the rest in a
+       common-centroid block at the centre, with the residual offsets stated.
+     - ``layout/draw_array.py`` prints the centroid offsets; LVS of ``signoff/array.toml``; the
+       ``dnl`` and ``inl`` rows on the extracted array.
+   * - L2
+     - A fixed 2.5 pF at 40 uA cannot keep the node time constant within 50 ns to 80 ns in both
+       ranges at every corner.
+     - serious
+     - The node held within 0.95 pF to 1.15 pF, with a 0.52 pF MIM a side in ``cal_load``, and a
+       3.2 pF capacitor at 40 uA, about three times the node.
+     - ``comparator`` prints ``node_cap_low_pf``, ``node_cap_high_pf`` and both time constants,
+       with the extracted array on the node.
+   * - L3
+     - CI already took 60 minutes against 30, and the extracted array adds about a quarter more
+       devices.
+     - serious
+     - The operating points run as one DC sweep started from the solved all-OP point, the
+       transient at a 40 ns step limit, shorted dummies left out of the simulated netlist, and the
+       readout moved up to just after READY.
+     - The run-time table of the README, from the CI run of record. One linearity run at ss_cold
+       still takes about 7 CPU minutes against 4, see the design failures.
+   * - C1
+     - ``cal_load`` used the global ground for its logic and resistor bodies and had no VSS pin.
+     - minor
+     - VSS pin added; no global node is left in the block.
+     - LVS-ready netlist; every bench instantiates it with VSS.
+   * - C2
+     - The isolation PMOS leaked about 101 nA at ff_hot in calibration and dropped 101.6 mV at
+       ss_cold, 40 uA, where 30 mV was budgeted.
+     - serious
+     - 100 um / 0.3 um switch: 20 mV drop and 32 nA leakage. The weight error at ff_hot came from
+       the open ``cal_load`` switches and was cut with longer segment switches.
+     - ``compliance`` prints ``iso_drop_mv``; ``comparator`` prints the leakage; ``weight_error``
+       row at ff_hot.
+   * - C3
+     - The cascode margin was read in the bias bench with the drain at 0.45 V, not in the circuit.
+     - minor
+     - ``compliance`` prints the lowest COM voltage and the margins of replica cells at every COM
+       line with the output at 0.6 V; the 40 uA ladder resistor went to about 17 kOhm.
+     - ``compliance`` at every corner (``margin_cascode_least_mv`` 54 mV at ss_cold, 40 uA).
+   * - C4
+     - Every source was off for one cycle between the last search and mid-scale, which sent OP to
+       VDD and collapsed every COM node.
+     - minor
+     - The map takes source 12's weight straight from the search.
+     - The logic bench compares every start-up cycle with the model.
+   * - C5
+     - At ss, 1.32 V, -20 C and 40 uA the first isolation switch left OP at 0.14 V, 30.3 LSB of
+       full-scale change.
+     - serious
+     - The repaired isolation switch.
+     - Row ``compliance_high_supply`` of the project's configuration.
