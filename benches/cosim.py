@@ -80,14 +80,13 @@ def pwl_bits(values, width, period=PERIOD_US, vhigh=1.2, start=0.0):
 
 
 def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=True, max_step_ns=40,
-         nodeset=None, drive=None):
+         nodeset=None):
     """Text of the whole-circuit deck.
 
     codes and wsel give the pin values a cycle, changed on the falling edges. Without
     cosim the controller is left out and its outputs come from the VOP_* sources alone,
     for operating points; the device netlist is the same, so the mismatch draws are too.
-    nodeset maps node names to starting voltages for the operating points, and drive
-    maps a driven pin to the source line that replaces its DC source.
+    nodeset maps node names to starting voltages for the operating points.
     """
     v = corner.vddd
     netlist = corner.folder / "netlist.spice"
@@ -124,7 +123,7 @@ def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=Tr
             lines += nodeset_cards(nodeset)
         lines += ["* controller outputs held by DC sources through 1 kOhm"]
         for n in DRIVEN:
-            lines += [(drive or {}).get(n, f"VOP_{n} op_{n} 0 0"), f"R_{n} op_{n} {n} 1k"]
+            lines += [f"VOP_{n} op_{n} 0 0", f"R_{n} op_{n} {n} 1k"]
         lines.append("")
     else:
         lines += ["* controller",
@@ -214,12 +213,12 @@ def read_nodeset(path):
 
 
 def nodeset_cards(voltages, per_card=40):
-    """Nodeset cards that start the operating points from a solved one.
+    """Nodeset cards that start every operating point from a solved one.
 
     The kit's MOS models have no voltage limiting, so Newton from the default start
     (every node at 0 V, the reference input pushed far out by its current source) diverges
-    and falls back to gmin stepping, about 260 to 570 iterations. Started from the solved
-    all-OP point with the word's own nodes left free, it converges in about 20.
+    and each point falls back to gmin stepping, about 260 to 700 iterations. Started from the
+    solved all-OP point with the word's own nodes left free, a point converges in 20 to 30.
     """
     names = sorted(voltages)
     cards = ["* start from the all-OP operating point of the transient deck"]

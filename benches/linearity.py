@@ -86,64 +86,6 @@ def word_script(words, vddd, range_bit, out, save="vsensep#branch vsensen#branch
     return script
 
 
-# Driver input levels, as fractions of the logic supply, between two words of the sweep. The
-# switch drivers have no voltage limiting in their models, so Newton from the last word fails
-# wherever an input steps more than about a tenth of the supply through the drivers' switching
-# region; the last step, past it, may be larger.
-RAMP = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7)
-STEPS_PER_WORD = len(RAMP) + 1
-
-
-def sweep_drive(words, vddd):
-    """B sources that set each driver input from the swept word index idx."""
-    drive = {}
-    for j in range(SOURCES):
-        for name, side in ((f"dp{j}", 0), (f"dn{j}", 1)):
-            bits = [(word[side] >> j) & 1 for word in words]
-            points = [(0.0, bits[0])]
-            for k in range(1, len(words)):
-                if bits[k] != bits[k - 1]:
-                    if points[-1][0] < k - 1.0:
-                        points.append((k - 1.0, bits[k - 1]))
-                    points += [(k - 1.0 + s / STEPS_PER_WORD, bits[k - 1] + (bits[k] - bits[k - 1]) * f)
-                               for s, f in enumerate(RAMP, start=1)]
-                    points.append((float(k), bits[k]))
-            if points[-1][0] < len(words):
-                points.append((float(len(words)), bits[-1]))
-            pairs = ", ".join(f"{x:g},{vddd * level:.6g}" for x, level in points)
-            drive[name] = f"BOP_{name} op_{name} 0 v = pwl(v(word_index), {pairs})"
-    return drive
-
-
-def sweep_script(words, vddd, range_bit, out):
-    """Control lines that sweep the word index over every word and its ramps, writing both output currents."""
-    return ["save vsensep#branch vsensen#branch", f"alter vop_range_q dc={vddd * range_bit}",
-            "alter vop_fast dc=0", "alter vop_calen dc=0",
-            f"dc vword 0 {len(words) - 1} {1.0 / STEPS_PER_WORD:g}",
-            "let ip = -i(vsensep)", "let in = -i(vsensen)", f"wrdata {out} ip in"]
-
-
-def read_sweep(path, count, log):
-    """Current into IOUTP at each whole word index of the sweep; fail on a gap or a garbled line."""
-    if not path.exists():
-        fail(f"{path} is missing: the operating-point sweep did not run")
-    found = {}
-    for line in path.read_text().splitlines():
-        field = line.split()
-        try:
-            index, current = float(field[0]), float(field[1])
-            float(field[3])
-        except (ValueError, IndexError):
-            fail(f"{path}: garbled line '{line}'")
-        if abs(index - round(index)) < 1e-6:
-            found[int(round(index))] = current
-    if sorted(found) != list(range(count)):
-        fail(f"{path}: expected {count} words, found {len(found)}")
-    if "transient op" in log.lower():
-        fail("an operating point of the sweep did not converge")
-    return np.array([found[k] for k in range(count)])
-
-
 def read_currents(path, count, log):
     """Current into IOUTP at each operating point, in order; fail on a gap or a failed point."""
     if not path.exists():
@@ -211,16 +153,15 @@ def main():
     # single sources: j on OP, every other source on ON; the check word comes first
     singles = [(1 << j, full & ~(1 << j)) for j in range(SOURCES)]
     points = check_word + words + singles
-    # Sweep the words as one DC analysis: each point starts from the last, where separate
-    # operating points would each set the circuit up again.
-    script = sweep_script(points, corner.vddd, corner.range_bit, "points.txt")
-    sweep = deck(corner, CYCLES, codes, wsel, RECORD, script, vvp, cosim=False,
-                 nodeset=read_nodeset(folder / "nodes.txt"), drive=sweep_drive(points, corner.vddd))
-    sweep = sweep.replace("* device\n", "VWORD word_index 0 0\n\n* device\n", 1)
-    text = run_ngspice(folder, sweep, "points")
+    # Start every word's operating point from the all-OP point of the transient deck. A DC
+    # sweep from word to word falls back to gmin stepping wherever a driver input crosses
+    # the drivers' switching region in one step.
+    script = word_script(points, corner.vddd, corner.range_bit, "points.txt")
+    text = run_ngspice(folder, deck(corner, CYCLES, codes, wsel, RECORD, script, vvp, cosim=False,
+                                    nodeset=read_nodeset(folder / "nodes.txt")), "points")
     stepped = text.count("Starting dynamic gmin stepping")
-    print(f"linearity: {len(points)} words swept, {stepped} sweep points by gmin stepping", file=sys.stderr)
-    currents = read_sweep(folder / "points.txt", len(points), text)
+    print(f"linearity: {len(points)} operating points, {stepped} of them by gmin stepping", file=sys.stderr)
+    currents = read_currents(folder / "points.txt", len(points), text)
     # Operating points converge to about 1e-4 of a current at the default reltol, so the two
     # decks agree to 2e-4 when their circuits are the same; another mismatch draw of the 213
     # cells moves full scale by about 5e-3.

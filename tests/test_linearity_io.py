@@ -59,61 +59,6 @@ def test_pwl_bits_msb_first():
     assert "1.0010u 1" in waves[1]
 
 
-def test_sweep_read_at_whole_word_indices(tmp_path):
-    # ramp points between words are skipped; the words come back in order
-    path = tmp_path / "points.txt"
-    lines = [f"{k / 8:.4f} {1e-6 * k / 8:.6e} {k / 8:.4f} 0\n" for k in range(17)]
-    path.write_text("".join(lines))
-    assert list(linearity.read_sweep(path, 3, "")) == pytest.approx([0.0, 1e-6, 2e-6])
-
-
-@pytest.mark.parametrize("text", ["0 1e-06 0 0\n1 2e-06 1 0\n",             # a word is missing
-                                  "0 1e-06 0 0\n1 2e-06 1\n2 3e-06 2 0\n",  # a column is missing
-                                  "0 1e-06 0 0\n1 2.5E 1 0\n2 3e-06 2 0\n"])  # cut number
-def test_garbled_sweep_fails(tmp_path, text):
-    path = tmp_path / "points.txt"
-    path.write_text(text)
-    with pytest.raises(SystemExit):
-        linearity.read_sweep(path, 3, "")
-
-
-def test_missing_sweep_fails(tmp_path):
-    with pytest.raises(SystemExit):
-        linearity.read_sweep(tmp_path / "none.txt", 1, "")
-
-
-def test_sweep_falling_back_to_transient_op_fails(tmp_path):
-    path = tmp_path / "points.txt"
-    path.write_text("0 1e-06 0 0\n")
-    with pytest.raises(SystemExit):
-        linearity.read_sweep(path, 1, "Note: Transient op started\n")
-
-
-def pwl_level(source_line, x):
-    pairs = source_line.split("pwl(v(word_index), ")[1].rstrip(")").split(", ")
-    points = [tuple(float(v) for v in pair.split(",")) for pair in pairs]
-    return float(np.interp(x, [p[0] for p in points], [p[1] for p in points]))
-
-
-def test_sweep_drive_holds_each_word_at_its_index():
-    words = [(0b1, 0b10), (0b10, 0b1), (0b10, 0b1), (0b11, 0)]
-    drive = linearity.sweep_drive(words, 1.2)
-    for k, (dp, dn) in enumerate(words):
-        for j in range(2):
-            assert pwl_level(drive[f"dp{j}"], k) == pytest.approx(1.2 * ((dp >> j) & 1))
-            assert pwl_level(drive[f"dn{j}"], k) == pytest.approx(1.2 * ((dn >> j) & 1))
-
-
-def test_sweep_drive_ramps_rising_and_falling_inputs():
-    words = [(0b1, 0), (0, 0b1)]
-    drive = linearity.sweep_drive(words, 1.0)
-    half = linearity.RAMP.index(0.5) + 1
-    # dp0 falls and dn0 rises through half the supply at the same sweep point
-    assert pwl_level(drive["dp0"], half / linearity.STEPS_PER_WORD) == pytest.approx(0.5)
-    assert pwl_level(drive["dn0"], 1 / linearity.STEPS_PER_WORD) == pytest.approx(linearity.RAMP[0])
-    assert pwl_level(drive["dp0"], 1 / linearity.STEPS_PER_WORD) == pytest.approx(1 - linearity.RAMP[0])
-
-
 def test_nodeset_keeps_solved_nodes_and_frees_the_word(tmp_path):
     path = tmp_path / "nodes.txt"
     rows = [f"xdut.xbias.n{k} = {0.01 * k:.3e}" for k in range(120)]

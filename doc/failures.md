@@ -87,3 +87,18 @@ In the start-up record of the linearity bench (ss_cold, 10 uA, schematic), OP an
 
 ## Isolation switch at the high supply and the cold end
 At ss, 1.32 V, -20 C and 40 uA (`make crossed`, schematic), the compliance deck gave a full-scale change of 30.3 LSB against 0.5 LSB. With IOUTP at 0.6 V, the isolation PMOS (60 um / 0.13 um, gate at 0 V, n-well at VDD) sees 0.72 V between source and well. Its threshold rises to 0.602 V against 0.600 V of gate drive, so it dropped 0.46 V and left OP at 0.14 V, where the cells leave saturation. At 1.08 V it drops 0.10 V. The repaired switch of the isolation-leakage fix gives 0.140 LSB with a 40 mV drop at the same crossing, and the crossing is now a row of the project's own configuration.
+
+## Operating points that each needed gmin stepping
+Every operating point of the linearity bench needed gmin stepping, 260 to 700 Newton iterations, so the 270 points took about 10 CPU minutes at ss_cold. The kit's MOS models have no voltage limiting. From the default start, with every node at 0 V, the 5 uA reference drives its node far out in the first step and Newton ends in NaN at `iref`, while from the solved all-OP point the same circuit converges in 4 iterations. Nodesets on every node except the switch drivers, the switch gates and the COM lines, taken from the all-OP operating point at the end of the transient deck, now let each word converge in 20 to 30 iterations with no gmin stepping (30 of 30 words at ss_cold, 10 uA, and at tt, 40 uA).
+
+A DC sweep of a word index was tried next, because each `op` command sets the circuit up again and a point still cost about 0.7 s. Between two words each changed driver input stepped through fractions of the supply. At ss_cold steps of a tenth of the supply passed, with one point of 2160 falling back to gmin stepping and the currents within 7e-6 of full scale of the separate operating points. At tt and ff_hot, where the drivers switch at another input level, 47 to 81 points of a run fell back, each for about 700 iterations: Newton fails wherever an input crosses the drivers' switching region in one step, even a step of 60 mV, and that region moves with the corner. The sweep was dropped for the separate operating points.
+
+## Time step too small at a rising clock edge
+About one start-up transient in three at a 100 ns step limit stopped at a rising clock edge, at 36.5 us to 77.5 us, with Newton failing at every step size from the edge down to 1e-19 s and the cause unrecorded or the first node, `iref`, at NaN. Changing the d_cosim output delay to 10 ns, the bridge edges to 2 ns, the bridge delay to 0.1 ns or reltol to 5e-4 each moved or removed the stop in a 42 us piece, so no one element was found to cause it. Separately, ngspice calls the co-simulated controller before it checks the truncation error of a step, so a step rejected afterwards leaves Icarus ahead of the analog time ("time reversal" in the Icarus shim, "XSPICE time is behind vtime" in d_cosim); the replay check of the linearity bench guards the decisions against this. At a 40 ns step limit the transient ran through in every run made since (ss_cold, 10 uA, three runs) and took 79 000 Newton iterations for 214 cycles against about 90 000 at 100 ns, because fewer steps are rejected for truncation error. The bench still runs the transient again at 20 ns if it stops.
+
+## Linearity run above 4 CPU minutes
+The plan allows one linearity run 4 CPU minutes alone at ss_cold with the extracted array. It took about 10 minutes at tt before this work. These attempts were made, each measured at ss_cold, 10 uA:
+1. The operating points started from the solved all-OP point (see above): about 3 CPU minutes for the 270 words against about 10.
+2. The transient at a 40 ns step limit and with the readout moved up from cycle 200 to 184 after READY at 181: 198 cycles in 7.3 CPU minutes on a loaded machine, no second transient.
+3. The extracted array's 148 shorted dummies left out of the simulated netlist, which keeps the transistor count at the schematic's.
+A looser truncation tolerance (xtrtol 15 against 7) cut the transient by 17 % but changed two comparator decisions in the search of source 5 and moved the weight of source 12 by 30 eighths of u, so it was not kept. The best figure is 8.5 CPU minutes with the machine shared by five other runs (`linearity`, ss_cold, 10 uA, extracted array, no mismatch). The transient is dominated by device evaluation: about 300 Newton iterations a clock cycle on about 750 PSP transistors, two thirds of them in the array, and each cycle needs about 30 time points after each clock edge for the latch decision and the switch settling. Shorter still would take a shorter start-up sequence or a faster latch, both changes of the design.
