@@ -25,25 +25,30 @@ DABIM is an 8-bit differential current-steering DAC for IHP SG13G2 that cancels 
 
 ## Results
 
-Every figure below comes from the schematic netlists (junction areas from the kit, estimated wire loads), simulated with ngspice through `signoff sim` or one `signoff run`, with no mismatch unless a sample is named. The array is not drawn yet, so no figure comes from an extracted layout. The linearity figures at the other corners and with mismatch come from a whole sign-off run that was stopped after its first 11 linearity runs, to save time; the other samples had not run then.
+The figures below come from the sign-off run of `.ci/run` in a clean clone with an empty HOME on 8 cores, at the commit before the last change of the simulator options (the run of record). Every whole-circuit bench simulated the array extracted from its drawing (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the corners, ranges and mismatch samples that it names. That run ended in SIGNOFF FAIL for two reasons, both mended afterwards and not yet run whole again: one linearity run (tt, 10 uA, sample 3) hit the bench's 45-minute limit while its operating points fell back to gmin stepping, and the planted fault `short_cascode` was no longer caught (see the design failures). The shunt on every node was then raised from 1 pS to 100 pS, which let the operating points of that case converge without gmin stepping (the first 12 words of tt, 10 uA, sample 1); it moves any output or COM current by less than 0.003 LSB.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| INL, 10 uA | 0.089 LSB | 1.0 | `linearity`, tt, no mismatch |
-| DNL, 10 uA | 0.114 LSB | 0.75 | `linearity`, tt, no mismatch |
-| INL and DNL, 10 uA, mismatch | 0.154 and 0.186 LSB; 0.163 and 0.151 LSB | 1.0, 0.75 | `linearity`, tt, samples 1 and 2 |
-| INL and DNL at ss_cold, 10 uA and 40 uA | 0.123 and 0.179; 0.104 and 0.151 LSB | 1.0, 0.75 | `linearity`, ss_cold, no mismatch |
-| INL and DNL at ff_hot, 10 uA and 40 uA | 0.089 and 0.109; 0.108 and 0.151 LSB | 1.0, 0.75 | `linearity`, ff_hot, no mismatch |
-| INL, 40 uA | 0.106 LSB | 1.0 | `linearity`, tt, no mismatch |
-| DNL, 40 uA | 0.154 LSB | 0.75 | `linearity`, tt, no mismatch |
-| Weight error, 10 uA | 0.009 LSB rms (0.030 and 0.032 with mismatch) | 0.4 | `linearity`, tt, no mismatch, samples 1 and 2; 0.175 at ff_hot |
-| Start-up | 178 cycles | 200 (stretch) | `linearity`, tt, 10 uA: 2 reset synchroniser cycles and 176 of sequence |
-| Lowest OP or ON at a decision | 0.888 V (10 uA, tt), 0.740 V (40 uA, ss_cold) | | `linearity` |
-| Full-scale change, 0.6 V to 0.8 V | 0.042 LSB | 0.5 | `compliance`, ss_cold, 40 uA |
-| Output noise at 100 kHz | 2.79 pA/rtHz | 6 | `noise`, tt, 40 uA (2.71 at ss_cold, 2.91 at ff_hot) |
-| Supply current, codes at 1 MHz | 75.4 uA | 120 | `supply`, tt, 40 uA: 20.3 analog, 41.6 output, 13.5 controller estimate |
+| Row | Worst | Where | Limit | Margin |
+|---|---|---|---|---|
+| INL, no mismatch, typical (`function_typical`) | 0.280 LSB | tt, 10 uA | 1.0 | 0.72 |
+| INL, no mismatch, every corner (`function_corners`) | 0.297 LSB | ff_hot, 10 uA | 1.0 | 0.70 |
+| INL with mismatch (`inl`, 17 of 18 runs) | 0.286 LSB | ss_cold, 10 uA, sample 2 | 1.0 | 0.71 |
+| DNL with mismatch (`dnl`, 17 of 18 runs) | 0.322 LSB | ff_hot, 10 uA, sample 1 | 0.75 | 0.43 |
+| Weight error (`weight_error`, 8 of 9 runs) | 0.081 LSB rms | ff_hot, 10 uA, sample 1 | 0.4 | 0.32 |
+| Full-scale change, 0.6 V to 0.8 V (`compliance`) | 0.022 LSB | ss_cold, 40 uA | 0.5 | 0.48 |
+| Output noise at 100 kHz (`noise`) | 2.86 pA/rtHz | ff_hot, 40 uA | 6 | 3.14 |
+| Supply current (`supply`) | 74.0 uA | tt, 40 uA | 120 | 46 |
+| Start-up (`calibration_cycles`, stretch) | 178 cycles | every corner | 200 | 22 |
+| Logic bench failures and unknown outputs after reset | 0 and 0 | Icarus | 0 | 0 |
+| Full-scale error of the all-OP word (`full_scale`, own row) | 3.75 % | ss_cold, 40 uA | 5 % | 1.25 % |
+| Full-scale change at ss, 1.32 V, -20 C (`compliance_high_supply`, own row) | 0.140 LSB | 40 uA | 0.5 | 0.36 |
+| Full-scale change of the extracted array alone (`array_compliance`) | 0.019 LSB | ss_cold, 40 uA | 0.5 | 0.48 |
+| Array area (`array.area_um2`) | 8431 um2 | drawn | 10000 um2 (plan) | 1569 um2 |
 
-INL is the end-point INL of the thesis, chapter 3, and DNL is taken from adjacent codes, both with 1 LSB equal to the measured full scale over 255, on the current into IOUTP. The whole-CI figures at the other corners and with mismatch are in the sign-off report of each CI run; the rows that are not met yet are in `signoff/pending`.
+With the extracted array on OP and ON, the comparator bench (`comparator`, no row reads it) holds the calibration node at 0.96 pF to 1.07 pF and its time constant at 52 ns to 78 ns at every corner in both ranges.
+
+The model rows (`yield`, `model_agreement`, `yield_half_lsb`) and the flow rows are open, with their reasons in `signoff/pending`. The best case of the 10 uA range is at ss_cold (INL 0.117 LSB without mismatch), while tt and ff_hot at 10 uA reach 0.28 and 0.30 LSB with the extracted array, where ff_hot at 10 uA gave 0.11 LSB on the schematic array. The design failures record this as open.
+
+The supply bench's output current, 40.0 uA at the 40 uA range, is taken 22 us to 84 us after the bias filter bypass opens at READY. The first cut read 41.6 uA there: while the bypass was closed the cells carried 4.6 % more than their settled current, and the gate leakage of the cells then pulled VG down through the 6 MOhm filter with a time constant of 0.22 ms, so the window still held part of that step. With the reference stack of 27 cells the same window reads 40.0 uA against 38.6 uA settled.
 
 ## Quick start
 
@@ -52,7 +57,7 @@ make setup typical
 make test
 ```
 
-The first command installs the Python packages, builds the controller for the co-simulation and runs the whole circuit at the typical corner in both ranges. The second runs the project's tests and the whole sign-off, and prints the open items. Both need the tools listed below on the PATH and the IHP SG13G2 kit under `PDK_ROOT`.
+The first command installs the Python packages, builds the controller for the co-simulation, draws the array and runs the whole circuit, with the extracted array, at the typical corner in both ranges. The second runs the project's tests and the whole sign-off, and prints the open items. Both need the tools listed below on the PATH, the IHP SG13G2 kit under `PDK_ROOT` and KLayout's Python module in `PYTHON_EXE`.
 
 ## Pins
 
@@ -73,7 +78,7 @@ The controller runs from its own supply of the analog supply's voltage.
 
 ## Operation
 
-After reset is released, or after RANGE changes, the controller isolates the outputs, connects the resistor pair and the comparator, closes the bias filter bypass and turns every source off. After 16 settling cycles it measures sources 5 to 12 in turn. For each it searches a sum of smaller sources that just stays below the source, once with the source on OP and once on ON, and stores the mean of the two sums as the source's weight, which cancels the comparator's offset. Sources 0 to 4 keep nominal weights. The start-up ends in three steps of 8 cycles: mid-scale with the filter bypass and the calibration path still on, then the outputs connected, then the filter in and READY high. From then on each code is mapped by the successive-approximation sign, add and subtract algorithm onto the 13 sources.
+After reset is released, or after RANGE changes, the controller isolates the outputs, connects the resistor pair and the comparator, closes the bias filter bypass and turns every source off. After 16 settling cycles it measures sources 5 to 12 in turn. For each it searches a sum of smaller sources that just stays below the source, once with the source on OP and once on ON, and stores the mean of the two sums as the source's weight, which cancels the comparator's offset. Sources 0 to 4 keep nominal weights. The last search word is followed directly by the mid-scale word, and the start-up ends in three steps of 8 cycles: mid-scale with the filter bypass and the calibration path still on, then the outputs connected, then the filter in and READY high. From then on each code is mapped by the successive-approximation sign, add and subtract algorithm onto the 13 sources.
 
 ## Array
 
@@ -87,9 +92,29 @@ The unit cell's current spread was measured with 215 cell instances in one run, 
 
 The sum is 859.6 u (214.9 cells), so 1 LSB is 3.37 u. J0, the first measured source, is 5: the first source from which every source has at least 1 LSB of spare redundancy. The behavioural model that will choose J0 with saturating searches is not built yet.
 
+### Layout
+
+The level `array` is drawn by `layout/draw_array.py` from the kit's PCells (`make layout` writes `build/layout/array.gds`). The unit cells stand in columns of 15 rows, source device under its cascode, with a dummy row at top and bottom and a dummy column at each side. Sources 12, 11 and 10 take 8, 4 and 2 full columns, mirrored about the centre, and the rest of the cells and the stacks of sources 0 to 4 fill a common-centroid block of 6 columns at the centre. VG, VC and VSS run in every row, with a VSS line between VG and VC, and the 13 switch pairs stand in one row above the columns under two equal OP and ON buses. `doc/blocks/array.md` gives the floorplan and its reasons, and `doc/array_layout.png` shows it.
+
+| Figure | Value | Budget | Run |
+|---|---|---|---|
+| Area, dummies and ring included | 8431 um2 (167.2 um x 50.4 um) | 10000 um2 | `array.area_um2`, `signoff run signoff/array.toml` |
+| COM line of source 12 | 97 fF to 98 fF | 200 fF | `array_loads`, extracted, three corners |
+| OP and ON buses, switches off | 26.5 fF to 27.4 fF, 1.9 % apart | 300 fF, 5 % | `array_loads`, extracted |
+| Largest centroid offset, sources 6 to 12 | 2.1 um (source 8) | | printed by `layout/draw_array.py` |
+
+Sources 0 to 5 sit off the centroid by up to 18 um, which a gradient of 1 % per 100 um turns into less than 0.002 LSB. The array passes DRC and LVS (503 devices, the 148 dummies with every terminal at VSS dropped), and the whole-circuit benches simulate its Magic extraction (capacitance only). The benches leave the shorted dummies out of the simulated netlist as well, since they carry no current and join no two nets.
+
 ## Sign-off
 
-`signoff` is a required tool. It is the project's sign-off command and judges every row of the specification from the project's benches at the corners of `signoff/dabim.limits.toml`, which is locked. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, `signoff/pending`, which CI prints.
+`signoff` is a required tool. It is the project's sign-off command and judges every row from the project's benches at the corners of the locked limits files. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, `signoff/pending`, which CI prints.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/array.toml` | analog | the drawn array: DRC, LVS, extraction, `array_compliance` (locked in `signoff/array.limits.toml`), the layout budgets of the COM line and the buses, the area goal and the planted layout fault |
+| `signoff/dabim.toml` | models | every row of the specification (locked in `signoff/dabim.limits.toml`), the project's own rows `full_scale` and `compliance_high_supply`, and the planted circuit and logic faults |
+
+`signoff/dabim.toml` gives the array its layout, so every whole-circuit bench simulates the array as extracted from `build/layout/array.gds` (capacitance only), with the other blocks as schematics. The sign-off's tables still label those rows "on the schematic", because the configuration is of kind models and the other blocks are schematics; each run's `cells.spice` holds the extracted array.
 
 Run one bench at one corner while you work, for example:
 
@@ -100,39 +125,47 @@ signoff sim signoff/dabim.toml compliance --corner ss_cold --at full_scale_ua=40
 | Bench | Kind | What it runs |
 |---|---|---|
 | `linearity` | command, `benches/linearity.py` | d_cosim transient of the start-up at 1 MHz with the RTL in Icarus, CMP recorded and replayed into the same RTL (the replayed weights must equal the co-simulation's readout), then all 256 codes and the 13 single sources as operating points of the same circuit |
-| `compliance` | deck | drivers at the all-OP word, IOUTP held at 0.6 V and 0.8 V |
+| `compliance` | deck | drivers at the all-OP word, IOUTP held at 0.6 V and 0.8 V; prints the full-scale change and error, the isolation switch drop, the lowest COM voltage and the saturation margins of replica cells on the COM lines of sources 5 to 12 |
 | `noise` | deck | drivers at the all-OP word, .noise of the current through a 0 V sense source in series with the TIA model |
 | `supply` | command, `benches/supply.py` | d_cosim transient, start-up then 64 random codes at 1 MHz; adds the controller's current estimated from the kit's Liberty energies, printed apart |
-| `logic` | command, `tests/logic/logic_bench.py` | Icarus self-checking bench of the controller against `model/algorithm.py`, and the reset test |
+| `logic` | command, `tests/logic/logic_bench.py` | Icarus self-checking bench of the controller against `model/algorithm.py`, every start-up cycle included, and the reset test |
+| `bias`, `comparator`, `unit_spread` | deck | block benches, run with `signoff sim` while designing; no row reads them |
+| `array_compliance`, `array_loads` | deck, `signoff/array.toml` | the extracted array under the bias block's schematic with its outputs at 0.6 V and 0.8 V, and the loads of its COM line of source 12 and its buses |
 
 Benches load each output with a TIA input model (0.7 V behind 1 kOhm, with 5 pF), feed IREF from a 5 uA source with 10 MOhm and 1 pF, and drive CLK and the pins with 1 ns edges through 1 kOhm. ngspice has no periodic noise analysis, so the output noise is the .noise figure of the circuit held at the all-OP word.
+
+The linearity bench starts every operating point from the solved all-OP point of the transient deck, with nodesets on every node but the switch drivers, the switch gates and the COM lines. The kit's MOS models have no voltage limiting, and from the default start every point fell back to gmin stepping. The bench checks that the operating-point deck's all-OP current equals the transient deck's within 2e-4, which another mismatch draw misses by about 5e-3.
+
+Runs of the crossed corners (slow or fast devices at the other end of the supply and temperature ranges, and with the passives of the other side) are made outside CI with `make crossed` and `make crossed-linearity`, and recorded in `doc/crossed.md`.
 
 ## Run times
 
 | Run | Time |
 |---|---|
-| `linearity`, tt, 10 uA, alone on the machine | about 5 min transient and 5 min of operating points (one core) |
-| `linearity`, tt, 10 uA, in the CI sign-off run | 18 min wall: 8 min transient, 10 min of operating points, eight runs sharing 8 cores |
-| `linearity`, ss_cold, 10 uA, in the CI sign-off run | 23 min wall: 10 min transient, 13 min of operating points |
-| `linearity` after a time step too small | about 10 min more for the second transient at a 20 ns step limit (two of 24 runs in the CI sign-off run) |
-| whole CI run | 60 min wall (425 min CPU) on 8 cores: `.ci/run` in a clean clone with an empty HOME |
+| `linearity`, tt, 10 uA, no mismatch, with four other runs on the machine | 12.3 CPU minutes: 7.3 for the transient of 198 cycles and 5.0 for the 270 operating points |
+| `linearity`, ss_cold, 10 uA, no mismatch, with four other runs on the machine | 10.9 CPU minutes: 6.9 for the transient of 198 cycles and 4.0 for the 270 operating points |
+| `linearity` in the CI sign-off run, eight runs sharing 8 cores | 11 to 15 min wall; 20 to 44 min where the operating points fell back to gmin stepping (the six tt runs with mismatch, before the shunt was raised) |
+| `supply` in the CI sign-off run | 8 min wall |
+| `signoff run signoff/array.toml` | 20 s wall |
+| whole CI run of record | 66 min wall on 8 cores, of which the linearity runs took 56 |
 
-The operating points dominate: each needs gmin stepping, about 1.1 s alone and three times as long when eight runs share the machine. The 24 linearity runs of a sign-off run three batches of eight on 8 cores.
-
-The start-up transient normally runs with a 100 ns step limit. It once stopped with a time step too small at 40 uA, tt, just after a latch decision; the bench then runs it again with a 20 ns limit, which takes about twice as long.
+The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI; neither is met. The operating points no longer need gmin stepping and the transient no longer needs a second run, but a run still takes 11 to 12 CPU minutes, and 24 of them share the machine in three rounds. Without the time-outs of the run of record a whole CI run is expected to take about 50 minutes on 8 cores, and on a machine with 2 cores it would come close to CI's 120-minute limit. The design failures give the attempts and what remains.
 
 ## Tools
 
-ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), Yosys with `read_slang`, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`. `.ci/run` installs the Python packages and the Debian packages it uses.
+ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), Yosys with `read_slang`, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest, KLayout's Python module in the interpreter named by `PYTHON_EXE`, Magic and Netgen (for the sign-off's extraction and LVS), and `signoff`. `.ci/run` installs the Python packages and the Debian packages it uses, and stops if any of the others is missing.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `array.spice` is written by `model/write_array.py` |
+| `layout/` | the array's drawing script and the script of its picture |
 | `rtl/` | controller and its co-simulation wrapper |
 | `benches/` | testbenches and their measurement code |
 | `model/` | array sizing and the algorithm |
-| `signoff/` | sign-off configuration, locked limits and the open list |
+| `signoff/` | sign-off configurations, locked limits and the open list |
+| `crossed/` | configuration of the crossed corners, kept out of CI |
+| `mk/` | make rules of the controller, the layout and the crossed corners |
 | `tests/` | project tests, cases, planted faults |
-| `doc/` | design review, failure notes, block notes |
+| `doc/` | design review, failure notes, block notes, crossed corners |

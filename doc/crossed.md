@@ -152,3 +152,7 @@ From `comparator`. The offsets are those of the circuit without mismatch and res
 **Gain step after calibration.** At `ff_wcs` in the 40 uA range the cells' gate leakage drops 10.6 mV across the filter resistor, and every cell current falls by 8.2 % when FAST falls. This moves the gain and not the linearity.
 
 **Comparator.** The node time constant with the inputs near VDD reaches 90.2 ns at `ff_wcs` in the 10 uA range and falls to 48.8 ns at `ff_high_cold` in the 40 uA range, outside the window of 50 ns to 80 ns given in *Calibration load, preamplifier and latch*, section Node time constant. The drop for 0.539 of full scale reaches 0.356 V at `ss_low_hot`, 6 mV more than the 0.35 V that the calibration load was sized for. The preamplifier gain near VDD falls to 4.4 at `ff_low_hot` (5.3 at `ff_hot`), and the noise estimate rises to 194 uV there.
+
+## After the repairs
+
+The figures above come from the first-cut cells, before the repairs of the isolation switch, the calibration load and the bias ladder, and the crossings were not run again with the repaired cells and the extracted array. The failing crossing is now a row of the sign-off configuration, `compliance_high_supply` (ss_cold at 1.32 V, 40 uA), which the repaired isolation switch (100 um / 0.3 um) meets at 0.140 LSB with the extracted array in CI, with a drop of 40 mV. The comparator's time constants with the extracted array on the node were run at the locked corners only (`comparator`): 52 ns to 56 ns at ff_hot, 59 ns to 64 ns at tt and 67 ns to 78 ns at ss_cold over both ranges, with the node at 0.96 pF to 1.07 pF. Run `make crossed` again to bring the tables above up to date.
