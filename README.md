@@ -114,7 +114,7 @@ Sources 0 to 5 sit off the centroid by up to 18 um, which a gradient of 1 % per 
 | `signoff/array.toml` | analog | the drawn array: DRC, LVS, extraction, `array_compliance` (locked in `signoff/array.limits.toml`), the layout budgets of the COM line and the buses, the area goal and the planted layout fault |
 | `signoff/dabim.toml` | models | every row of the specification (locked in `signoff/dabim.limits.toml`), the project's own rows `full_scale` and `compliance_high_supply`, and the planted circuit and logic faults |
 
-`signoff/dabim.toml` gives the array its layout, so every whole-circuit bench simulates the array as extracted from `build/layout/array.gds` (capacitance only), with the other blocks as schematics. The sign-off's tables still label those rows "on the schematic", because the configuration is of kind models and the other blocks are schematics; each run's `cells.spice` holds the extracted array.
+`signoff/dabim.toml` gives the array its layout, so every whole-circuit bench simulates the array as extracted from `build/layout/array.gds` (capacitance only), with the other blocks as schematics. The sign-off's tables still label those rows "on the schematic", because the configuration is of kind models and the other blocks are schematics. Each run's `cells.spice` holds the extracted array.
 
 Run one bench at one corner while you work, for example:
 
@@ -149,7 +149,7 @@ Runs of the crossed corners (slow or fast devices at the other end of the supply
 | `signoff run signoff/array.toml` | 20 s wall |
 | whole CI run of record | 66 min wall on 8 cores, of which the linearity runs took 56 |
 
-The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI; neither is met. The operating points no longer need gmin stepping and the transient no longer needs a second run, but a run still takes 11 to 12 CPU minutes, and 24 of them share the machine in three rounds. With the 90-minute bench limit, the run that timed out is expected to finish and a whole CI run to take 70 to 80 minutes on 8 cores. On a machine with 2 cores the same work, about 500 CPU minutes, would not fit CI's 120-minute limit. The design failures give the attempts and what remains.
+The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI; neither is met. The operating points need no gmin stepping except at tt with mismatch, and the transient no longer needed a second run in the runs made, but a run still takes 11 to 12 CPU minutes, and 24 of them share the machine in three rounds. With the 90-minute bench limit, the run that timed out is expected to finish and a whole CI run to take 70 to 80 minutes on 8 cores. On a machine with 2 cores the same work, about 500 CPU minutes, would not fit CI's 120-minute limit. The design failures give the attempts and what remains.
 
 ## Tools
 
