@@ -107,7 +107,7 @@ A looser truncation tolerance (xtrtol 15 against 7) cut the transient by 17 % bu
 With the extracted array the 10 uA range lost accuracy at the warm corners. At ff_hot, 10 uA, no mismatch, the measured weights of sources 5 to 12 came out 15 % low against the nominal weights of sources 0 to 4 (source 12: 356.9 u against 420 u), so the start-up transient saw the sub-cell stacks about 18 % stronger against the cells than their operating-point currents are. INL was 0.297 LSB, DNL 0.383 LSB and the weight error 0.096 LSB rms, against 0.111, 0.157 and 0.028 LSB for the same code and cells on the schematic array (`linearity`, ff_hot, 10 uA, with and without `--schematic`). tt, 10 uA, gave 0.280, 0.194 and 0.048 LSB; the 40 uA range and ss_cold stayed at about 0.1 LSB of INL. Every row is still met. A likely cause, not yet checked, is the drawn COM lines of sources 0 to 4: a stack carries 6 nA to 40 nA at 10 uA, so a COM line of a few tens of fF that moves with OP or ON between trials settles over hundreds of ns, and its charge reaches the comparator as extra current. The next step is to probe the COM lines of sources 0 to 4 in the start-up record and, if so, shorten those lines in the centre block or give the small sources' switch pairs a shorter path.
 
 ## Planted circuit fault no longer reaching the benches
-The planted fault `short_cascode` shortens the cascode of the schematic unit cell. Once the array was drawn, every bench simulated the array extracted from its drawing, so the patch changed nothing that the compliance deck simulates (0.023 LSB with it, against 0.022 LSB without), and the CI run of record failed on the uncaught fault. It stays in as a listed miss. A replacement written first, the isolation switches at a tenth of their width, was not caught either (87 mV drop, 0.064 LSB, ss_cold, 40 uA), nor was the switch length written as 3 um (0.063 LSB). The planted circuit fault that the compliance row now catches is a decimal-point slip in the cascode gate ladder of the bias block, 335 um for 33.5 um: it pushes the cascodes 165 mV out of saturation and changes full scale by 0.66 LSB (`compliance`, ss_cold, 40 uA, patched copy).
+The planted fault `short_cascode` shortens the cascode of the schematic unit cell. Once the array was drawn, every bench simulated the array extracted from its drawing, so the patch changed nothing that the compliance deck simulates (0.023 LSB with it, against 0.022 LSB without), and the CI run of record failed on the uncaught fault. It stays in as a listed miss. A replacement written first, the isolation switches at a tenth of their width, was not caught either (87 mV drop, 0.064 LSB, ss_cold, 40 uA), nor was the switch length written as 3 um (0.063 LSB). The planted circuit fault that the compliance row now catches is a decimal-point slip in the cascode gate ladder of the bias block, 335 um for 33.5 um: it pushes the cascodes out of saturation and changes full scale by 0.52 LSB at ss_cold, 40 uA, and by 3.3 LSB at 1.32 V (`compliance`, patched copy), so the fault is aimed at the row `compliance_high_supply`.
 
 ## Operating points of the typical corner with mismatch
 In the CI run of record every linearity run at tt with mismatch (both ranges, three samples) sent 195 to 258 of its 270 operating points to gmin stepping, and one of them (10 uA, sample 3) hit the bench's 45-minute limit. Started from the nodesets, the first word needed gmin stepping although its nodesets differed from the solution by at most 0.15 mV, at nodes that carry only leakage in the disabled comparator and its bias (`xlatch.r2`, `xbias.vbn_gate`, `xpre.t1`). A shunt of 100 pS on every node (rshunt 10 GOhm against 1 TOhm) let every word converge without gmin stepping (tt, 10 uA, no mismatch and sample 1), but it moved the figures more than its 0.002 LSB on any output suggests: INL 0.292 and 0.392 LSB, DNL 0.236 and 0.511 LSB against 0.280, 0.249, 0.194 and 0.301 LSB with the smaller shunt, because the start-up's last comparator decisions turn on tenths of a millivolt. It was not kept. The benches now have 90 minutes, and the cure is a defined state for those nodes in the circuit while the comparator is off.
