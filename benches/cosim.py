@@ -265,7 +265,7 @@ def run_transient(folder, make_deck, name):
 
     At a 100 ns limit about one start-up in three stopped at a rising clock edge: Newton
     failed at every step size from the edge, with no node or device named or with the
-    first node, iref, at NaN. At 40 ns it ran through at ss_cold in both runs made and took
+    first node, iref, at NaN. At 40 ns about one in 24 still does, and the transient takes
     fewer iterations than at 100 ns, because fewer steps are rejected for truncation error.
     """
     try:

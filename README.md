@@ -149,7 +149,7 @@ Runs of the crossed corners (slow or fast devices at the other end of the supply
 | `signoff run signoff/array.toml` | 20 s wall |
 | whole CI run of record | 66 min wall on 8 cores, of which the linearity runs took 56 |
 
-The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI; neither is met. The operating points need no gmin stepping except at tt with mismatch, and the transient no longer needed a second run in the runs made, but a run still takes 11 to 12 CPU minutes, and 24 of them share the machine in three rounds. With the 90-minute bench limit, the run that timed out is expected to finish and a whole CI run to take 70 to 80 minutes on 8 cores. On a machine with 2 cores the same work, about 500 CPU minutes, would not fit CI's 120-minute limit. The design failures give the attempts and what remains.
+The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI; neither is met. The operating points need no gmin stepping except at tt with mismatch, and one start-up transient in 24 still needs a second run at a 20 ns step limit, but a run still takes 11 to 12 CPU minutes, and 24 of them share the machine in three rounds. With the 90-minute bench limit, the run that timed out is expected to finish and a whole CI run to take 70 to 80 minutes on 8 cores. On a machine with 2 cores the same work, about 500 CPU minutes, would not fit CI's 120-minute limit. The design failures give the attempts and what remains.
 
 ## Tools
 

@@ -94,12 +94,12 @@ Every operating point of the linearity bench needed gmin stepping, 260 to 700 Ne
 A DC sweep of a word index was tried next, because each `op` command sets the circuit up again and a point still cost about 0.7 s. Between two words each changed driver input stepped through fractions of the supply. At ss_cold steps of a tenth of the supply passed, with one point of 2160 falling back to gmin stepping and the currents within 7e-6 of full scale of the separate operating points. At tt and ff_hot, where the drivers switch at another input level, 47 to 81 points of a run fell back, each for about 700 iterations: Newton fails wherever an input crosses the drivers' switching region in one step, even a step of 60 mV, and that region moves with the corner. The sweep was dropped for the separate operating points.
 
 ## Time step too small at a rising clock edge
-About one start-up transient in three at a 100 ns step limit stopped at a rising clock edge, at 36.5 us to 77.5 us, with Newton failing at every step size from the edge down to 1e-19 s and the cause unrecorded or the first node, `iref`, at NaN. Changing the d_cosim output delay to 10 ns, the bridge edges to 2 ns, the bridge delay to 0.1 ns or reltol to 5e-4 each moved or removed the stop in a 42 us piece, so no one element was found to cause it. Separately, ngspice calls the co-simulated controller before it checks the truncation error of a step, so a step rejected afterwards leaves Icarus ahead of the analog time ("time reversal" in the Icarus shim, "XSPICE time is behind vtime" in d_cosim); the replay check of the linearity bench guards the decisions against this. At a 40 ns step limit the transient ran through in every run made since (ss_cold, 10 uA, three runs) and took 79 000 Newton iterations for 214 cycles against about 90 000 at 100 ns, because fewer steps are rejected for truncation error. The bench still runs the transient again at 20 ns if it stops.
+About one start-up transient in three at a 100 ns step limit stopped at a rising clock edge, at 36.5 us to 77.5 us, with Newton failing at every step size from the edge down to 1e-19 s and the cause unrecorded or the first node, `iref`, at NaN. Changing the d_cosim output delay to 10 ns, the bridge edges to 2 ns, the bridge delay to 0.1 ns or reltol to 5e-4 each moved or removed the stop in a 42 us piece, so no one element was found to cause it. Separately, ngspice calls the co-simulated controller before it checks the truncation error of a step, so a step rejected afterwards leaves Icarus ahead of the analog time ("time reversal" in the Icarus shim, "XSPICE time is behind vtime" in d_cosim); the replay check of the linearity bench guards the decisions against this. At a 40 ns step limit the transient took 79 000 Newton iterations for 214 cycles against about 90 000 at 100 ns, because fewer steps are rejected for truncation error, and it ran through in three runs at ss_cold, 10 uA. In the CI run of record one of the 24 start-up transients (ss_cold, 10 uA, sample 2) still stopped this way and ran through again at 20 ns, so the cause is not removed and the bench keeps its second run.
 
 ## Linearity run above 4 CPU minutes
 The plan allows one linearity run 4 CPU minutes alone at ss_cold with the extracted array. It took about 10 minutes at tt before this work. These attempts were made, each measured at ss_cold, 10 uA:
 1. The operating points started from the solved all-OP point (see above): about 3 CPU minutes for the 270 words against about 10.
-2. The transient at a 40 ns step limit and with the readout moved up from cycle 200 to 184 after READY at 181: 198 cycles in 7.3 CPU minutes on a loaded machine, no second transient.
+2. The transient at a 40 ns step limit and with the readout moved up from cycle 200 to 184 after READY at 181: 198 cycles in 7.3 CPU minutes on a loaded machine, with a second transient in one run of 24.
 3. The extracted array's 148 shorted dummies left out of the simulated netlist, which keeps the transistor count at the schematic's.
 A looser truncation tolerance (xtrtol 15 against 7) cut the transient by 17 % but changed two comparator decisions in the search of source 5 and moved the weight of source 12 by 30 eighths of u, so it was not kept. The best figure is 8.5 CPU minutes with the machine shared by five other runs (`linearity`, ss_cold, 10 uA, extracted array, no mismatch). The transient is dominated by device evaluation: about 300 Newton iterations a clock cycle on about 750 PSP transistors, two thirds of them in the array, and each cycle needs about 30 time points after each clock edge for the latch decision and the switch settling. Shorter still would take a shorter start-up sequence or a faster latch, both changes of the design. The operating points still cost about 0.8 s each, 3 to 4 CPU minutes a run: an iteration in the nodeset phase of an `op` takes about 30 ms against 6 ms in the transient, and a profile (`perf`, 10 operating points at ss_cold) puts about half of the time in ngspice's own code and a tenth in string comparisons, not in the models. Fewer nodesets (the bias block alone, or the bias block and the comparator) left every point to gmin stepping.
 
