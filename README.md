@@ -25,7 +25,7 @@ DABIM is an 8-bit differential current-steering DAC for IHP SG13G2 that cancels 
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` in a clean clone with an empty HOME on 8 cores, at the commit before the last change of the simulator options (the run of record). Every whole-circuit bench simulated the array extracted from its drawing (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the corners, ranges and mismatch samples that it names. That run ended in SIGNOFF FAIL for two reasons, both mended afterwards and not yet run whole again: one linearity run (tt, 10 uA, sample 3) hit the bench's 45-minute limit while its operating points fell back to gmin stepping, and the planted fault `short_cascode` was no longer caught (see the design failures). The linearity and supply benches now have 90 minutes, and the planted circuit fault is a slip in the bias ladder. The INL, DNL and weight-error rows therefore give 17 of 18 and 8 of 9 runs.
+The figures below come from the sign-off run of `.ci/run` in a clean clone with an empty HOME on 8 cores, before the benches' time limit and the planted circuit fault were changed (the run of record). Every whole-circuit bench simulated the array extracted from its drawing (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the corners, ranges and mismatch samples that it names. That run ended in SIGNOFF FAIL for two reasons, both mended afterwards and not yet run whole again: one linearity run (tt, 10 uA, sample 3) hit the bench's 45-minute limit while its operating points fell back to gmin stepping, and the planted fault `short_cascode` was no longer caught (see the design failures). The linearity and supply benches now have 90 minutes, and the planted circuit fault is a slip in the bias ladder. The INL, DNL and weight-error rows therefore give 17 of 18 and 8 of 9 runs.
 
 | Row | Worst | Where | Limit | Margin |
 |---|---|---|---|---|
