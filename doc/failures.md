@@ -104,7 +104,7 @@ The plan allows one linearity run 4 CPU minutes alone at ss_cold with the extrac
 A looser truncation tolerance (xtrtol 15 against 7) cut the transient by 17 % but changed two comparator decisions in the search of source 5 and moved the weight of source 12 by 30 eighths of u, so it was not kept. The best figure is 8.5 CPU minutes with the machine shared by five other runs (`linearity`, ss_cold, 10 uA, extracted array, no mismatch). The transient is dominated by device evaluation: about 300 Newton iterations a clock cycle on about 750 PSP transistors, two thirds of them in the array, and each cycle needs about 30 time points after each clock edge for the latch decision and the switch settling. Shorter still would take a shorter start-up sequence or a faster latch, both changes of the design. The operating points still cost about 0.8 s each, 3 to 4 CPU minutes a run: an iteration in the nodeset phase of an `op` takes about 30 ms against 6 ms in the transient, and a profile (`perf`, 10 operating points at ss_cold) puts about half of the time in ngspice's own code and a tenth in string comparisons, not in the models. Fewer nodesets (the bias block alone, or the bias block and the comparator) left every point to gmin stepping.
 
 ## Small sources weighed high with the extracted array (open)
-With the extracted array the 10 uA range lost accuracy at the warm corners. At ff_hot, 10 uA, no mismatch, the measured weights of sources 5 to 12 came out 15 % low against the nominal weights of sources 0 to 4 (source 12: 356.9 u against 420 u), so the start-up transient saw the sub-cell stacks about 18 % stronger against the cells than their operating-point currents are. INL was 0.297 LSB, DNL 0.383 LSB and the weight error 0.096 LSB rms, against 0.111, 0.157 and 0.028 LSB for the same code and cells on the schematic array (`linearity`, ff_hot, 10 uA, with and without `--schematic`). tt, 10 uA, gave 0.280, 0.194 and 0.048 LSB; the 40 uA range and ss_cold stayed at about 0.1 LSB of INL. Every row is still met. A likely cause, not yet checked, is the drawn COM lines of sources 0 to 4: a stack carries 6 nA to 40 nA at 10 uA, so a COM line of a few tens of fF that moves with OP or ON between trials settles over hundreds of ns, and its charge reaches the comparator as extra current. The next step is to probe the COM lines of sources 0 to 4 in the start-up record and, if so, shorten those lines in the centre block or give the small sources' switch pairs a shorter path.
+With the extracted array the 10 uA range lost accuracy at the warm corners. At ff_hot, 10 uA, no mismatch, the measured weights of sources 5 to 12 came out 15 % low against the nominal weights of sources 0 to 4 (source 12: 356.9 u against 420 u), so the start-up transient saw the sub-cell stacks about 18 % stronger against the cells than their operating-point currents are. INL was 0.297 LSB, DNL 0.383 LSB and the weight error 0.096 LSB rms, against 0.111, 0.157 and 0.028 LSB for the same code and cells on the schematic array (`linearity`, ff_hot, 10 uA, with and without `--schematic`). tt, 10 uA, gave 0.280, 0.194 and 0.048 LSB; the 40 uA range and ss_cold stayed at about 0.1 LSB of INL. Every row is still met. A likely cause, not yet checked, is the drawn COM lines of sources 0 to 4: a stack carries 6 nA to 40 nA at 10 uA, so a COM line of a few tens of fF that moves with OP or ON between trials settles over hundreds of ns, and its charge reaches the comparator as extra current. Another candidate is the top of the comparator's input range: in the start-up record (ff_hot, 10 uA) OP and ON sit 3 mV below VDD (1.3167 V) through the searches of sources 5 and 6, where the isolation switches leak most (32 nA a side at ff_hot, `comparator`) and the preamplifier has the least gain. The next step is to probe the COM lines of sources 0 to 4 and the isolation switch currents in the start-up record, and then to shorten those lines in the centre block or lower the top of the calibration range.
 
 ## Planted circuit fault no longer reaching the benches
 The planted fault `short_cascode` shortens the cascode of the schematic unit cell. Once the array was drawn, every bench simulated the array extracted from its drawing, so the patch changed nothing that the compliance deck simulates (0.023 LSB with it, against 0.022 LSB without), and the CI run of record failed on the uncaught fault. It stays in as a listed miss. A replacement written first, the isolation switches at a tenth of their width, was not caught either (87 mV drop, 0.064 LSB, ss_cold, 40 uA), nor was the switch length written as 3 um (0.063 LSB). The planted circuit fault that the compliance row now catches is a decimal-point slip in the cascode gate ladder of the bias block, 335 um for 33.5 um: it pushes the cascodes out of saturation and changes full scale by 0.52 LSB at ss_cold, 40 uA, and by 3.3 LSB at 1.32 V (`compliance`, patched copy), so the fault is aimed at the row `compliance_high_supply`.
