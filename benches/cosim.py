@@ -100,7 +100,6 @@ def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=Tr
              "",
              "* supply and reference: 5 uA source with 10 MOhm and 1 pF",
              "VDD vdd 0 {vdd}",
-             "VSS vss 0 0",
              f"IREF vdd iref {IREF_UA}u",
              "RIREF vdd iref 10meg",
              "CIREF vdd iref 1p",
@@ -124,6 +123,7 @@ def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=Tr
         lines += ["* controller outputs held by DC sources through 1 kOhm"]
         for n in DRIVEN:
             lines += [f"VOP_{n} op_{n} 0 0", f"R_{n} op_{n} {n} 1k"]
+        lines += ["", *keeper_cards()]
         lines.append("")
     else:
         lines += ["* controller",
@@ -149,8 +149,8 @@ def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=Tr
 
     dp = " ".join(f"dp{j}" for j in range(SOURCES))
     dn = " ".join(f"dn{j}" for j in range(SOURCES))
-    lines += ["* device",
-              f"XDUT vdd vss iref clk ioutp ioutn cmp range_q fast calen {dp} {dn} dabim",
+    lines += ["* device, its VSS on the ground node",
+              f"XDUT vdd 0 iref clk ioutp ioutn cmp range_q fast calen {dp} {dn} dabim",
               "",
               "* TIA input models: 0.7 V behind 1 kOhm with 5 pF; the 0 V sources sense the current",
               "CTIAP ioutp 0 5p", "RTIAP ioutp tiap 1k", "VSENSEP tiap tiaq 0", f"VTIAP tiaq 0 {TIA_VOLTS}",
@@ -158,6 +158,8 @@ def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=Tr
               "",
               "* XSPICE drops trtol to 1 by default, which doubles the run time here",
               ".options method=gear xtrtol=7",
+              *(["* KLU finds the nodeset entries faster; in the transient it is slower",
+                 ".options klu"] if not cosim else []),
               ".control",
               "set num_threads=1"]
     if cosim:
@@ -187,8 +189,9 @@ def netlist_without_dummies(source, target):
     return dropped
 
 
-# Nodes that follow the switch word: the driver chains, the switch gates and the source drains.
-WORD_NODES = re.compile(r"^xdut\.(xd\d+\..*|g[pn]\d+|xarray\.(com\d+|g[pn]\d+))$")
+# Nodes that follow the switch word: the driver chains and the switch gates. The source drains
+# (COM) move by a few mV from word to word, since OP and ON both sit at the TIA input.
+WORD_NODES = re.compile(r"^xdut\.(xd\d+\..*|g[pn]\d+|xarray\.g[pn]\d+)$")
 
 
 def read_nodeset(path):
@@ -218,7 +221,9 @@ def nodeset_cards(voltages, per_card=40):
     The kit's MOS models have no voltage limiting, so Newton from the default start
     (every node at 0 V, the reference input pushed far out by its current source) diverges
     and each point falls back to gmin stepping, about 260 to 700 iterations. Started from the
-    solved all-OP point with the word's own nodes left free, a point converges in 20 to 30.
+    solved all-OP point with the drivers and switch gates left free, a point converges in
+    about 20. ngspice pins every nodeset node until the free nodes have converged, and
+    each of those iterations searches the matrix for the pinned rows.
     """
     names = sorted(voltages)
     cards = ["* start from the all-OP operating point of the transient deck"]
@@ -226,6 +231,45 @@ def nodeset_cards(voltages, per_card=40):
         chunk = names[first:first + per_card]
         cards.append(".nodeset " + " ".join(f"v({n})={voltages[n]:.9g}" for n in chunk))
     return cards
+
+
+KEEPER_BAND = 0.01
+
+
+def keeper_nodes():
+    """Each driver's inner node and switch gate, with the target source that the word sets.
+
+    The inner node of a driver sits at VDD when its input is low, and the gate at VDD when
+    its input is high.
+    """
+    nodes = []
+    for j in range(SOURCES):
+        for side in "pn":
+            nodes.append((f"d{side}{j}", f"xdut.xd{j}.d{side}b", f"kt_{side}b{j}", False))
+            nodes.append((f"d{side}{j}", f"xdut.g{side}{j}", f"kt_g{side}{j}", True))
+    return nodes
+
+
+def keeper_cards():
+    """Keepers that pull each driver node toward the rail its word gives it, outside a 10 mV band.
+
+    Newton from the nodesets fails at tt with mismatch, because the drivers and switch gates
+    start at 0 V whatever the word, and the kit's MOS models have no voltage limiting. Inside
+    the band a keeper carries no current, and every solved node lies within microvolts of its
+    rail, so the operating point is that of the circuit alone; the bench checks the band.
+    """
+    cards = [f"* driver keepers, without current inside +-{KEEPER_BAND * 1e3:g} mV of the target"]
+    for _, node, target, _ in keeper_nodes():
+        cards += keeper_card(node, target)
+    return cards
+
+
+def keeper_card(node, target):
+    """A 100 Ohm pull of node toward the voltage of the source on target, beyond the band."""
+    diff = f"(v({node})-v({target}))"
+    return [f"V{target} {target} 0 0",
+            f"B{target} {node} 0 i = 10m*({diff} > {KEEPER_BAND:g} ? {diff}-{KEEPER_BAND:g} : "
+            f"({diff} < -{KEEPER_BAND:g} ? {diff}+{KEEPER_BAND:g} : 0))"]
 
 
 class StepTooSmall(Exception):

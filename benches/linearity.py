@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.cosim import (ROOT, SOURCES, DRIVEN, PERIOD_US, SAMPLE_BEFORE_EDGE_US, corner_from_env, deck,  # noqa: E402
-                           read_nodeset, run_ngspice, run_transient, read_record, sample_edges, fail)
+from benches.cosim import (ROOT, SOURCES, DRIVEN, PERIOD_US, SAMPLE_BEFORE_EDGE_US, KEEPER_BAND,  # noqa: E402
+                           corner_from_env, deck, keeper_nodes, read_nodeset, run_ngspice, run_transient,
+                           read_record, sample_edges, fail)
 from benches.measure import inl_dnl, weight_error_rms  # noqa: E402
 
 READ_START = 184          # first cycle of the weight readout; READY rises at cycle 181
@@ -68,21 +69,31 @@ def replay(folder, vddd):
     return np.array(replayed) / 8.0, words
 
 
-def word_script(words, vddd, range_bit, out, save="vsensep#branch vsensen#branch"):
+def word_script(words, vdd, vddd, range_bit, out, save="vsensep#branch vsensen#branch", keepers=False):
     """Control lines that hold each switch word and append the two output currents to out.
 
     ngspice prints its convergence notes on the same terminal, so the results go to a file.
+    With keepers, each word also sets the keepers' targets, and the fourth field of a result
+    is the summed distance of the kept nodes from their targets; otherwise it is 0.
     """
+    kept = keeper_nodes() if keepers else []
+    if kept:
+        save += " " + " ".join(f"{node} {target}" for _, node, target, _ in kept)
     script = [f"save {save}", f"alter vop_range_q dc={vddd * range_bit}",
               "alter vop_fast dc=0", "alter vop_calen dc=0"]
+    band = " + ".join(f"abs(v({node})-v({target}))" for _, node, target, _ in kept) or "0"
     level = {n: None for n in DRIVEN}
     for index, (dp, dn) in enumerate(words):
         for j in range(SOURCES):
             for name, bit in ((f"dp{j}", (dp >> j) & 1), (f"dn{j}", (dn >> j) & 1)):
                 if level[name] != bit:
                     script.append(f"alter vop_{name} dc={vddd * bit}")
+                    for pin, _, target, follows in kept:
+                        if pin == name:
+                            script.append(f"alter v{target} dc={vdd * (bit if follows else 1 - bit):g}")
                     level[name] = bit
-        script += ["op", "let ip = -i(vsensep)", "let in = -i(vsensen)", f"echo \"{index} $&ip $&in\" >> {out}"]
+        script += ["op", "let ip = -i(vsensep)", "let in = -i(vsensen)", f"let band = {band}",
+                   f"echo \"{index} $&ip $&in $&band\" >> {out}"]
     return script
 
 
@@ -96,8 +107,12 @@ def read_currents(path, count, log):
         try:
             index, current = int(field[0]), float(field[1])
             float(field[2])
+            band = float(field[3])
         except (ValueError, IndexError):
             fail(f"{path}: garbled line '{line}'")
+        if not abs(band) < KEEPER_BAND:
+            fail(f"{path}: point {index} ended with a driver node {band:.3g} V from its rail, "
+                 "so its keeper carried current")
         found[index] = current
     if sorted(found) != list(range(count)):
         fail(f"{path}: expected {count} operating points, found {len(found)}")
@@ -140,7 +155,8 @@ def main():
     wsel = [0] * READ_START + list(range(SOURCES)) + [0]
     full = (1 << SOURCES) - 1
     check_word = [(full, 0)]
-    check = ["alter vsel dc=1"] + word_script(check_word, corner.vddd, corner.range_bit, "check.txt", save="all") + \
+    check = ["alter vsel dc=1"] + \
+        word_script(check_word, corner.vdd, corner.vddd, corner.range_bit, "check.txt", save="all") + \
         ["print all > nodes.txt"]
     print(f"linearity: {corner.name}, {corner.full_scale_ua:g} uA, transient of {CYCLES} cycles", file=sys.stderr)
     text = run_transient(folder, lambda step: deck(corner, CYCLES, codes, wsel, RECORD, check, vvp,
@@ -153,10 +169,10 @@ def main():
     # single sources: j on OP, every other source on ON; the check word comes first
     singles = [(1 << j, full & ~(1 << j)) for j in range(SOURCES)]
     points = check_word + words + singles
-    # Start every word's operating point from the all-OP point of the transient deck. A DC
-    # sweep from word to word falls back to gmin stepping wherever a driver input crosses
-    # the drivers' switching region in one step.
-    script = word_script(points, corner.vddd, corner.range_bit, "points.txt")
+    # Start every word's operating point from the all-OP point of the transient deck, with the
+    # drivers kept near their rails. A DC sweep from word to word fell back to gmin stepping
+    # wherever a switch gate moved by more than a few tens of mV in one step.
+    script = word_script(points, corner.vdd, corner.vddd, corner.range_bit, "points.txt", keepers=True)
     text = run_ngspice(folder, deck(corner, CYCLES, codes, wsel, RECORD, script, vvp, cosim=False,
                                     nodeset=read_nodeset(folder / "nodes.txt")), "points")
     stepped = text.count("Starting dynamic gmin stepping")

@@ -1,5 +1,7 @@
 """Tests of the linearity bench's readers: operating-point results and sampled logic levels."""
 
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -8,14 +10,14 @@ from benches import cosim, linearity
 
 def test_currents_read_in_order(tmp_path):
     path = tmp_path / "points.txt"
-    path.write_text("1 2.5e-06 1e-06\n0 1.0e-06 2.5e-06\n2 3e-06 0\n")
+    path.write_text("1 2.5e-06 1e-06 2e-06\n0 1.0e-06 2.5e-06 0\n2 3e-06 0 3.1e-06\n")
     assert list(linearity.read_currents(path, 3, "")) == [1.0e-06, 2.5e-06, 3e-06]
 
 
-@pytest.mark.parametrize("text", ["0 1e-06 1e-06\n2 3e-06 0\n",          # a point is missing
-                                  "0 1e-06 1e-06\n1 2.5E 1e-06\n",        # cut number
-                                  "0 1e-06\n1 2e-06 0\n",                 # a column is missing
-                                  "0 1e-06 Note: gmin\n1 2e-06 0\n"])     # interleaved note
+@pytest.mark.parametrize("text", ["0 1e-06 1e-06 0\n2 3e-06 0 0\n",      # a point is missing
+                                  "0 1e-06 1e-06 0\n1 2.5E 1e-06 0\n",    # cut number
+                                  "0 1e-06 0\n1 2e-06 0 0\n",             # a column is missing
+                                  "0 1e-06 Note: gmin\n1 2e-06 0 0\n"])   # interleaved note
 def test_garbled_points_fail(tmp_path, text):
     path = tmp_path / "points.txt"
     path.write_text(text)
@@ -30,9 +32,39 @@ def test_missing_points_file_fails(tmp_path):
 
 def test_fallback_operating_point_fails(tmp_path):
     path = tmp_path / "points.txt"
-    path.write_text("0 1e-06 0\n")
+    path.write_text("0 1e-06 0 0\n")
     with pytest.raises(SystemExit):
         linearity.read_currents(path, 1, "Note: Transient op started\n")
+
+
+@pytest.mark.parametrize("band", ["0.0101", "-0.02", "0.5"])
+def test_point_with_a_working_keeper_fails(tmp_path, band):
+    path = tmp_path / "points.txt"
+    path.write_text(f"0 1e-06 0 0.0099\n1 2e-06 0 {band}\n")
+    with pytest.raises(SystemExit):
+        linearity.read_currents(path, 2, "")
+
+
+def test_keepers_follow_the_word():
+    script = linearity.word_script([(0b1, 0b10), (0b10, 0b1)], 1.2, 1.1, 0, "p.txt", keepers=True)
+    first = script[:script.index("op")]
+    second = script[script.index("op") + 1:]
+    # source 0 on OP: its P-side inner node low and gate high, its N side the other way
+    assert "alter vkt_pb0 dc=0" in first and "alter vkt_gp0 dc=1.2" in first
+    assert "alter vkt_nb0 dc=1.2" in first and "alter vkt_gn0 dc=0" in first
+    assert "alter vop_dp0 dc=1.1" in first
+    # the second word swaps sources 0 and 1 and changes nothing else
+    assert "alter vkt_pb0 dc=1.2" in second and "alter vkt_gp0 dc=0" in second
+    assert "alter vkt_gp1 dc=1.2" in second and "alter vkt_gn1 dc=0" in second
+    assert not any("kt_" in line and ("b2 " in line or "p2 " in line) for line in second)
+    band = next(line for line in script if line.startswith("let band"))
+    assert band.count("abs(") == 4 * linearity.SOURCES
+
+
+def test_check_word_has_no_keepers():
+    script = linearity.word_script([(0b1, 0)], 1.2, 1.2, 1, "c.txt", save="all")
+    assert not any("kt_" in line for line in script)
+    assert "let band = 0" in script
 
 
 def test_levels_sampled_just_before_each_rising_edge():
@@ -68,7 +100,8 @@ def test_nodeset_keeps_solved_nodes_and_frees_the_word(tmp_path):
     voltages = cosim.read_nodeset(path)
     assert voltages["iref"] == pytest.approx(0.59)
     assert voltages["xdut.xbias.n7"] == pytest.approx(0.07)
-    for free in ("xdut.xd3.dpb", "xdut.gp3", "xdut.xarray.com12", "vsensep#branch", "op_dp3"):
+    assert voltages["xdut.xarray.com12"] == pytest.approx(0.45)
+    for free in ("xdut.xd3.dpb", "xdut.gp3", "vsensep#branch", "op_dp3"):
         assert free not in voltages
 
 
@@ -92,3 +125,43 @@ def test_only_shorted_transistors_are_left_out(tmp_path):
     assert cosim.netlist_without_dummies(source, target) == 1
     text = target.read_text()
     assert "X1 " in text and "X3 " in text and "X4 " in text and "X2 " not in text
+
+
+def corner_in(folder):
+    netlist = folder / "cells.spice"
+    netlist.write_text(".subckt array OP VSS\n.ends\n")
+    return cosim.Corner("tt", 1.2, 1.2, 10.0, folder / "header.spice", netlist, folder, "1")
+
+
+def test_points_deck_uses_klu_and_the_transient_deck_does_not(tmp_path):
+    corner = corner_in(tmp_path)
+    points = cosim.deck(corner, 4, [128] * 4, [0] * 4, [], [], tmp_path / "x.vvp", cosim=False)
+    transient = cosim.deck(corner, 4, [128] * 4, [0] * 4, [], [], tmp_path / "x.vvp")
+    assert ".options klu" in points.splitlines()
+    assert ".options klu" not in transient.splitlines()
+
+
+def test_only_the_points_deck_has_keepers(tmp_path):
+    corner = corner_in(tmp_path)
+    points = cosim.deck(corner, 4, [128] * 4, [0] * 4, [], [], tmp_path / "x.vvp", cosim=False)
+    transient = cosim.deck(corner, 4, [128] * 4, [0] * 4, [], [], tmp_path / "x.vvp")
+    keepers = [line.split() for line in points.splitlines() if line.startswith("Bkt_")]
+    assert sorted(k[1] for k in keepers) == sorted(
+        [f"xdut.xd{j}.d{side}b" for j in range(13) for side in "pn"] +
+        [f"xdut.g{side}{j}" for j in range(13) for side in "pn"])
+    assert not any(line.startswith(("Bkt_", "Vkt_")) for line in transient.splitlines())
+    for text in (points, transient):
+        assert any(line.startswith("XDUT vdd 0 iref ") for line in text.splitlines())
+
+
+@pytest.mark.parametrize("target, expected", [(1.005, 1.0), (0.995, 1.0),
+                                              (1.2, (1 + 1e4 * 1.19) / (1 + 1e4)),
+                                              (0.5, (1 + 1e4 * 0.51) / (1 + 1e4))])
+def test_keeper_is_silent_inside_its_band(tmp_path, target, expected):
+    """A node held at 1 V through 1 MOhm; the keeper moves it only when its target is over 10 mV away."""
+    lines = ["* keeper", "VS s 0 1", "RS s x 1meg", *cosim.keeper_card("x", "kt"),
+             ".control", f"alter vkt dc={target}", "op", "print v(x) > out.txt", ".endc", ".end"]
+    (tmp_path / "k.sp").write_text("\n".join(lines) + "\n")
+    subprocess.run(["ngspice", "-b", "k.sp"], cwd=tmp_path, check=True, capture_output=True)
+    value = float((tmp_path / "out.txt").read_text().split("=")[1])
+    assert value == pytest.approx(expected, abs=1e-6)
