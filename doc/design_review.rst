@@ -128,11 +128,13 @@ this repository, or says plainly that it is not covered yet.
      - CI already took 60 minutes against 30, and the extracted array adds about a quarter more
        devices.
      - serious
-     - The operating points start from the solved all-OP point and converge without gmin
-       stepping, the transient runs at a 40 ns step limit, the shorted dummies are left out of the
-       simulated netlist, and the readout moves up to just after READY.
-     - The run-time table of the README, from the CI run of record. One linearity run at ss_cold
-       still takes more than 4 CPU minutes, see the design failures.
+     - The operating points start from the solved all-OP point, with dead-band keepers on the
+       drivers, and converge without gmin stepping at every corner and sample; the transient runs
+       at a 40 ns step limit, the shorted dummies are left out of the simulated netlist, and the
+       readout moves up to just after READY.
+     - The run-time table of the README, from the CI run of record; ``tests/test_linearity_io.py``
+       checks the keepers' band. One linearity run at ss_cold still takes about 7 CPU minutes
+       against 4, see the design failures.
    * - C1
      - ``cal_load`` used the global ground for its logic and resistor bodies and had no VSS pin.
      - minor

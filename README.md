@@ -25,15 +25,15 @@ DABIM is an 8-bit differential current-steering DAC for IHP SG13G2 that cancels 
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` in a clean clone with an empty HOME on 8 cores, before the benches' time limit and the planted circuit fault were changed (the run of record). Every whole-circuit bench simulated the array extracted from its drawing (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the corners, ranges and mismatch samples that it names. That run ended in SIGNOFF FAIL for two reasons, both mended afterwards and not yet run whole again: one linearity run (tt, 10 uA, sample 3) hit the bench's 45-minute limit while its operating points fell back to gmin stepping, and the planted fault `short_cascode` was no longer caught (see the design failures). The linearity and supply benches now have 90 minutes, and the planted circuit fault is a slip in the bias ladder. The INL, DNL and weight-error rows therefore give 17 of 18 and 8 of 9 runs.
+The figures below come from the sign-off run of `.ci/run` in a clean clone with an empty HOME on 8 cores (the run of record). Every whole-circuit bench simulated the array extracted from its drawing (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the corners, ranges and mismatch samples that it names. That run ended in SIGNOFF PASS for the array and SIGNOFF OPEN for the whole circuit, with only the model, yield, agreement and flow rows and the listed miss of the planted fault `short_cascode` open.
 
 | Row | Worst | Where | Limit | Margin |
 |---|---|---|---|---|
 | INL, no mismatch, typical (`function_typical`) | 0.280 LSB | tt, 10 uA | 1.0 | 0.72 |
-| INL, no mismatch, every corner (`function_corners`) | 0.297 LSB | ff_hot, 10 uA | 1.0 | 0.70 |
-| INL with mismatch (`inl`, 17 of 18 runs) | 0.286 LSB | ss_cold, 10 uA, sample 2 | 1.0 | 0.71 |
-| DNL with mismatch (`dnl`, 17 of 18 runs) | 0.322 LSB | ff_hot, 10 uA, sample 1 | 0.75 | 0.43 |
-| Weight error (`weight_error`, 8 of 9 runs) | 0.081 LSB rms | ff_hot, 10 uA, sample 1 | 0.4 | 0.32 |
+| INL, no mismatch, every corner (`function_corners`) | 0.296 LSB | ff_hot, 10 uA | 1.0 | 0.70 |
+| INL with mismatch (`inl`, 18 runs) | 0.286 LSB | ss_cold, 10 uA, sample 2 | 1.0 | 0.71 |
+| DNL with mismatch (`dnl`, 18 runs) | 0.322 LSB | ff_hot, 10 uA, sample 1 | 0.75 | 0.43 |
+| Weight error (`weight_error`, 9 runs) | 0.081 LSB rms | ff_hot, 10 uA, sample 1 | 0.4 | 0.32 |
 | Full-scale change, 0.6 V to 0.8 V (`compliance`) | 0.022 LSB | ss_cold, 40 uA | 0.5 | 0.48 |
 | Output noise at 100 kHz (`noise`) | 2.86 pA/rtHz | ff_hot, 40 uA | 6 | 3.14 |
 | Supply current (`supply`) | 74.0 uA | tt, 40 uA | 120 | 46 |
@@ -134,7 +134,7 @@ signoff sim signoff/dabim.toml compliance --corner ss_cold --at full_scale_ua=40
 
 Benches load each output with a TIA input model (0.7 V behind 1 kOhm, with 5 pF), feed IREF from a 5 uA source with 10 MOhm and 1 pF, and drive CLK and the pins with 1 ns edges through 1 kOhm. ngspice has no periodic noise analysis, so the output noise is the .noise figure of the circuit held at the all-OP word.
 
-The linearity bench starts every operating point from the solved all-OP point of the transient deck, with nodesets on every node but the switch drivers, the switch gates and the COM lines. The kit's MOS models have no voltage limiting, and from the default start every point fell back to gmin stepping. The bench checks that the operating-point deck's all-OP current equals the transient deck's within 2e-4, which another mismatch draw misses by about 5e-3.
+The linearity bench starts every operating point from the solved all-OP point of the transient deck, with nodesets on every node but the switch drivers and the switch gates. The kit's MOS models have no voltage limiting, and from the default start every point fell back to gmin stepping. The drivers' inner nodes and the switch gates get keepers instead: each pulls its node toward the rail that the word gives it through 100 Ohm, and carries no current within 10 mV of that rail. The bench fails any point whose kept nodes end outside that band, so every point is an operating point of the circuit alone. The operating-point deck uses KLU, and the bench checks that its all-OP current equals the transient deck's within 2e-4, which another mismatch draw misses by about 5e-3.
 
 Runs of the crossed corners (slow or fast devices at the other end of the supply and temperature ranges, and with the passives of the other side) are made outside CI with `make crossed` and `make crossed-linearity`, and recorded in `doc/crossed.md`.
 
@@ -142,14 +142,14 @@ Runs of the crossed corners (slow or fast devices at the other end of the supply
 
 | Run | Time |
 |---|---|
-| `linearity`, tt, 10 uA, no mismatch, with four other runs on the machine | 12.3 CPU minutes: 7.3 for the transient of 198 cycles and 5.0 for the 270 operating points |
-| `linearity`, ss_cold, 10 uA, no mismatch, with four other runs on the machine | 10.9 CPU minutes: 6.9 for the transient of 198 cycles and 4.0 for the 270 operating points |
-| `linearity` in the CI sign-off run, eight runs sharing 8 cores | 11 to 15 min wall; 20 to over 45 min where the operating points fell back to gmin stepping (the six tt runs with mismatch) |
-| `supply` in the CI sign-off run | 8 min wall |
+| `linearity`, ss_cold, 10 uA, no mismatch, with three other runs on the machine | 7.1 CPU minutes: about 6 for the transient of 198 cycles and 65 s for the 270 operating points |
+| `linearity`, tt, 10 uA, no mismatch and samples 1 and 2, three runs side by side | 21.6 CPU minutes for the three |
+| `linearity` in the CI sign-off run, eight runs sharing 8 cores | 7.3 to 9.6 min wall for the transient (12.2 min for the one that ran again at a 20 ns step limit) and 1 to 2 min for the operating points (7 min in the two runs whose points fell back to gmin stepping) |
+| `supply` in the CI sign-off run | 6.3 min wall |
 | `signoff run signoff/array.toml` | 20 s wall |
-| whole CI run of record | 66 min wall on 8 cores, of which the linearity runs took 56 |
+| whole CI run of record | 37 min wall on 8 cores, 202 CPU minutes |
 
-The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI; neither is met. The operating points need no gmin stepping except at tt with mismatch, and one start-up transient in 24 still needs a second run at a 20 ns step limit, but a run still takes 11 to 12 CPU minutes, and 24 of them share the machine in three rounds. With the 90-minute bench limit, the run that timed out is expected to finish and a whole CI run to take 70 to 80 minutes on 8 cores. On a machine with 2 cores the same work, about 500 CPU minutes, would not fit CI's 120-minute limit. The design failures give the attempts and what remains.
+The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. The operating points now take about a minute a run, and what is left is the start-up transient, about 6 CPU minutes alone, nearly all of it in the transistor models at the clock edges. The design failures give the attempts. Two helper runs of the crossed-corner targets shared the machine during part of the run of record. On a machine with 2 cores the same 202 CPU minutes would take about 100 minutes, inside CI's 120-minute limit with little margin.
 
 ## Tools
 

@@ -101,7 +101,9 @@ The plan allows one linearity run 4 CPU minutes alone at ss_cold with the extrac
 1. The operating points started from the solved all-OP point (see above): about 3 CPU minutes for the 270 words against about 10.
 2. The transient at a 40 ns step limit and with the readout moved up from cycle 200 to 184 after READY at 181: 198 cycles in 7.3 CPU minutes on a loaded machine, with a second transient in one run of 24.
 3. The extracted array's 148 shorted dummies left out of the simulated netlist, which keeps the transistor count at the schematic's.
-A looser truncation tolerance (xtrtol 15 against 7) cut the transient by 17 % but changed two comparator decisions in the search of source 5 and moved the weight of source 12 by 30 eighths of u, so it was not kept. The best figure is 8.5 CPU minutes with the machine shared by five other runs (`linearity`, ss_cold, 10 uA, extracted array, no mismatch). The transient is dominated by device evaluation: about 300 Newton iterations a clock cycle on about 750 PSP transistors, two thirds of them in the array, and each cycle needs about 30 time points after each clock edge for the latch decision and the switch settling. Shorter still would take a shorter start-up sequence or a faster latch, both changes of the design. The operating points still cost about 0.8 s each, 3 to 4 CPU minutes a run: an iteration in the nodeset phase of an `op` takes about 30 ms against 6 ms in the transient, and a profile (`perf`, 10 operating points at ss_cold) puts about half of the time in ngspice's own code and a tenth in string comparisons, not in the models. Fewer nodesets (the bias block alone, or the bias block and the comparator) left every point to gmin stepping.
+4. The operating points made cheap (see "Operating points of the typical corner with mismatch"): 65 s for the 270 words against 3 to 4 minutes, and the whole run 7.1 CPU minutes (`linearity`, ss_cold, 10 uA, extracted array, no mismatch, with three other runs on the machine). INL, DNL and the weight error came out as before to the fourth decimal (0.1165, 0.1577 and 0.0131 LSB).
+
+What is left is the transient, about 6 CPU minutes. A profile (`perf` on a running transient) puts 57 % of the time in the PSP model's evaluation and 15 % more in its maths library calls, and none measurable in the co-simulated controller. A 40 us piece of the start-up (ss_cold, 10 uA) takes 3538 accepted and 617 rejected time points and 16 000 Newton iterations. About 35 time points follow each clock edge. At the falling edge they cover the latch's regeneration over 1 ns to 50 ns, and at the rising edge the drivers and switches over 1 ns to 5 ns and the settling of COM and OP over 20 ns to 100 ns. Between the edges the step sits at its 40 ns limit with 2.1 iterations a point. Every rejected step is rejected for truncation error, because itl4 = 20 left the counts unchanged. None of these changed the time by more than 5 % on that piece: a 100 ns step limit, clock edges and bridge edges of 0.2 ns or 5 ns, `newtrunc`, trapezoidal integration, and the ground node for VSS. A looser truncation tolerance cut the transient by 18 % (xtrtol 20 against 7), but INL rose from 0.117 to 0.193 LSB and the weight error from 0.013 to 0.034 LSB (`linearity`, ss_cold, 10 uA), so the decisions of the search depend on the integration and the tolerance stays. Shorter still would take fewer clock cycles in the start-up or fewer transistors in the array, both changes of the design.
 
 ## Small sources weighed high with the extracted array (open)
 With the extracted array the 10 uA range lost accuracy at the warm corners. At ff_hot, 10 uA, no mismatch, the measured weights of sources 5 to 12 came out 15 % low against the nominal weights of sources 0 to 4 (source 12: 356.9 u against 420 u), so the start-up transient saw the sub-cell stacks about 18 % stronger against the cells than their operating-point currents are. INL was 0.297 LSB, DNL 0.383 LSB and the weight error 0.096 LSB rms, against 0.111, 0.157 and 0.028 LSB for the same code and cells on the schematic array (`linearity`, ff_hot, 10 uA, with and without `--schematic`). tt, 10 uA, gave 0.280, 0.194 and 0.048 LSB; the 40 uA range and ss_cold stayed at about 0.1 LSB of INL. Every row is still met. A likely cause, not yet checked, is the drawn COM lines of sources 0 to 4: a stack carries 6 nA to 40 nA at 10 uA, so a COM line of a few tens of fF that moves with OP or ON between trials settles over hundreds of ns, and its charge reaches the comparator as extra current. Another candidate is the top of the comparator's input range: in the start-up record (ff_hot, 10 uA) OP and ON sit 3 mV below VDD (1.3167 V) through the searches of sources 5 and 6, where the isolation switches leak most (32 nA a side at ff_hot, `comparator`) and the preamplifier has the least gain. The next step is to probe the COM lines of sources 0 to 4 and the isolation switch currents in the start-up record, and then to shorten those lines in the centre block or lower the top of the calibration range.
@@ -110,4 +112,8 @@ With the extracted array the 10 uA range lost accuracy at the warm corners. At f
 The planted fault `short_cascode` shortens the cascode of the schematic unit cell. Once the array was drawn, every bench simulated the array extracted from its drawing, so the patch changed nothing that the compliance deck simulates (0.023 LSB with it, against 0.022 LSB without), and the CI run of record failed on the uncaught fault. It stays in as a listed miss. A replacement written first, the isolation switches at a tenth of their width, was not caught either (87 mV drop, 0.064 LSB, ss_cold, 40 uA), nor was the switch length written as 3 um (0.063 LSB). The planted circuit fault that the compliance row now catches is a decimal-point slip in the cascode gate ladder of the bias block, 335 um for 33.5 um: it pushes the cascodes out of saturation and changes full scale by 0.52 LSB at ss_cold, 40 uA, and by 3.3 LSB at 1.32 V (`compliance`, patched copy), so the fault is aimed at the row `compliance_high_supply`.
 
 ## Operating points of the typical corner with mismatch
-In the CI run of record every linearity run at tt with mismatch (both ranges, three samples) sent 195 to 258 of its 270 operating points to gmin stepping, and one of them (10 uA, sample 3) hit the bench's 45-minute limit. Started from the nodesets, the first word needed gmin stepping although its nodesets differed from the solution by at most 0.15 mV, at nodes that carry only leakage in the disabled comparator and its bias (`xlatch.r2`, `xbias.vbn_gate`, `xpre.t1`). A shunt of 100 pS on every node (rshunt 10 GOhm against 1 TOhm) let every word converge without gmin stepping (tt, 10 uA, no mismatch and sample 1), but it moved the figures more than its 0.002 LSB on any output suggests: INL 0.292 and 0.392 LSB, DNL 0.236 and 0.511 LSB against 0.280, 0.249, 0.194 and 0.301 LSB with the smaller shunt, because the start-up's last comparator decisions turn on tenths of a millivolt. It was not kept. The benches now have 90 minutes, and the cure is a defined state for those nodes in the circuit while the comparator is off.
+In the CI run of record every linearity run at tt with mismatch (both ranges, three samples) sent 195 to 258 of its 270 operating points to gmin stepping, and one of them (10 uA, sample 3) hit the bench's 45-minute limit. The disabled comparator and its bias leave a few nodes to leakage alone (`xlatch.r2`, `xbias.vbn_gate`, `xpre.t1`), and a shunt of 100 pS on every node (rshunt 10 GOhm against 1 TOhm) let every word converge, but it moved DNL at tt, 10 uA, sample 1 from 0.301 to 0.511 LSB and was not kept. Pull-ups and pull-downs on those nodes while the comparator is off were tried next and dropped: they did not spare the gmin stepping, and the comparator then drew 6 uA while off (`comparator`, tt).
+
+The cause is in the start of Newton. With gmin and source stepping off, the word after the all-OP word failed for 300 iterations, and the same word converged in 12 once the drivers' inner nodes and the switch gates had nodesets at the rails that the word gives them (tt, 10 uA, sample 1). Nodesets are fixed for a deck, so those nodes started at 0 V for every word, and the kit's MOS models, which have no voltage limiting, sent Newton astray while the drivers flipped. The operating-point deck now carries a keeper on each driver's inner node and each switch gate: a 100 Ohm pull toward the rail that the word gives the node, with no current inside 10 mV of it. Every solved node lies within microvolts of its rail, so no keeper carries current at the solution, and the bench fails any point whose kept nodes end outside the band. Two further changes made each point cheaper: the COM lines have nodesets too, because OP and ON both sit at the TIA input whatever the word, and the deck uses KLU, because ngspice searches the matrix for every nodeset row in each iteration with the nodesets held, which took about half of the time with the default solver. At tt, 10 uA, no mismatch and samples 1 and 2, and at ss_cold, 10 uA, all 270 points converged without gmin stepping in about 65 s, with the kept nodes at most 3 uV from their rails in sum and the figures within 0.005 LSB of those with gmin stepping. In the CI run of record 22 of the 24 runs needed no gmin stepping. At ss_cold, sample 1, 140 of the 270 points of each range still fell back to it, and their points took 7 minutes against 1 to 2. The first of them, the all-ON word, ran to NaN on every node of the circuit even with nodesets on its drivers and gates at the right rails, so a second cause remains there and was not found.
+
+A DC sweep of a word index with the same keepers was tried as well, a point with the keepers on and then one with them off for each word. Nearly every word fell back to gmin stepping at its first point, also with the COM lines held, so separate operating points stayed.
