@@ -143,7 +143,7 @@ Runs of the crossed corners (slow or fast devices at the other end of the supply
 | Run | Time |
 |---|---|
 | `linearity`, ss_cold, 10 uA, no mismatch, with three other runs on the machine | 7.1 CPU minutes: about 6 for the transient of 198 cycles and 65 s for the 270 operating points |
-| `linearity`, tt, 10 uA, no mismatch and samples 1 and 2, three runs side by side | 21.6 CPU minutes for the three |
+| `linearity`, tt, 10 uA, no mismatch, with two other runs on the machine | 7.3 CPU minutes: 6.4 for the transient and 59 s for the operating points |
 | `linearity` in the CI sign-off run, eight runs sharing 8 cores | 7.3 to 9.6 min wall for the transient (12.2 min for the one that ran again at a 20 ns step limit) and 1 to 2 min for the operating points (7 min in the two runs whose points fell back to gmin stepping) |
 | `supply` in the CI sign-off run | 6.3 min wall |
 | `signoff run signoff/array.toml` | 20 s wall |

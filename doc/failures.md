@@ -106,7 +106,7 @@ The plan allows one linearity run 4 CPU minutes alone at ss_cold with the extrac
 What is left is the transient, about 6 CPU minutes. A profile (`perf` on a running transient) puts 57 % of the time in the PSP model's evaluation and 15 % more in its maths library calls, and none measurable in the co-simulated controller. A 40 us piece of the start-up (ss_cold, 10 uA) takes 3538 accepted and 617 rejected time points and 16 000 Newton iterations. About 35 time points follow each clock edge. At the falling edge they cover the latch's regeneration over 1 ns to 50 ns, and at the rising edge the drivers and switches over 1 ns to 5 ns and the settling of COM and OP over 20 ns to 100 ns. Between the edges the step sits at its 40 ns limit with 2.1 iterations a point. Every rejected step is rejected for truncation error, because itl4 = 20 left the counts unchanged. None of these changed the time by more than 5 % on that piece: a 100 ns step limit, clock edges and bridge edges of 0.2 ns or 5 ns, `newtrunc`, trapezoidal integration, and the ground node for VSS. A looser truncation tolerance cut the transient by 18 % (xtrtol 20 against 7), but INL rose from 0.117 to 0.193 LSB and the weight error from 0.013 to 0.034 LSB (`linearity`, ss_cold, 10 uA), so the decisions of the search depend on the integration and the tolerance stays. Shorter still would take fewer clock cycles in the start-up or fewer transistors in the array, both changes of the design.
 
 ## Small sources weighed high with the extracted array (open)
-With the extracted array the 10 uA range lost accuracy at the warm corners. At ff_hot, 10 uA, no mismatch, the measured weights of sources 5 to 12 came out 15 % low against the nominal weights of sources 0 to 4 (source 12: 356.9 u against 420 u), so the start-up transient saw the sub-cell stacks about 18 % stronger against the cells than their operating-point currents are. INL was 0.297 LSB, DNL 0.383 LSB and the weight error 0.096 LSB rms, against 0.111, 0.157 and 0.028 LSB for the same code and cells on the schematic array (`linearity`, ff_hot, 10 uA, with and without `--schematic`). tt, 10 uA, gave 0.280, 0.194 and 0.048 LSB; the 40 uA range and ss_cold stayed at about 0.1 LSB of INL. Every row is still met. A likely cause, not yet checked, is the drawn COM lines of sources 0 to 4: a stack carries 6 nA to 40 nA at 10 uA, so a COM line of a few tens of fF that moves with OP or ON between trials settles over hundreds of ns, and its charge reaches the comparator as extra current. Another candidate is the top of the comparator's input range: in the start-up record (ff_hot, 10 uA) OP and ON sit 3 mV below VDD (1.3167 V) through the searches of sources 5 and 6, where the isolation switches leak most (32 nA a side at ff_hot, `comparator`) and the preamplifier has the least gain. The next step is to probe the COM lines of sources 0 to 4 and the isolation switch currents in the start-up record, and then to shorten those lines in the centre block or lower the top of the calibration range.
+With the extracted array the 10 uA range lost accuracy at the warm corners. At ff_hot, 10 uA, no mismatch, the measured weights of sources 5 to 12 came out 15 % low against the nominal weights of sources 0 to 4 (source 12: 356.9 u against 420 u), so the start-up transient saw the sub-cell stacks about 18 % stronger against the cells than their operating-point currents are. INL was 0.297 LSB, DNL 0.383 LSB and the weight error 0.096 LSB rms, against 0.111, 0.157 and 0.028 LSB for the same code and cells on the schematic array (`linearity`, ff_hot, 10 uA, with and without `--schematic`). tt, 10 uA, gave 0.280, 0.194 and 0.048 LSB; the 40 uA range and ss_cold stayed at about 0.1 LSB of INL. Every row is still met. A likely cause, not yet checked, is the drawn COM lines of sources 0 to 4: a stack carries 6 nA to 40 nA at 10 uA, so a COM line of a few tens of fF that moves with OP or ON between trials settles over hundreds of ns, and its charge reaches the comparator as extra current. Another candidate is the top of the comparator's input range: in the start-up record (ff_hot, 10 uA) OP and ON sit 3 mV below VDD (1.3167 V) through the searches of sources 5 and 6, where the isolation switches leak most (32 nA a side at ff_hot, `comparator`) and the preamplifier has the least gain. The next step is to probe the COM lines of sources 0 to 4 and the isolation switch currents in the start-up record, and then to shorten those lines in the centre block or lower the top of the calibration range. The integration tolerance was ruled out: at tt, 10 uA, a tighter truncation tolerance (xtrtol 3 against 7) gave INL 0.318 LSB and a weight error of 0.055 LSB against 0.280 and 0.048 LSB (`linearity`, extracted array, no mismatch), so the figures move by a few hundredths of an LSB with the tolerance but do not fall toward the schematic's.
 
 ## Planted circuit fault no longer reaching the benches
 The planted fault `short_cascode` shortens the cascode of the schematic unit cell. Once the array was drawn, every bench simulated the array extracted from its drawing, so the patch changed nothing that the compliance deck simulates (0.023 LSB with it, against 0.022 LSB without), and the CI run of record failed on the uncaught fault. It stays in as a listed miss. A replacement written first, the isolation switches at a tenth of their width, was not caught either (87 mV drop, 0.064 LSB, ss_cold, 40 uA), nor was the switch length written as 3 um (0.063 LSB). The planted circuit fault that the compliance row now catches is a decimal-point slip in the cascode gate ladder of the bias block, 335 um for 33.5 um: it pushes the cascodes out of saturation and changes full scale by 0.52 LSB at ss_cold, 40 uA, and by 3.3 LSB at 1.32 V (`compliance`, patched copy), so the fault is aimed at the row `compliance_high_supply`.
