@@ -5,10 +5,10 @@ CROSSED_OUT := build/work/crossed
 CROSSED_BENCHES := bias comparator compliance noise
 CROSSED_SIM = $(SIGNOFF) sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) -j 2 --at full_scale_ua=10,40
 
-# Worst crossing for the linearity run
+# Worst crossing for the linearity run: slowest calibration node and least cascode margin
 CROSSED_LINEARITY_CORNER ?= ss_cold
-CROSSED_LINEARITY_AT ?= --at vdd=1.32 --at vddd=1.32 --at full_scale_ua=40
-CROSSED_LINEARITY_TAG ?= linearity_ss_high_cold_40
+CROSSED_LINEARITY_AT ?= --at temp=85 --at full_scale_ua=40
+CROSSED_LINEARITY_TAG ?= linearity_ss_low_hot_40
 
 .PHONY: crossed crossed-linearity
 
@@ -24,7 +24,8 @@ crossed:
 	$(CROSSED_SIM) --corner ss_bcs --out $(CROSSED_OUT)/ss_bcs 2>&1 | tee $(CROSSED_OUT)/ss_bcs.log
 	$(CROSSED_SIM) --corner ff_wcs --out $(CROSSED_OUT)/ff_wcs 2>&1 | tee $(CROSSED_OUT)/ff_wcs.log
 
-# The logic supply is a corner parameter that --at vdd leaves alone, so it is set here as well
+# The logic supply is a corner parameter that --at vdd leaves alone: a crossing at another
+# supply sets vddd as well, for example --at vdd=1.32 --at vddd=1.32
 crossed-linearity: rtl
 	@mkdir -p $(CROSSED_OUT)
 	$(SIGNOFF) sim $(CROSSED_CONFIG) linearity -j 1 --samples 0 --corner $(CROSSED_LINEARITY_CORNER) \

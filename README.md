@@ -136,7 +136,7 @@ Benches load each output with a TIA input model (0.7 V behind 1 kOhm, with 5 pF)
 
 The linearity bench starts every operating point from the solved all-OP point of the transient deck, with nodesets on every node but the switch drivers and the switch gates. The kit's MOS models have no voltage limiting, and from the default start every point fell back to gmin stepping. The drivers' inner nodes and the switch gates get keepers instead: each pulls its node toward the rail that the word gives it through 100 Ohm, and carries no current within 10 mV of that rail. The bench fails any point whose kept nodes end outside that band, so every point is an operating point of the circuit alone. The operating-point deck uses KLU, and the bench checks that its all-OP current equals the transient deck's within 2e-4, which another mismatch draw misses by about 5e-3.
 
-Runs of the crossed corners (slow or fast devices at the other end of the supply and temperature ranges, and with the passives of the other side) are made outside CI with `make crossed` and `make crossed-linearity`, and recorded in `doc/crossed.md`.
+Runs of the crossed corners (slow or fast devices at the other end of the supply and temperature ranges, and with the passives of the other side) are made outside CI with `make crossed` and `make crossed-linearity`, and recorded in `doc/crossed.md`. Every specification row is met at the six crossings, and the linearity run at the hardest of them (ss, 1.08 V, 85 C, 40 uA) gives INL 0.118 LSB. The project's own row `full_scale` misses at fast devices with worst-case passives, 1.32 V and 85 C, in the 40 uA range (5.90 % against 5 %), and stands on the open list.
 
 ## Run times
 

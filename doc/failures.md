@@ -117,3 +117,7 @@ In the CI run of record every linearity run at tt with mismatch (both ranges, th
 The cause is in the start of Newton. With gmin and source stepping off, the word after the all-OP word failed for 300 iterations, and the same word converged in 12 once the drivers' inner nodes and the switch gates had nodesets at the rails that the word gives them (tt, 10 uA, sample 1). Nodesets are fixed for a deck, so those nodes started at 0 V for every word, and the kit's MOS models, which have no voltage limiting, sent Newton astray while the drivers flipped. The operating-point deck now carries a keeper on each driver's inner node and each switch gate: a 100 Ohm pull toward the rail that the word gives the node, with no current inside 10 mV of it. Every solved node lies within microvolts of its rail, so no keeper carries current at the solution, and the bench fails any point whose kept nodes end outside the band. Two further changes made each point cheaper: the COM lines have nodesets too, because OP and ON both sit at the TIA input whatever the word, and the deck uses KLU, because ngspice searches the matrix for every nodeset row in each iteration with the nodesets held, which took about half of the time with the default solver. At tt, 10 uA, no mismatch and samples 1 and 2, and at ss_cold, 10 uA, all 270 points converged without gmin stepping in about 65 s, with the kept nodes at most 3 uV from their rails in sum and the figures within 0.005 LSB of those with gmin stepping. In the CI run of record 22 of the 24 runs needed no gmin stepping. At ss_cold, sample 1, 140 of the 270 points of each range still fell back to it, and their points took 7 minutes against 1 to 2. The first of them, the all-ON word, ran to NaN on every node of the circuit even with nodesets on its drivers and gates at the right rails, so a second cause remains there and was not found.
 
 A DC sweep of a word index with the same keepers was tried as well, a point with the keepers on and then one with them off for each word. Nearly every word fell back to gmin stepping at its first point, also with the COM lines held, so separate operating points stayed.
+
+## Full scale at fast devices with worst-case passives (open)
+The crossed-corner runs (`make crossed`, on the committed cells) found the full-scale error of the all-OP word at 5.90 % in the 40 uA range at fast MOS, 1.32 V and 85 C with worst-case passives, against the 5 % of the row `full_scale`. The cells' gate leakage flows through the bias filter resistor, which the worst-case passives put at its highest value, and lowers VG by 10.5 mV in operation. With best-case passives at the same devices and temperature the error is 3.6 %. No specification row holds the full scale, and the crossing stays on the open list. A smaller filter resistor or a larger reference stack at the fast end would mend it, and either needs the noise and full-scale rows run again at every corner.
+
