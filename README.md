@@ -25,7 +25,7 @@ DABIM is an 8-bit differential current-steering DAC for IHP SG13G2 that cancels 
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` in a clean clone with an empty HOME on 8 cores (the run of record). Every whole-circuit bench simulated the array extracted from its drawing (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the corners, ranges and mismatch samples that it names. That run ended in SIGNOFF PASS for the array and SIGNOFF OPEN for the whole circuit, with only the model, yield, agreement and flow rows and the listed miss of the planted fault `short_cascode` open.
+The figures below come from the sign-off run of `.ci/run` in a clean clone with an empty HOME on 8 cores, with no other work on the machine (the run of record). Every whole-circuit bench simulated the array extracted from its drawing (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the corners, ranges and mismatch samples that it names. That run ended in SIGNOFF PASS for the array and SIGNOFF OPEN for the whole circuit, with only the model, yield, agreement and flow rows and the listed miss of the planted fault `short_cascode` open.
 
 | Row | Worst | Where | Limit | Margin |
 |---|---|---|---|---|
@@ -144,12 +144,12 @@ Runs of the crossed corners (slow or fast devices at the other end of the supply
 |---|---|
 | `linearity`, ss_cold, 10 uA, no mismatch, with three other runs on the machine | 7.1 CPU minutes: about 6 for the transient of 198 cycles and 65 s for the 270 operating points |
 | `linearity`, tt, 10 uA, no mismatch, with two other runs on the machine | 7.3 CPU minutes: 6.4 for the transient and 59 s for the operating points |
-| `linearity` in the CI sign-off run, eight runs sharing 8 cores | 7.3 to 9.6 min wall for the transient (12.2 min for the one that ran again at a 20 ns step limit) and 1 to 2 min for the operating points (7 min in the two runs whose points fell back to gmin stepping) |
-| `supply` in the CI sign-off run | 6.3 min wall |
+| `linearity` in the CI sign-off run, eight runs sharing 8 cores | 7.3 to 9.0 min wall for the transient (13.6 min for the one that ran again at a 20 ns step limit) and 1.2 to 1.6 min for the operating points (7.3 to 7.5 min in the two runs whose points fell back to gmin stepping) |
+| `supply` in the CI sign-off run | 8.6 min wall |
 | `signoff run signoff/array.toml` | 20 s wall |
-| whole CI run of record | 37 min wall on 8 cores, 202 CPU minutes |
+| whole CI run of record | 37.9 min wall on 8 cores, 261 CPU minutes |
 
-The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. The operating points now take about a minute a run, and what is left is the start-up transient, about 6 CPU minutes alone, nearly all of it in the transistor models at the clock edges. The design failures give the attempts. Two helper runs of the crossed-corner targets shared the machine during part of the run of record. On a machine with 2 cores the same 202 CPU minutes would take about 100 minutes, inside CI's 120-minute limit with little margin.
+The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. The operating points now take about a minute a run, and what is left is the start-up transient, about 6 CPU minutes alone, nearly all of it in the transistor models at the clock edges. The design failures give the attempts. The sign-off runs 25 long benches (24 linearity runs and the supply bench) on 8 cores, and the supply bench started last, at minute 29. The CPU time is inflated by eight runs sharing the machine: one run alone takes about 7.2 CPU minutes, so the same work on a machine with 2 cores comes to about 190 CPU minutes and about 100 minutes of wall time, inside CI's 120-minute limit with little margin. That estimate was not run.
 
 ## Tools
 
