@@ -149,7 +149,7 @@ def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=Tr
 
     dp = " ".join(f"dp{j}" for j in range(SOURCES))
     dn = " ".join(f"dn{j}" for j in range(SOURCES))
-    lines += ["* device, its VSS on the ground node",
+    lines += ["* device; VSS on the ground node keeps its long matrix column out of the solve",
               f"XDUT vdd 0 iref clk ioutp ioutn cmp range_q fast calen {dp} {dn} dabim",
               "",
               "* TIA input models: 0.7 V behind 1 kOhm with 5 pF; the 0 V sources sense the current",

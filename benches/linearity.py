@@ -170,8 +170,8 @@ def main():
     singles = [(1 << j, full & ~(1 << j)) for j in range(SOURCES)]
     points = check_word + words + singles
     # Start every word's operating point from the all-OP point of the transient deck, with the
-    # drivers kept near their rails. A DC sweep from word to word fell back to gmin stepping
-    # wherever a switch gate moved by more than a few tens of mV in one step.
+    # drivers kept near their rails. A DC sweep from word to word, with or without the
+    # keepers, fell back to gmin stepping at most words.
     script = word_script(points, corner.vdd, corner.vddd, corner.range_bit, "points.txt", keepers=True)
     text = run_ngspice(folder, deck(corner, CYCLES, codes, wsel, RECORD, script, vvp, cosim=False,
                                     nodeset=read_nodeset(folder / "nodes.txt")), "points")
