@@ -144,12 +144,12 @@ Runs of the crossed corners (slow or fast devices at the other end of the supply
 |---|---|
 | `linearity`, ss_cold, 10 uA, no mismatch, with three other runs on the machine | 7.1 CPU minutes: about 6 for the transient of 198 cycles and 65 s for the 270 operating points |
 | `linearity`, tt, 10 uA, no mismatch, with two other runs on the machine | 7.3 CPU minutes: 6.4 for the transient and 59 s for the operating points |
-| `linearity` in the CI sign-off run, eight runs sharing 8 cores | 7.3 to 9.0 min wall for the transient (13.6 min for the one that ran again at a 20 ns step limit) and 1.2 to 1.6 min for the operating points (7.3 to 7.5 min in the two runs whose points fell back to gmin stepping) |
-| `supply` in the CI sign-off run | 8.6 min wall |
+| `linearity` in the CI sign-off run, eight runs sharing 8 cores | 7.0 to 8.3 min wall for the transient (11.4 min for the one that ran again at a 20 ns step limit) and 1.1 to 1.7 min for the operating points (6.7 min in the two runs whose points fell back to gmin stepping) |
+| `supply` in the CI sign-off run | 7.0 min wall |
 | `signoff run signoff/array.toml` | 20 s wall |
-| whole CI run of record | 37.9 min wall on 8 cores, 261 CPU minutes |
+| whole CI run of record | 34.3 min wall on 8 cores, 238 CPU minutes |
 
-The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. The operating points now take about a minute a run, and what is left is the start-up transient, about 6 CPU minutes alone, nearly all of it in the transistor models at the clock edges. The design failures give the attempts. The sign-off runs 25 long benches (24 linearity runs and the supply bench) on 8 cores, and the supply bench started last, at minute 29. The CPU time is inflated by eight runs sharing the machine: one run alone takes about 7.2 CPU minutes, so the same work on a machine with 2 cores comes to about 190 CPU minutes and about 100 minutes of wall time, inside CI's 120-minute limit with little margin. That estimate was not run.
+The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. The operating points now take about a minute a run, and what is left is the start-up transient, about 6 CPU minutes alone, nearly all of it in the transistor models at the clock edges. The design failures give the attempts. The sign-off runs 25 long benches (24 linearity runs and the supply bench) on 8 cores, and the supply bench started last, at minute 27. The CPU time is inflated by eight runs sharing the machine: one run alone takes about 7.2 CPU minutes, so the same work on a machine with 2 cores comes to about 190 CPU minutes and about 100 minutes of wall time, inside CI's 120-minute limit with little margin. That estimate was not run.
 
 ## Tools
 
