@@ -162,7 +162,8 @@ module dabim_ctrl #(
   // The code is registered as its starting residue, so that a register
   // separates the multiplier from the add and subtract chain. In one cone the
   // two keep ABC's SAT sweeping busy for hours. Mid-scale (code 128) starts at
-  // W itself.
+  // W itself. Until READY is high the register loads W, so the code on the
+  // pins at the edge that raises READY never reaches the switches.
   logic [SOURCES-1:0] map_word;
 
   assign map_word = precorrect((phase == OPERATE) ? residue_q : RESIDUE_BITS'(weight_sum), weight_map);
@@ -312,7 +313,7 @@ module dabim_ctrl #(
       if (write_weight) begin
         measured[source] <= weight_new;
       end
-      residue_q <= start_residue(CODE, weight_sum);
+      residue_q <= READY ? start_residue(CODE, weight_sum) : RESIDUE_BITS'(weight_sum);
       DP <= dp_next;
       DN <= dn_next;
       RANGE_Q <= range_next;

@@ -2,6 +2,7 @@
 """Logic bench of the controller"""
 
 import argparse
+import hashlib
 import re
 import shutil
 import subprocess
@@ -67,12 +68,17 @@ def main():
         raise CannotRun(f"no case named {', '.join(args.case)}")
     (ROOT / BUILD).mkdir(parents=True, exist_ok=True)
 
-    # Compile one bench image for each J0
+    # Compile one bench image for each J0 and set of nominal weights
     images = {}
-    for first in sorted({case.first for case in selected}):
-        images[first] = BUILD / f"tb_dabim_ctrl_j{first}.vvp"
-        print(f"compiling the bench for J0 {first}", flush=True)
-        compile_bench([RTL, BENCH], images[first], [f"tb_dabim_ctrl.J0={first}"])
+    for key in sorted({(case.first, case.nominal) for case in selected}):
+        first, nominal = key
+        parameter = cases.nominal_parameter(nominal)
+        name = f"j{first}"
+        if nominal != cases.algorithm.NOMINAL:
+            name += "_" + hashlib.sha1(parameter.encode()).hexdigest()[:8]
+        images[key] = BUILD / f"tb_dabim_ctrl_{name}.vvp"
+        print(f"compiling the bench for J0 {first}, nominal weights {', '.join(map(str, nominal))}", flush=True)
+        compile_bench([RTL, BENCH], images[key], [f"tb_dabim_ctrl.J0={first}", f"tb_dabim_ctrl.NOMINAL={parameter}"])
     reset_image = BUILD / "tb_reset.vvp"
     print("compiling the reset test", flush=True)
     compile_bench([RTL, RESET_BENCH], reset_image)
@@ -81,7 +87,7 @@ def main():
     for case in selected:
         directory = BUILD / case.name
         print(f"case {case.name}: {cases.write(case, ROOT / directory)}", flush=True)
-        figures = simulate(images[case.first], f"+case={directory}")
+        figures = simulate(images[(case.first, case.nominal)], f"+case={directory}", f"+scenario={case.scenario}")
         failures += figures["failures"]
         print(f"case {case.name}: {figures['failures']} failures", flush=True)
 

@@ -4,6 +4,10 @@
 module tb_dabim_ctrl;
 
   parameter int J0 = 5;
+  parameter logic [168:0] NOMINAL = {
+    13'd3360, 13'd1696, 13'd864, 13'd448, 13'd224, 13'd128, 13'd64,
+    13'd32, 13'd27, 13'd15, 13'd9, 13'd5, 13'd4
+  };
 
   localparam int SOURCES = 13;
   localparam int CODES = 256;
@@ -13,6 +17,15 @@ module tb_dabim_ctrl;
   localparam int RANGE_LATENCY = 3;
   localparam int SETTLE_CYCLES = 16;
   localparam int REPORT_LIMIT = 20;
+  localparam int STREAM_CYCLES = 24;
+
+  // Outputs expected on the edges before a start-up
+  typedef enum {
+    PRIOR_UNCHECKED,
+    PRIOR_RESET,
+    PRIOR_SEARCH,
+    PRIOR_CODES
+  } prior_t;
 
   logic        CLK = 1'b0;
   logic        RST_N = 1'b0;
@@ -28,13 +41,13 @@ module tb_dabim_ctrl;
   logic        READY;
   logic [12:0] WEIGHT;
 
-  dabim_ctrl #(.J0(J0)) dut (.*);
+  dabim_ctrl #(.J0(J0), .NOMINAL(NOMINAL)) dut (.*);
 
   // 1 MHz clock
   always #500 CLK = !CLK;
 
   // Case files written by logic_bench.py
-  logic        [31:0] setup [6];
+  logic        [31:0] setup [8];
   logic signed [31:0] currents [2*SOURCES];
   logic        [12:0] weights [2*SOURCES];
   logic        [25:0] codes [2*CODES];
@@ -44,6 +57,8 @@ module tb_dabim_ctrl;
   int startup_cycles;
   int trace_length;
   int restart_delay;
+  int event_cycle;
+  int seed;
   logic signed [31:0] offset [2];
 
   int failures = 0;
@@ -92,9 +107,71 @@ module tb_dabim_ctrl;
     end
   endtask
 
+  // Codes sent on the falling edges, newest last
+  logic [7:0] sent [$];
+
+  task automatic send_code();
+    CODE = 8'($random(seed));
+    sent.push_back(CODE);
+  endtask
+
+  // Check a cycle of operation against the code sent two falling edges before
+  task automatic expect_sent(input string where, input int range);
+    logic [7:0] code;
+
+    code = sent[sent.size() - 2];
+    expect_cycle($sformatf("%s, code %0d", where, code), codes[range*CODES + code][25:13],
+                 codes[range*CODES + code][12:0], 1'b0, 1'b0, 1'b1, range[0]);
+  endtask
+
+  // Check the reset values of every output, WEIGHT at every select included
+  task automatic expect_reset(input string where);
+    logic [3:0]  select_kept;
+    logic [12:0] expected;
+
+    expect_cycle(where, '0, '0, 1'b1, 1'b1, 1'b0, 1'b0);
+    select_kept = WSEL;
+    for (int select = 0; select < 16; select++) begin
+      WSEL = 4'(select);
+      #1;
+      expected = (select < SOURCES) ? NOMINAL[select*13 +: 13] : '0;
+      if (WEIGHT !== expected) begin
+        fail($sformatf("%s: weight %0d reads %0d, expected the reset value %0d", where, select, WEIGHT,
+                       expected));
+      end
+    end
+    WSEL = select_kept;
+  endtask
+
+  // Check that WSEL moves WEIGHT alone, then leave a random select
+  task automatic probe_selects(input string where, input int range);
+    logic [29:0] others;
+
+    others = {DP, DN, RANGE_Q, FAST, CALEN, READY};
+    for (int select = 0; select < 16; select++) begin
+      WSEL = 4'(select);
+      #1;
+      if ((^WEIGHT) === 1'bx) begin
+        fail($sformatf("%s: weight %0d reads %b", where, select, WEIGHT));
+      end else if (select >= SOURCES && WEIGHT !== '0) begin
+        fail($sformatf("%s: weight %0d reads %0d, expected 0", where, select, WEIGHT));
+      end else if (select < SOURCES && range >= 0 && WEIGHT !== weights[range*SOURCES + select]) begin
+        fail($sformatf("%s: weight %0d reads %0d, expected %0d", where, select, WEIGHT,
+                       weights[range*SOURCES + select]));
+      end
+      if ({DP, DN, RANGE_Q, FAST, CALEN, READY} !== others) begin
+        fail($sformatf("%s: WSEL %0d changed DP, DN or a control output", where, select));
+      end
+    end
+    WSEL = 4'($random(seed));
+  endtask
+
   // Follow one start-up from the pin change on the last falling edge
   task automatic follow_startup(input int range, input string event_name, input int latency,
-                                input logic in_operation);
+                                input logic in_operation, input prior_t prior = PRIOR_UNCHECKED,
+                                input int prior_range = 0, input int prior_cycle = 0,
+                                input int stop_cycle = -1, input logic stream = 1'b0,
+                                input logic sweep = 1'b0);
     logic [12:0] mid_dp;
     logic [12:0] mid_dn;
     logic [28:0] expected;
@@ -124,6 +201,20 @@ module tb_dabim_ctrl;
         if (in_operation && (READY !== 1'b1 || RANGE_Q !== !range[0])) begin
           fail($sformatf("%s: restart before the synchroniser", where));
         end
+
+        // Outputs still those of the reset, the old search or the old codes
+        case (prior)
+          PRIOR_RESET: expect_reset(where);
+          PRIOR_SEARCH: begin
+            expected = schedule[prior_range*SCHEDULE_MAX + prior_cycle + edge_count];
+            expect_cycle({where, ", old range"}, expected[28:16], expected[15:3], expected[2],
+                         expected[1], expected[0], prior_range[0]);
+          end
+          PRIOR_CODES: expect_sent({where, ", old range"}, prior_range);
+          default: ;
+        endcase
+        if (sweep) probe_selects(where, -1);
+        if (stream) send_code();
         continue;
       end
 
@@ -149,6 +240,18 @@ module tb_dabim_ctrl;
         expected = schedule[range*SCHEDULE_MAX + cycle];
         expect_cycle(where, expected[28:16], expected[15:3], expected[2], expected[1], expected[0],
                      range_q);
+      end
+      // Expect mid-scale after READY, since the code at the READY edge came before READY
+      if (stream && ready_cycle >= 0 && cycle == ready_cycle + 1) begin
+        expect_cycle({where, ", after READY"}, mid_dp, mid_dn, 1'b0, 1'b0, 1'b1, range[0]);
+      end
+
+      // Step the pins, or stop at the event cycle
+      if (sweep) probe_selects(where, -1);
+      if (stream) send_code();
+      if (cycle == stop_cycle) begin
+        $display("  %s, range %0d: followed up to cycle %0d", event_name, range, cycle);
+        return;
       end
       if (ready_cycle >= 0 && cycle > ready_cycle) begin
         break;
@@ -200,27 +303,35 @@ module tb_dabim_ctrl;
     $display("  range %0d: weights and %0d codes checked", range, CODES);
   endtask
 
-  initial begin
-    string case_dir;
-    int second_range;
-
-    if (!$value$plusargs("case=%s", case_dir)) begin
-      $display("error: no +case=DIR");
-      $finish;
+  // Send a new code on every falling edge and check each two edges later
+  task automatic stream_operation(input int range, input int cycles, input logic primed,
+                                  input logic sweep);
+    if (!primed) begin
+      sent.push_back(CODE);
+      send_code();
     end
-    $readmemh({case_dir, "/setup.mem"}, setup);
-    $readmemh({case_dir, "/currents.mem"}, currents);
-    $readmemh({case_dir, "/weights.mem"}, weights);
-    $readmemh({case_dir, "/codes.mem"}, codes);
-    $readmemh({case_dir, "/schedule.mem"}, schedule);
-    first_range = setup[0];
-    startup_cycles = setup[1];
-    trace_length = setup[2];
-    offset[0] = setup[3];
-    offset[1] = setup[4];
-    restart_delay = setup[5];
-    second_range = 1 - first_range;
+    for (int cycle = 0; cycle < cycles; cycle++) begin
+      @(negedge CLK);
+      expect_sent($sformatf("range %0d, streamed cycle %0d", range, cycle), range);
+      if (sweep) probe_selects($sformatf("range %0d, streamed cycle %0d", range, cycle), range);
+      send_code();
+    end
+    $display("  range %0d: %0d streamed codes checked", range, cycles);
+  endtask
 
+  // Release reset in the first range with the pins held for three edges
+  task automatic release_reset(input logic stream, input logic sweep);
+    RANGE = first_range[0];
+    repeat (3) begin
+      @(negedge CLK);
+      if (sweep) probe_selects("before the release", -1);
+      if (stream) send_code();
+    end
+    RST_N = 1'b1;
+  endtask
+
+  // Range changes in operation and in the search
+  task automatic run_ranges(input int second_range);
     // Start-up from reset
     RANGE = first_range[0];
     repeat (3) @(negedge CLK);
@@ -242,6 +353,115 @@ module tb_dabim_ctrl;
     RANGE = second_range[0];
     follow_startup(second_range, "range change in search", RANGE_LATENCY, 1'b0);
     check_operation(second_range);
+  endtask
+
+  // Reset asserted between edges in the middle of a search
+  task automatic run_reset_in_search();
+    logic [28:0] expected;
+
+    release_reset(1'b0, 1'b0);
+    follow_startup(first_range, "reset release", RESET_LATENCY, 1'b0, PRIOR_UNCHECKED, 0, 0,
+                   event_cycle);
+
+    // Assert reset 300 ns after the edge and check at once
+    @(posedge CLK);
+    #300;
+    expected = schedule[first_range*SCHEDULE_MAX + event_cycle + 1];
+    expect_cycle("before the reset", expected[28:16], expected[15:3], expected[2], expected[1],
+                 expected[0], first_range[0]);
+    RST_N = 1'b0;
+    #1;
+    expect_reset("reset asserted in the search");
+    repeat (2) begin
+      @(negedge CLK);
+      expect_reset("reset held");
+    end
+    $display("  reset in the search: outputs at their reset values at once and while held");
+
+    // Release and follow a whole start-up
+    RST_N = 1'b1;
+    follow_startup(first_range, "release after reset in search", RESET_LATENCY, 1'b0, PRIOR_RESET);
+    check_operation(first_range);
+  endtask
+
+  // Range change in the middle of a search of the first start-up
+  task automatic run_range_in_search(input int second_range);
+    release_reset(1'b0, 1'b0);
+    follow_startup(first_range, "reset release", RESET_LATENCY, 1'b0, PRIOR_UNCHECKED, 0, 0,
+                   event_cycle);
+    RANGE = second_range[0];
+    follow_startup(second_range, "range change in search", RANGE_LATENCY, 1'b0, PRIOR_SEARCH,
+                   first_range, event_cycle);
+    check_operation(second_range);
+  endtask
+
+  // Range change in operation while the codes change on every edge
+  task automatic run_range_in_operation(input int second_range);
+    release_reset(1'b0, 1'b0);
+    follow_startup(first_range, "reset release", RESET_LATENCY, 1'b0);
+    check_operation(first_range);
+    stream_operation(first_range, STREAM_CYCLES, 1'b0, 1'b0);
+
+    RANGE = second_range[0];
+    follow_startup(second_range, "range change in operation", RANGE_LATENCY, 1'b1, PRIOR_CODES,
+                   first_range, 0, -1, 1'b1);
+    stream_operation(second_range, STREAM_CYCLES, 1'b1, 1'b0);
+    check_operation(second_range);
+  endtask
+
+  // Codes changing on every edge from reset through the start-up
+  task automatic run_codes_before_ready();
+    release_reset(1'b1, 1'b0);
+    follow_startup(first_range, "reset release with codes", RESET_LATENCY, 1'b0, PRIOR_RESET, 0, 0,
+                   -1, 1'b1);
+    stream_operation(first_range, STREAM_CYCLES, 1'b1, 1'b0);
+    check_operation(first_range);
+  endtask
+
+  // WSEL stepped on every cycle, from reset through operation
+  task automatic run_weight_select();
+    release_reset(1'b0, 1'b1);
+    follow_startup(first_range, "reset release with WSEL stepped", RESET_LATENCY, 1'b0, PRIOR_RESET,
+                   0, 0, -1, 1'b0, 1'b1);
+    stream_operation(first_range, STREAM_CYCLES, 1'b0, 1'b1);
+    check_operation(first_range);
+  endtask
+
+  initial begin
+    string case_dir;
+    string scenario;
+    int second_range;
+
+    if (!$value$plusargs("case=%s", case_dir)) begin
+      $display("error: no +case=DIR");
+      $finish;
+    end
+    if (!$value$plusargs("scenario=%s", scenario)) begin
+      scenario = "ranges";
+    end
+    $readmemh({case_dir, "/setup.mem"}, setup);
+    $readmemh({case_dir, "/currents.mem"}, currents);
+    $readmemh({case_dir, "/weights.mem"}, weights);
+    $readmemh({case_dir, "/codes.mem"}, codes);
+    $readmemh({case_dir, "/schedule.mem"}, schedule);
+    first_range = setup[0];
+    startup_cycles = setup[1];
+    trace_length = setup[2];
+    offset[0] = setup[3];
+    offset[1] = setup[4];
+    restart_delay = setup[5];
+    event_cycle = setup[6];
+    seed = setup[7];
+    second_range = 1 - first_range;
+
+    // Choose the scenario with ifs, since Icarus mishandles a case statement on a string
+    if (scenario == "ranges") run_ranges(second_range);
+    else if (scenario == "reset_in_search") run_reset_in_search();
+    else if (scenario == "range_in_search") run_range_in_search(second_range);
+    else if (scenario == "range_in_operation") run_range_in_operation(second_range);
+    else if (scenario == "codes_before_ready") run_codes_before_ready();
+    else if (scenario == "weight_select") run_weight_select();
+    else fail($sformatf("unknown scenario %s", scenario));
 
     $display("summary failures %0d", failures);
     $finish;

@@ -72,13 +72,13 @@ The first command installs the Python packages, builds the controller for the co
 | IOUTP, IOUTN | output | output currents, about CODE/255 and (255 - CODE)/255 of full scale, from 0.6 V to 0.8 V |
 | READY | output | high once the start-up has ended |
 | WSEL[3:0] | input | selects a stored weight for readout |
-| WEIGHT[12:0] | output | stored weight of source WSEL, in units of u with 3 fraction bits |
+| WEIGHT[12:0] | output | stored weight of source WSEL, in units of u with 3 fraction bits, and 0 for WSEL 13 to 15 |
 
 The controller runs from its own supply of the analog supply's voltage.
 
 ## Operation
 
-After reset is released, or after RANGE changes, the controller isolates the outputs, connects the resistor pair and the comparator, closes the bias filter bypass and turns every source off. After 16 settling cycles it measures sources 5 to 12 in turn. For each it searches a sum of smaller sources that just stays below the source, once with the source on OP and once on ON, and stores the mean of the two sums as the source's weight, which cancels the comparator's offset. Sources 0 to 4 keep nominal weights. The last search word is followed directly by the mid-scale word, and the start-up ends in three steps of 8 cycles: mid-scale with the filter bypass and the calibration path still on, then the outputs connected, then the filter in and READY high. From then on each code is mapped by the successive-approximation sign, add and subtract algorithm onto the 13 sources.
+After reset is released, or after RANGE changes, the controller isolates the outputs, connects the resistor pair and the comparator, closes the bias filter bypass and turns every source off. After 16 settling cycles it measures sources 5 to 12 in turn. For each it searches a sum of smaller sources that just stays below the source, once with the source on OP and once on ON, and stores the mean of the two sums as the source's weight, which cancels the comparator's offset. Sources 0 to 4 keep nominal weights. The last search word is followed directly by the mid-scale word, and the start-up ends in three steps of 8 cycles: mid-scale with the filter bypass and the calibration path still on, then the outputs connected, then the filter in and READY high. From then on each code is mapped by the successive-approximation sign, add and subtract algorithm onto the 13 sources. The mid-scale word holds until the first code sampled with READY high reaches the switches on the following edge.
 
 ## Array
 
@@ -128,7 +128,7 @@ signoff sim signoff/dabim.toml compliance --corner ss_cold --at full_scale_ua=40
 | `compliance` | deck | drivers at the all-OP word, IOUTP held at 0.6 V and 0.8 V; prints the full-scale change and error, the isolation switch drop, the lowest COM voltage and the saturation margins of replica cells on the COM lines of sources 5 to 12 |
 | `noise` | deck | drivers at the all-OP word, .noise of the current through a 0 V sense source in series with the TIA model |
 | `supply` | command, `benches/supply.py` | d_cosim transient, start-up then 64 random codes at 1 MHz; adds the controller's current estimated from the kit's Liberty energies, printed apart |
-| `logic` | command, `tests/logic/logic_bench.py` | Icarus self-checking bench of the controller against `model/algorithm.py`, every start-up cycle included, and the reset test |
+| `logic` | command, `tests/logic/logic_bench.py` | Icarus self-checking bench of the controller against `model/algorithm.py`, which compares every cycle of the start-ups from reset, after a reset in the middle of a search and after RANGE changes in the search and in operation, also with CODE and WSEL changing on every edge, reads WSEL 13 to 15 as 0 and maps all 256 codes after each start-up, with weights up to the 13-bit limit. The reset test fails on any unknown output after reset. |
 | `bias`, `comparator`, `unit_spread` | deck | block benches, run with `signoff sim` while designing; no row reads them |
 | `array_compliance`, `array_loads` | deck, `signoff/array.toml` | the extracted array under the bias block's schematic with its outputs at 0.6 V and 0.8 V, and the loads of its COM line of source 12 and its buses |
 

@@ -121,3 +121,5 @@ A DC sweep of a word index with the same keepers was tried as well, a point with
 ## Full scale at fast devices with worst-case passives (open)
 The crossed-corner runs (`make crossed`, on the committed cells) found the full-scale error of the all-OP word at 5.90 % in the 40 uA range at fast MOS, 1.32 V and 85 C with worst-case passives, against the 5 % of the row `full_scale`. The cells' gate leakage flows through the bias filter resistor, which the worst-case passives put at its highest value, and lowers VG by 10.5 mV in operation. With best-case passives at the same devices and temperature the error is 3.6 %. No specification row holds the full scale, and the crossing stays on the open list. A smaller filter resistor or a larger reference stack at the fast end would mend it, and either needs the noise and full-scale rows run again at every corner.
 
+## A code from before READY on the switches
+With CODE changing on every falling edge from reset on, the logic bench found the map of a code applied before READY on DP and DN in the cycle after READY. The residue register sampled CODE on every edge, so it also took the code on the pins at the edge that raises READY, while the pin table has CODE sampled only once READY is high. The register now loads the mid-scale residue W until READY is high, and the mid-scale word holds until the first code sampled with READY high reaches the switches. The co-simulation benches hold CODE at 128 through the start-up, where both versions give the same word.
