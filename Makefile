@@ -9,7 +9,7 @@ CELL_SPREAD_PCT ?= 8.23
 
 all: rtl
 
-include mk/rtl.mk mk/layout.mk mk/crossed.mk
+include mk/rtl.mk mk/layout.mk mk/crossed.mk mk/flow.mk
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt

@@ -46,7 +46,7 @@ The figures below come from the sign-off run of `.ci/run` in a clean clone with 
 
 With the extracted array on OP and ON, the comparator bench (`comparator`, no row reads it) holds the calibration node at 0.96 pF to 1.07 pF and its time constant at 52 ns to 78 ns at every corner in both ranges.
 
-The model rows (`yield`, `model_agreement`, `yield_half_lsb`) and the flow rows are open, with their reasons in `signoff/pending`. The best case of the 10 uA range is at ss_cold (INL 0.117 LSB without mismatch), while tt and ff_hot at 10 uA reach 0.28 and 0.30 LSB with the extracted array, where ff_hot at 10 uA gave 0.11 LSB on the schematic array. The design failures record this as open.
+The model rows (`yield`, `model_agreement`, `yield_half_lsb`) are open, with their reasons in `signoff/pending`. The flow rows were open in that run, and the `flow` bench now judges them (*Controller*, section Results). The best case of the 10 uA range is at ss_cold (INL 0.117 LSB without mismatch), while tt and ff_hot at 10 uA reach 0.28 and 0.30 LSB with the extracted array, where ff_hot at 10 uA gave 0.11 LSB on the schematic array. The design failures record this as open.
 
 The supply bench's output current, 40.0 uA at the 40 uA range, is taken 22 us to 84 us after the bias filter bypass opens at READY. The first cut read 41.6 uA there: while the bypass was closed the cells carried 4.6 % more than their settled current, and the gate leakage of the cells then pulled VG down through the 6 MOhm filter with a time constant of 0.22 ms, so the window still held part of that step. With the reference stack of 27 cells the same window reads 40.0 uA against 38.6 uA settled.
 
@@ -129,6 +129,7 @@ signoff sim signoff/dabim.toml compliance --corner ss_cold --at full_scale_ua=40
 | `noise` | deck | drivers at the all-OP word, .noise of the current through a 0 V sense source in series with the TIA model |
 | `supply` | command, `benches/supply.py` | d_cosim transient, start-up then 64 random codes at 1 MHz; adds the controller's current estimated from the kit's Liberty energies, printed apart |
 | `logic` | command, `tests/logic/logic_bench.py` | Icarus self-checking bench of the controller against `model/algorithm.py`, every start-up cycle included, and the reset test |
+| `flow` | command, `flow/run_flow.py` | the controller through the stock OpenROAD flow, timed at the kit's slow and fast Liberty corners one at a time, with routing and antenna violations and the power at typical from a gate-level run of the logic bench |
 | `bias`, `comparator`, `unit_spread` | deck | block benches, run with `signoff sim` while designing; no row reads them |
 | `array_compliance`, `array_loads` | deck, `signoff/array.toml` | the extracted array under the bias block's schematic with its outputs at 0.6 V and 0.8 V, and the loads of its COM line of source 12 and its buses |
 
@@ -146,6 +147,7 @@ Runs of the crossed corners (slow or fast devices at the other end of the supply
 | `linearity`, tt, 10 uA, no mismatch, with two other runs on the machine | 7.3 CPU minutes: 6.4 for the transient and 59 s for the operating points |
 | `linearity` in the CI sign-off run, eight runs sharing 8 cores | 7.0 to 8.3 min wall for the transient (11.4 min for the one that ran again at a 20 ns step limit) and 1.1 to 1.7 min for the operating points (6.7 min in the two runs whose points fell back to gmin stepping) |
 | `supply` in the CI sign-off run | 7.0 min wall |
+| `flow`, with two other runs on the machine | 12.4 min wall and 22.6 CPU minutes on 2 cores, 16.9 of them in detailed routing |
 | `signoff run signoff/array.toml` | 20 s wall |
 | whole CI run of record | 34.3 min wall on 8 cores, 238 CPU minutes |
 
@@ -153,7 +155,7 @@ The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes fo
 
 ## Tools
 
-ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), Yosys with `read_slang`, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest, KLayout's Python module in the interpreter named by `PYTHON_EXE`, Magic and Netgen (for the sign-off's extraction and LVS), and `signoff`. `.ci/run` installs the Python packages and the Debian packages it uses, and stops if any of the others is missing.
+ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), Yosys with `read_slang`, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest, KLayout's Python module in the interpreter named by `PYTHON_EXE`, Magic and Netgen (for the sign-off's extraction and LVS), OpenROAD with its flow scripts under `FLOW_HOME` (for the controller's flow), and `signoff`. `.ci/run` installs the Python packages and the Debian packages it uses, and stops if any of the others is missing.
 
 ## Repository
 
@@ -162,10 +164,11 @@ ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), Yosys with `read_slang`
 | `cells/` | one SPICE subcircuit a block; `array.spice` is written by `model/write_array.py` |
 | `layout/` | the array's drawing script and the script of its picture |
 | `rtl/` | controller and its co-simulation wrapper |
+| `flow/` | the controller's configuration and constraints for the stock flow, and the flow bench |
 | `benches/` | testbenches and their measurement code |
 | `model/` | array sizing and the algorithm |
 | `signoff/` | sign-off configurations, locked limits and the open list |
 | `crossed/` | configuration of the crossed corners, kept out of CI |
-| `mk/` | make rules of the controller, the layout and the crossed corners |
+| `mk/` | make rules of the controller, the layout, the crossed corners and the flow |
 | `tests/` | project tests, cases, planted faults |
 | `doc/` | design review, failure notes, block notes, crossed corners |
