@@ -130,6 +130,7 @@ signoff sim signoff/dabim.toml compliance --corner ss_cold --at full_scale_ua=40
 | `supply` | command, `benches/supply.py` | d_cosim transient, start-up then 64 random codes at 1 MHz; adds the controller's current estimated from the kit's Liberty energies, printed apart |
 | `logic` | command, `tests/logic/logic_bench.py` | Icarus self-checking bench of the controller against `model/algorithm.py`, every start-up cycle included, and the reset test |
 | `bias`, `comparator`, `unit_spread` | deck | block benches, run with `signoff sim` while designing; no row reads them |
+| `model_blocks` | command, `benches/model_blocks.py` | block runs for the behavioural model at the run's corner and seed (cell current and spread, stack ratios and spreads, the array's output conductance, the calibration load and node, and the comparator's offset, gain and noise at both ends of its input range), read by no row yet |
 | `array_compliance`, `array_loads` | deck, `signoff/array.toml` | the extracted array under the bias block's schematic with its outputs at 0.6 V and 0.8 V, and the loads of its COM line of source 12 and its buses |
 
 Benches load each output with a TIA input model (0.7 V behind 1 kOhm, with 5 pF), feed IREF from a 5 uA source with 10 MOhm and 1 pF, and drive CLK and the pins with 1 ns edges through 1 kOhm. ngspice has no periodic noise analysis, so the output noise is the .noise figure of the circuit held at the all-OP word.
