@@ -131,6 +131,7 @@ signoff sim signoff/dabim.toml compliance --corner ss_cold --at full_scale_ua=40
 | `logic` | command, `tests/logic/logic_bench.py` | Icarus self-checking bench of the controller against `model/algorithm.py`, which compares every cycle of the start-ups from reset, after a reset in the middle of a search and after RANGE changes in the search and in operation, also with CODE and WSEL changing on every edge, reads WSEL 13 to 15 as 0 and maps all 256 codes after each start-up, with weights up to the 13-bit limit. The reset test fails on any unknown output after reset. |
 | `flow` | command, `flow/run_flow.py` | the controller through the stock OpenROAD flow, timed at the kit's slow and fast Liberty corners one at a time, with routing and antenna violations and the power at typical from a gate-level run of the logic bench |
 | `bias`, `comparator`, `unit_spread` | deck | block benches, run with `signoff sim` while designing; no row reads them |
+| `model_blocks` | command, `benches/model_blocks.py` | block runs for the behavioural model at the run's corner and seed (cell current and spread, stack ratios and spreads, the array's output conductance, the calibration load and node, and the comparator's offset, gain and noise at both ends of its input range), read by no row yet |
 | `array_compliance`, `array_loads` | deck, `signoff/array.toml` | the extracted array under the bias block's schematic with its outputs at 0.6 V and 0.8 V, and the loads of its COM line of source 12 and its buses |
 
 Benches load each output with a TIA input model (0.7 V behind 1 kOhm, with 5 pF), feed IREF from a 5 uA source with 10 MOhm and 1 pF, and drive CLK and the pins with 1 ns edges through 1 kOhm. ngspice has no periodic noise analysis, so the output noise is the .noise figure of the circuit held at the all-OP word.
