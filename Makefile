@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dabim.toml
 CELL_SPREAD_PCT ?= 8.23
 
-.PHONY: all setup typical spread test pytest signoff array pending clean
+.PHONY: all setup typical spread nominal plots test pytest signoff array pending clean
 
 all: rtl
 
@@ -25,6 +25,14 @@ typical: rtl layout
 # unit cell spread for the sizing: ss_cold, 10 uA range, three seeds
 spread:
 	$(SIGNOFF) sim $(CONFIG) unit_spread --corner ss_cold --at full_scale_ua=10 --samples 3
+
+# the same circuit with the nominal weights and no self-measurement, tt, two mismatch samples
+nominal: rtl layout
+	$(SIGNOFF) sim $(CONFIG) nominal --corner tt --at full_scale_ua=10,40 --samples 2 --out build/nominal
+
+# datasheet plots from the last sign-off run and the nominal run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/dabim/spec --nominal build/nominal/spec
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests

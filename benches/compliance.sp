@@ -116,5 +116,10 @@ let fs_ua = i_low * 1e6
 echo "fs_change_lsb = $&change"
 echo "fs_current_ua = $&fs_ua"
 echo "fs_error_pct = $&fs_error"
+
+* Full scale against output voltage, for the datasheet
+dc voutp 0.2 1.0 0.02
+let fs_curve = -i(voutp) * 1e6
+wrdata fs_curve.txt fs_curve
 .endc
 .end

@@ -62,6 +62,14 @@ def corner_from_env():
     )
 
 
+def controller_image():
+    """The co-simulated controller, built by make rtl."""
+    vvp = ROOT / "build/rtl/dabim_ctrl_cosim.vvp"
+    if not vvp.exists():
+        fail(f"{vvp} is missing: run make rtl")
+    return vvp
+
+
 def pwl_bits(values, width, period=PERIOD_US, vhigh=1.2, start=0.0):
     """PWL sources, MSB first, that hold value k from start + k periods, edges of 1 ns."""
     waves = []

@@ -8,9 +8,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.cosim import (ROOT, SOURCES, DRIVEN, PERIOD_US, SAMPLE_BEFORE_EDGE_US, KEEPER_BAND,  # noqa: E402
-                           corner_from_env, deck, keeper_nodes, read_nodeset, run_ngspice, run_transient,
+                           controller_image, corner_from_env, deck, keeper_nodes, read_nodeset, run_ngspice, run_transient,
                            read_record, sample_edges, fail)
 from benches.measure import inl_dnl, weight_error_rms  # noqa: E402
+from model import algorithm, dac  # noqa: E402
 
 READ_START = 184          # first cycle of the weight readout; READY rises at cycle 181
 CYCLES = READ_START + SOURCES + 1
@@ -35,19 +36,44 @@ def replay_rtl(folder, lines):
 
     words = []
     weights = {}
+    edges = []
     for line in (folder / "replay_out.txt").read_text().splitlines():
         field = line.split()
         if field[0] == "weight":
             weights[int(field[1])] = int(field[2])
         elif field[0] == "word":
             words.append((int(field[2], 2), int(field[3], 2)))
-    if len(words) != 256 or sorted(weights) != list(range(SOURCES)):
+        elif field[0] == "edge":
+            try:
+                edges.append((int(field[2], 2), int(field[3], 2), int(field[4], 2)))
+            except (ValueError, IndexError):
+                fail(f"the replay printed a garbled edge: '{line}'")
+    if len(words) != 256 or sorted(weights) != list(range(SOURCES)) or len(edges) != len(lines):
         fail("the replay's output is incomplete")
-    return [weights[j] for j in range(SOURCES)], words
+    weights = [weights[j] for j in range(SOURCES)]
+    return weights, words, search_trials(edges, weights)
+
+
+def search_trials(edges, weights):
+    """Switch words and CMP of every search trial, from the words and CMP at each rising edge.
+
+    The searches are the first edges with a source switched on, and the RTL must have stored
+    exactly the weights that the reference algorithm gives for those decisions.
+    """
+    count = 2 * sum(range(algorithm.FIRST_MEASURED, SOURCES))
+    first = next((k for k, (dp, dn, _) in enumerate(edges) if dp | dn), None)
+    if first is None or first + count > len(edges):
+        fail("the replay holds no complete start-up")
+    trials = edges[first:first + count]
+    decisions = iter(cmp for _, _, cmp in trials)
+    run = algorithm.startup(lambda dp, dn: next(decisions))
+    if run.trace != [(dp, dn) for dp, dn, _ in trials] or run.weights != weights:
+        fail("the replayed search words or weights differ from the reference algorithm's")
+    return trials
 
 
 def replay(folder, vddd):
-    """Replay the recorded pins into the same RTL in Icarus; return weights and switch words."""
+    """Replay the recorded pins into the same RTL in Icarus; return weights, switch words and search trials."""
     time, values = read_record(folder / "record.txt", RECORD)
     logic = {n: values[f"v({n})"] for n in LOGIC_NODES}
     sampled = sample_edges(time, logic, CYCLES, vddd)
@@ -58,7 +84,7 @@ def replay(folder, vddd):
             [sampled[f"code{b}"][k] for b in range(7, -1, -1)] + [sampled["cmp"][k]] + \
             [sampled[f"wsel{b}"][k] for b in range(3, -1, -1)]
         lines.append("".join(str(b) for b in bits))
-    weights, words = replay_rtl(folder, lines)
+    weights, words, trials = replay_rtl(folder, lines)
     cosim_weights = [sum(sampled[f"c_weight{b}"][READ_START + j] << b for b in range(13)) for j in range(SOURCES)]
     replayed = list(weights)
     (folder / "replay_weights.txt").write_text(
@@ -66,7 +92,22 @@ def replay(folder, vddd):
     differ = [j for j in range(SOURCES) if replayed[j] != cosim_weights[j]]
     if differ:
         fail(f"replayed weights differ from the co-simulation's readout for sources {differ}")
-    return np.array(replayed) / 8.0, words
+    return np.array(replayed) / 8.0, words, trials
+
+
+def model_inl(output, singles, trials):
+    """Largest INL that the model predicts from this run's source currents and comparator offset.
+
+    The source currents are the single-source points less the all-ON point (code 0), and the
+    offset is the one that best repeats the recorded search decisions with those currents.
+    Returns the INL, the offset current and the decisions that it misses.
+    """
+    currents = np.asarray(singles, dtype=float) - output[0]
+    offset, misses = dac.offset_from_decisions(currents, [(dp, dn) for dp, dn, _ in trials],
+                                               [cmp for _, _, cmp in trials])
+    run = algorithm.startup(algorithm.current_comparator(currents, offset))
+    inl, _ = inl_dnl(dac.transfer(currents, run.weights))
+    return float(np.max(np.abs(inl))), offset, misses
 
 
 def word_script(words, vdd, vddd, range_bit, out, save="vsensep#branch vsensen#branch", keepers=False):
@@ -145,9 +186,7 @@ def cal_figures(folder, vddd):
 def main():
     corner = corner_from_env()
     folder = corner.folder
-    vvp = ROOT / "build/rtl/dabim_ctrl_cosim.vvp"
-    if not vvp.exists():
-        fail(f"{vvp} is missing: run make rtl")
+    vvp = controller_image()
     for stale in ("record.txt", "replay_out.txt", "replay_weights.txt", "check.txt", "points.txt", "nodes.txt"):
         (folder / stale).unlink(missing_ok=True)
 
@@ -163,7 +202,7 @@ def main():
                                                    max_step_ns=step), "linearity")
     check_current = read_currents(folder / "check.txt", 1, text)[0]
 
-    weights, words = replay(folder, corner.vddd)
+    weights, words, trials = replay(folder, corner.vddd)
     print("linearity: replayed weights equal the co-simulation's readout", file=sys.stderr)
 
     # single sources: j on OP, every other source on ON; the check word comes first
@@ -198,8 +237,50 @@ def main():
     print(f"cal_cycles = {cycles}")
     print(f"cal_lowest_v = {lowest:.4f}")
     print(f"full_scale_measured_ua = {1e6 * (output[255] - output[0]):.4f}")
+
+    predicted, offset, misses = model_inl(output, singles, trials)
+    lsb = (output[255] - output[0]) / 255
+    print(f"linearity: model offset {offset / lsb:.3f} LSB, missing {misses} of {len(trials)} decisions",
+          file=sys.stderr)
+    print(f"model_inl_lsb = {predicted:.4f}")
+    print(f"model_inl_difference_lsb = {abs(predicted - np.max(np.abs(inl))):.4f}")
+    print(f"model_offset_lsb = {offset / lsb:.4f}")
+    print(f"model_missed_decisions = {misses}")
+    return 0
+
+
+def nominal_main():
+    """Every code mapped with the nominal weights, without the self-measurement."""
+    corner = corner_from_env()
+    folder = corner.folder
+    vvp = controller_image()
+    for stale in ("check.txt", "points.txt", "nodes.txt"):
+        (folder / stale).unlink(missing_ok=True)
+
+    # A short transient in reset gives the all-OP point that starts every operating point
+    cycles = 6
+    full = (1 << SOURCES) - 1
+    check_word = [(full, 0)]
+    check = ["alter vsel dc=1"] + \
+        word_script(check_word, corner.vdd, corner.vddd, corner.range_bit, "check.txt", save="all") + \
+        ["print all > nodes.txt"]
+    print(f"nominal: {corner.name}, {corner.full_scale_ua:g} uA, nominal weights", file=sys.stderr)
+    run_transient(folder, lambda step: deck(corner, cycles, [128] * cycles, [0] * cycles, RECORD, check, vvp,
+                                            max_step_ns=step), "start")
+
+    words = algorithm.map_all(algorithm.NOMINAL)
+    points = check_word + words
+    script = word_script(points, corner.vdd, corner.vddd, corner.range_bit, "points.txt", keepers=True)
+    text = run_ngspice(folder, deck(corner, cycles, [128] * cycles, [0] * cycles, RECORD, script, vvp, cosim=False,
+                                    nodeset=read_nodeset(folder / "nodes.txt")), "points")
+    currents = read_currents(folder / "points.txt", len(points), text)
+    output = currents[1:]
+    inl, dnl = inl_dnl(output)
+    np.savetxt(folder / "transfer.txt", output)
+    print(f"inl_lsb = {np.max(np.abs(inl)):.4f}")
+    print(f"dnl_lsb = {np.max(np.abs(dnl)):.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(nominal_main() if sys.argv[1:] == ["--nominal"] else main())

@@ -46,5 +46,11 @@ setplot noise1
 * one frequency point, so the mean is the density at 100 kHz
 let noise_pa = mean(onoise_spectrum) * 1e12
 echo "current_100k_pa_rthz = $&noise_pa"
+
+* Output noise density against frequency, for the datasheet
+noise v(sense) iref dec 10 100 100meg
+setplot noise2
+let noise_curve = onoise_spectrum * 1e12
+wrdata noise_curve.txt noise_curve
 .endc
 .end

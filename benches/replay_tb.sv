@@ -46,7 +46,8 @@ module replay_tb;
         $fclose(out);
         $finish;
       end
-      #500 clk = 1'b1;
+      #1 $fdisplay(out, "edge %0d %b %b %b", k, dp, dn, cmp);
+      #499 clk = 1'b1;
       #1 if (ready && ready_cycle < 0) ready_cycle = k;
       #499 clk = 1'b0;
     end

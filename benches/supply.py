@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.cosim import ROOT, PERIOD_US, corner_from_env, deck, run_transient, read_record, fail  # noqa: E402
+from benches.cosim import PERIOD_US, controller_image, corner_from_env, deck, run_transient, read_record, fail  # noqa: E402
 from benches.logic_power import controller_current_ua  # noqa: E402
 from benches.measure import window_mean  # noqa: E402
 
@@ -20,9 +20,7 @@ RECORD = ["i(vdd)", "i(vsensep)", "i(vsensen)", "v(c_ready)"]
 def main():
     corner = corner_from_env()
     folder = corner.folder
-    vvp = ROOT / "build/rtl/dabim_ctrl_cosim.vvp"
-    if not vvp.exists():
-        fail(f"{vvp} is missing: run make rtl")
+    vvp = controller_image()
 
     rng = np.random.default_rng(SEED)
     codes = [128] * CODES_START + [int(c) for c in rng.integers(0, 256, CODE_CYCLES)]

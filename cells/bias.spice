@@ -43,11 +43,66 @@ XPC4 cascode_feed pmos_gate VDD VDD sg13_lv_pmos w=2u l=4u ; cascode bias feed
 XPCC VC pmos_gate cascode_feed VDD sg13_lv_pmos w=16u l=0.5u ; cascode as on the diode side
 
 * copy the unit cell as the reference
-XREF1 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u m=27 ; the cell's source device, 27 for 1.25 uA: with IREF fed from VDD, 26 put full scale 7 % high at ff_hot, 10 uA
-XREF2 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u m=27 ; the cell's cascode
+* 27 cell copies for 1.25 uA: with IREF fed from VDD, 26 put full scale 7 % high at ff_hot, 10 uA.
+* Each copy is its own instance, since copies made with m share one mismatch draw.
+XREF1 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF2 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF3 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF4 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF5 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF6 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF7 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF8 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF9 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF10 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF11 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF12 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF13 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF14 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF15 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF16 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF17 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF18 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF19 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF20 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF21 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF22 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF23 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF24 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF25 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF26 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF27 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREFC1 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC2 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC3 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC4 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC5 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC6 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC7 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC8 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC9 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC10 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC11 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC12 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC13 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC14 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC15 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC16 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC17 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC18 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC19 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC20 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC21 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC22 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC23 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC24 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC25 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC26 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC27 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
 
 * set the cascode gate
-XCB VC VC cascode_source VSS sg13_lv_nmos w=0.3u l=1u m=2 ; two cascodes at 13 times the cell density: their extra gate voltage grows with temperature like the source device's saturation voltage
+XCB1 VC VC cascode_source VSS sg13_lv_nmos w=0.3u l=1u ; two cascodes at 13 times the cell density: their extra gate voltage grows with temperature like the source device's saturation voltage
+XCB2 VC VC cascode_source VSS sg13_lv_nmos w=0.3u l=1u ; the second of the pair
 XLA cascode_source ladder VSS rppd w=0.5u l=33.5u ; about 17 kOhm: at the 40 uA range it splits the headroom left by the narrowest switch, source 9, between the cascodes at ss_cold and the source devices at ff_hot
 XLB ladder VSS VSS rppd w=0.5u l=140u ; about 72 kOhm more at the 10 uA range
 XLS ladder RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u ; shorts the lower part at the 40 uA range

@@ -31,8 +31,9 @@ this repository, or says plainly that it is not covered yet.
      - serious
      - The preamp keeps its gain over the whole input range at every corner.
      - The comparator block bench prints gain and offset at both ends of the input range at each
-       corner: gain 5.3 to 12.5, offset 0.80 mV rms or less over ten samples. Not yet part of the
-       model bench, which is not built.
+       corner: gain 5.3 to 12.5, offset 0.80 mV rms or less over ten samples. The ``model`` bench
+       measures gain, mean offset and offset spread of 30 comparators at both ends at every corner
+       and sample, and the model decides with them.
    * - R3
      - A 70 kOhm calibration resistor drops up to 0.386 V for source 12 at wcs and -20 C.
      - serious
@@ -50,7 +51,10 @@ this repository, or says plainly that it is not covered yet.
      - The decision-noise budget left out the sources' shot noise.
      - serious
      - Decision noise budget of 0.13 LSB rms with shot noise; R_cal C_out of 50 to 80 ns.
-     - The comparator block bench's .noise estimate. The model bench that uses it is not built.
+     - The ``model`` bench's .noise of the calibration node with source 12 on, the resistor pair and
+       the preamp, referred to the input, at both ends of the input range; the model adds it to
+       every decision. Simulated, the array's share is about 127 uV at ss_cold, below the review's
+       estimate of 240 uV to 280 uV for full shot noise.
    * - R6
      - READY rose with the last search pattern still on the switches, putting 124 LSB on IOUTP and a
        1 % gain step behind the filter.
@@ -66,18 +70,22 @@ this repository, or says plainly that it is not covered yet.
      - The controller was left out of the supply and area budgets.
      - serious
      - Controller budget of 20 uA; the supply bench adds its estimate from Liberty energies.
-     - ``supply`` prints ``logic_estimate_ua`` apart. The flow's power report is not built yet.
+     - ``supply`` prints ``logic_estimate_ua`` apart. The ``flow`` bench prints the routed
+       controller's power at typical with the logic bench's activity, which is more than twice the
+       estimate, mostly from the clock tree; the design failures record the difference.
    * - R9
      - Sources 0 to 4 of another geometry shift their ratio to the cell at the corners.
      - serious
      - Built from the cell's own device; the model takes each corner's ratio.
      - ``lsb_source`` is a stack of the cell's current device; the dnl row at every corner. The
-       model is not built yet.
+       ``model`` bench measures each stack height's ratio and spread at every corner and sample.
    * - R10
      - J0 = 5 leaves source 5 too little redundancy to span the offset in some instances.
      - serious
      - J0 chosen with the model, saturating searches included.
-     - The logic bench has a case whose offset saturates a search. The model is not built yet.
+     - The logic bench has a case whose offset saturates a search. The ``model`` bench prints the
+       yield, the 99th percentile of INL and the share of instances with a saturated search for the
+       first measured source at 3 to 7, at every corner and sample; the README argues J0 from them.
    * - R11
      - The 5-minute linearity run was an estimate with no margin.
      - serious

@@ -90,7 +90,7 @@ The unit cell's current spread was measured with 215 cell instances in one run, 
 | Cells or stacks | 1/8 | 1/6 | 1/7+1/7 | 1/3+1/7 | 1/2+1/3 | 1 | 2 | 4 | 7 | 14 | 27 | 53 | 105 |
 | Spare redundancy (LSB) | -0.15 | -0.05 | 0.01 | 0.12 | 0.26 | 1.06 | 1.06 | 1.06 | 2.25 | 2.25 | 3.43 | 4.62 | 5.81 |
 
-The sum is 859.6 u (214.9 cells), so 1 LSB is 3.37 u. J0, the first measured source, is 5: the first source from which every source has at least 1 LSB of spare redundancy. The behavioural model that will choose J0 with saturating searches is not built yet.
+The sum is 859.6 u (214.9 cells), so 1 LSB is 3.37 u. J0, the first measured source, is 5: the first source from which every source has at least 1 LSB of spare redundancy. The behavioural model confirms it (section Model).
 
 ### Layout
 
@@ -104,6 +104,14 @@ The level `array` is drawn by `layout/draw_array.py` from the kit's PCells (`mak
 | Largest centroid offset, sources 6 to 12 | 2.1 um (source 8) | | printed by `layout/draw_array.py` |
 
 Sources 0 to 5 sit off the centroid by up to 18 um, which a gradient of 1 % per 100 um turns into less than 0.002 LSB. The array passes DRC and LVS (503 devices, the 148 dummies with every terminal at VSS dropped), and the whole-circuit benches simulate its Magic extraction (capacitance only). The benches leave the shorted dummies out of the simulated netlist as well, since they carry no current and join no two nets.
+
+## Model
+
+`model/dac.py` is the behavioural model that the yield rows judge. An instance draws every unit cell and every stack of sources 0 to 4 on its own, from the mean current, spread and stack ratios that the block runs measured at the same corner and seed. Each source's current then follows its node's voltage through the array's output conductance. In calibration the two nodes are the resistor pair's drops, each settles from the last word for 495 ns with the node's time constant, and the comparator decides on their difference against its offset and noise, taken between the two ends of its input range. One offset is drawn for an instance and a new noise sample for every decision. The search, the average of both polarities with 3 fraction bits, the nominal weights below J0 and the sign, add and subtract map are those of `model/algorithm.py`, which the logic bench holds the RTL to. INL and DNL come from `benches/measure.py`, as in the linearity bench. A run of 1000 instances takes about 2 s.
+
+The `model` bench prints the yield at 1 LSB and 0.5 LSB, the 99th percentiles of INL and DNL, and the share of instances with a saturated search (one that kept every trial or none), for J0 at 3 to 7 on the same instances. At ss_cold, 10 uA (`signoff sim signoff/dabim.toml model --corner ss_cold --at full_scale_ua=10 --samples 2`) every choice reaches 100 % at 1 LSB. With J0 at 3 or 4, 62 % and 27 % of the instances have a saturated search, since sources 3 and 4 have less spare redundancy than the comparator's offset spread. With J0 at 5 the share falls to 0.6 %, and the 99th percentile of INL is lowest there, because every later source measured adds the error of its nominal weight's neighbours. J0 therefore stays at 5.
+
+The linearity bench compares model and transistors on one seed. It takes the source currents from its own single-source operating points, less the all-ON point, and finds the comparator offset that best repeats the recorded decisions of the start-up with those currents. The model then runs the start-up and the map with these currents and this offset, and `model_inl_difference_lsb` is the difference between its largest INL and the transistors'. The offset fit leaves some decisions unexplained (about 15 of 136 at tt, 10 uA), because the sources run at the calibration node's voltage there and at the TIA's in the operating points.
 
 ## Sign-off
 
@@ -131,7 +139,8 @@ signoff sim signoff/dabim.toml compliance --corner ss_cold --at full_scale_ua=40
 | `logic` | command, `tests/logic/logic_bench.py` | Icarus self-checking bench of the controller against `model/algorithm.py`, which compares every cycle of the start-ups from reset, after a reset in the middle of a search and after RANGE changes in the search and in operation, also with CODE and WSEL changing on every edge, reads WSEL 13 to 15 as 0 and maps all 256 codes after each start-up, with weights up to the 13-bit limit. The reset test fails on any unknown output after reset. |
 | `flow` | command, `flow/run_flow.py` | the controller through the stock OpenROAD flow, timed at the kit's slow and fast Liberty corners one at a time, with routing and antenna violations and the power at typical from a gate-level run of the logic bench |
 | `bias`, `comparator`, `unit_spread` | deck | block benches, run with `signoff sim` while designing; no row reads them |
-| `model_blocks` | command, `benches/model_blocks.py` | block runs for the behavioural model at the run's corner and seed (cell current and spread, stack ratios and spreads, the array's output conductance, the calibration load and node, and the comparator's offset, gain and noise at both ends of its input range), read by no row yet |
+| `model` | command, `benches/model.py` | block runs at the run's corner and seed through `benches/model_blocks.py` (200 unit cells and 24 stacks of each height as separate instances under the bias block, the extracted array's output conductance, the calibration load and node with source 12 on, and 30 whole comparators for offset, gain and .noise at both ends of the input range), then 1000 instances of `model/dac.py` with a fixed seed, for the first measured source at 3 to 7 and for the same cells as a plain binary array |
+| `nominal` | command, `benches/linearity.py --nominal` | every code as an operating point with the nominal weights and no self-measurement, for the datasheet; run with `make nominal`, no row reads it |
 | `array_compliance`, `array_loads` | deck, `signoff/array.toml` | the extracted array under the bias block's schematic with its outputs at 0.6 V and 0.8 V, and the loads of its COM line of source 12 and its buses |
 
 Benches load each output with a TIA input model (0.7 V behind 1 kOhm, with 5 pF), feed IREF from a 5 uA source with 10 MOhm and 1 pF, and drive CLK and the pins with 1 ns edges through 1 kOhm. ngspice has no periodic noise analysis, so the output noise is the .noise figure of the circuit held at the all-OP word.
@@ -156,7 +165,7 @@ The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes fo
 
 ## Tools
 
-ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), Yosys with `read_slang`, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest, KLayout's Python module in the interpreter named by `PYTHON_EXE`, Magic and Netgen (for the sign-off's extraction and LVS), OpenROAD with its flow scripts under `FLOW_HOME` (for the controller's flow), and `signoff`. `.ci/run` installs the Python packages and the Debian packages it uses, and stops if any of the others is missing.
+ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), Yosys with `read_slang`, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, matplotlib (for the datasheet plots) and pytest, KLayout's Python module in the interpreter named by `PYTHON_EXE`, Magic and Netgen (for the sign-off's extraction and LVS), OpenROAD with its flow scripts under `FLOW_HOME` (for the controller's flow), and `signoff`. `.ci/run` installs the Python packages and the Debian packages it uses, and stops if any of the others is missing.
 
 ## Repository
 
@@ -167,9 +176,9 @@ ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), Yosys with `read_slang`
 | `rtl/` | controller and its co-simulation wrapper |
 | `flow/` | the controller's configuration and constraints for the stock flow, and the flow bench |
 | `benches/` | testbenches and their measurement code |
-| `model/` | array sizing and the algorithm |
+| `model/` | array sizing, the algorithm and the behavioural model |
 | `signoff/` | sign-off configurations, locked limits and the open list |
 | `crossed/` | configuration of the crossed corners, kept out of CI |
 | `mk/` | make rules of the controller, the layout, the crossed corners and the flow |
 | `tests/` | project tests, cases, planted faults |
-| `doc/` | design review, failure notes, block notes, crossed corners |
+| `doc/` | datasheet and its plots with their generator, design review, failure notes, block notes, crossed corners |
