@@ -34,7 +34,7 @@ LIBERTY = {
     "fast": KIT_CELLS / "lib/sg13g2_stdcell_fast_1p32V_m40C.lib",
     "typical": KIT_CELLS / "lib/sg13g2_stdcell_typ_1p20V_25C.lib",
 }
-CORES = 2
+CORES = 4
 STAGE_LIMIT_S = 1800
 REPORT_LIMIT_S = 600
 VDDD = 1.2

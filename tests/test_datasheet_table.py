@@ -1,0 +1,40 @@
+"""Tests of the datasheet table"""
+
+import pytest
+
+from doc import datasheet_table
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
+def test_least_typical_and_greatest_in_both_orders(tmp_path):
+    lines = ["inl,tt full_scale_ua=10.0 sample 1,0.2,LSB,schematic",
+             "inl,ss_cold full_scale_ua=10.0 sample 1,0.7,LSB,schematic",
+             "inl,tt full_scale_ua=10.0 sample 2,0.4,LSB,schematic",
+             "inl,tt full_scale_ua=40.0 sample 1,0.1,LSB,schematic"]
+    for order in (lines, lines[::-1]):
+        values = datasheet_table.read_values(write(tmp_path, order))
+        text = datasheet_table.table(values)
+        row = next(line for line in text.splitlines() if "with mismatch" in line and "| 10 uA" in line)
+        assert "| 0.2 | 0.3 | 0.7 |" in row
+        assert "3 runs" in row
+
+
+def test_typical_prefers_the_run_without_mismatch(tmp_path):
+    values = datasheet_table.read_values(write(tmp_path, [
+        "function_corners,tt full_scale_ua=10.0,0.28,LSB,schematic",
+        "function_corners,ff_hot full_scale_ua=10.0,0.30,LSB,schematic"]))
+    assert datasheet_table.typical(values[("function_corners", "10.0")]) == 0.28
+
+
+def test_missing_or_garbled_value_fails(tmp_path):
+    with pytest.raises(ValueError):
+        datasheet_table.read_values(write(tmp_path, ["inl,tt full_scale_ua=10.0,,LSB,schematic"]))
+    with pytest.raises(ValueError):
+        datasheet_table.read_values(write(tmp_path, ["inl,somewhere,0.2,LSB,schematic"]))
