@@ -88,7 +88,7 @@ def pwl_bits(values, width, period=PERIOD_US, vhigh=1.2, start=0.0):
 
 
 def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=True, max_step_ns=40,
-         nodeset=None):
+         nodeset=None, reltol=None):
     """Text of the whole-circuit deck.
 
     codes and wsel give the pin values a cycle, changed on the falling edges. Without
@@ -166,6 +166,7 @@ def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=Tr
               "",
               "* XSPICE drops trtol to 1 by default, which doubles the run time here",
               ".options method=gear xtrtol=7",
+              *([f".options reltol={reltol:g}"] if reltol else []),
               *(["* KLU finds the nodeset entries faster; in the transient it is slower",
                  ".options klu"] if not cosim else []),
               ".control",
@@ -313,21 +314,28 @@ def run_ngspice(folder, deck_text, name):
 
 
 def run_transient(folder, make_deck, name):
-    """Run a co-simulated transient at a 40 ns step limit; after a time step too small, once more at 20 ns.
+    """Run a co-simulated transient at a 40 ns step limit; after a time step too small, at 20 ns,
+    and after a second one at 40 ns with reltol 1e-4.
 
-    At a 100 ns limit about one start-up in three stopped at a rising clock edge: Newton
-    failed at every step size from the edge, with no node or device named or with the
-    first node, iref, at NaN. At 40 ns about one in 24 still does, and the transient takes
-    fewer iterations than at 100 ns, because fewer steps are rejected for truncation error.
+    make_deck(step, reltol) gives the deck for a step limit in ns and a relative tolerance
+    (None for the default). At a 100 ns limit about one start-up in three stopped at a rising
+    clock edge: Newton failed at every step size from the edge, with no node or device named or
+    with the first node, iref, at NaN. At 40 ns about one in 24 still does, and the transient
+    takes fewer iterations than at 100 ns, because fewer steps are rejected for truncation
+    error. One start-up (ss_cold, 10 uA, no mismatch) stopped at 40 ns and at 20 ns, a few ns
+    after a falling edge, and ran through at reltol 1e-4, for about twice the CPU time.
     """
-    try:
-        return run_ngspice(folder, make_deck(40), name)
-    except StepTooSmall as stop:
-        print(f"{name}: {stop}; running again with a 20 ns step limit", file=sys.stderr)
-    try:
-        return run_ngspice(folder, make_deck(20), f"{name}_fine")
-    except StepTooSmall as stop:
-        raise SystemExit(str(stop)) from None
+    attempts = [(40, None), (20, None), (40, 1e-4)]
+    for number, (step, reltol) in enumerate(attempts):
+        suffix = ["", "_fine", "_tight"][number]
+        try:
+            return run_ngspice(folder, make_deck(step, reltol), f"{name}{suffix}")
+        except StepTooSmall as stop:
+            if number == len(attempts) - 1:
+                raise SystemExit(str(stop)) from None
+            following, tolerance = attempts[number + 1]
+            print(f"{name}: {stop}; running again with a {following} ns step limit"
+                  + (f" and reltol {tolerance:g}" if tolerance else ""), file=sys.stderr)
 
 
 def read_record(path, nodes):

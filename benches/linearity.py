@@ -198,8 +198,8 @@ def main():
         word_script(check_word, corner.vdd, corner.vddd, corner.range_bit, "check.txt", save="all") + \
         ["print all > nodes.txt"]
     print(f"linearity: {corner.name}, {corner.full_scale_ua:g} uA, transient of {CYCLES} cycles", file=sys.stderr)
-    text = run_transient(folder, lambda step: deck(corner, CYCLES, codes, wsel, RECORD, check, vvp,
-                                                   max_step_ns=step), "linearity")
+    text = run_transient(folder, lambda step, reltol: deck(corner, CYCLES, codes, wsel, RECORD, check, vvp,
+                                                           max_step_ns=step, reltol=reltol), "linearity")
     check_current = read_currents(folder / "check.txt", 1, text)[0]
 
     weights, words, trials = replay(folder, corner.vddd)
@@ -265,8 +265,8 @@ def nominal_main():
         word_script(check_word, corner.vdd, corner.vddd, corner.range_bit, "check.txt", save="all") + \
         ["print all > nodes.txt"]
     print(f"nominal: {corner.name}, {corner.full_scale_ua:g} uA, nominal weights", file=sys.stderr)
-    run_transient(folder, lambda step: deck(corner, cycles, [128] * cycles, [0] * cycles, RECORD, check, vvp,
-                                            max_step_ns=step), "start")
+    run_transient(folder, lambda step, reltol: deck(corner, cycles, [128] * cycles, [0] * cycles, RECORD, check,
+                                                    vvp, max_step_ns=step, reltol=reltol), "start")
 
     words = algorithm.map_all(algorithm.NOMINAL)
     points = check_word + words

@@ -26,7 +26,8 @@ def main():
     codes = [128] * CODES_START + [int(c) for c in rng.integers(0, 256, CODE_CYCLES)]
     wsel = [0] * CYCLES
     print(f"supply: {corner.name}, {corner.full_scale_ua:g} uA, {CODE_CYCLES} random codes", file=sys.stderr)
-    run_transient(folder, lambda step: deck(corner, CYCLES, codes, wsel, RECORD, [], vvp, max_step_ns=step),
+    run_transient(folder, lambda step, reltol: deck(corner, CYCLES, codes, wsel, RECORD, [], vvp, max_step_ns=step,
+                                                    reltol=reltol),
                   "supply")
 
     time, values = read_record(folder / "record.txt", RECORD)

@@ -24,8 +24,12 @@ ROWS = [
     ("yield_half_lsb", "Instances with INL within 0.5 LSB", "at least 99 %", "model, 1000 instances"),
     ("model_agreement", "Model against transistors, largest INL", "at most 0.3 LSB", "model and transistors"),
 ]
-RANGES = ("10.0", "40.0")
-WHERE = re.compile(r"^(\w+) full_scale_ua=([0-9.]+)")
+RANGES = (10.0, 40.0)
+WHERE = re.compile(r"^(\w+)(?: full_scale_ua=([0-9.]+))?(?: vdd=[0-9.]+)?(?: sample \d+)?$")
+
+# Blocks outside the drawn array, with their count in the circuit
+BLOCKS = {"bias": 1, "driver": 13, "cal_load": 1, "preamp": 1, "latch": 1, "out_switch": 1}
+DEVICE = re.compile(r"^X\S+\s.*?\b(sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|cap_cmim)\b(.*?)(;|$)", re.M)
 
 
 def read_values(path):
@@ -40,7 +44,8 @@ def read_values(path):
                 value = float(record["value"])
             except ValueError:
                 raise ValueError(f"{path}: row {record['row']} at {record['where']} has no value") from None
-            table.setdefault((record["row"], match.group(2)), []).append((record["where"], value))
+            full_scale = float(match.group(2)) if match.group(2) else None
+            table.setdefault((record["row"], full_scale), []).append((record["where"], value))
     return table
 
 
@@ -59,6 +64,10 @@ def number(value):
     return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
 
 
+def runs(count):
+    return f"{count} run" if count == 1 else f"{count} runs"
+
+
 def table(values):
     lines = ["| Figure | Range | Min | Typical | Max | Limit | From |", "|---|---|---|---|---|---|---|"]
     for row, label, limit, source in ROWS:
@@ -67,8 +76,30 @@ def table(values):
             if not found:
                 continue
             numbers = [value for _, value in found]
-            lines.append(f"| {label} | {float(full_scale):g} uA | {number(min(numbers))} | {number(typical(found))} "
-                         f"| {number(max(numbers))} | {limit} | {source}, {len(numbers)} runs |")
+            lines.append(f"| {label} | {full_scale:g} uA | {number(min(numbers))} | {number(typical(found))} "
+                         f"| {number(max(numbers))} | {limit} | {source}, {runs(len(numbers))} |")
+    return "\n".join(lines)
+
+
+def device_area_um2(text):
+    """Sum of drawn device areas (gates, resistor bodies, capacitor plates) in a subcircuit, in um2."""
+    total = 0.0
+    for match in DEVICE.finditer(text):
+        size = dict(re.findall(r"\b(w|l|ng|m)=([0-9.]+)u?", match.group(2)))
+        if "w" not in size or "l" not in size:
+            raise ValueError(f"device without w and l: '{match.group(0)}'")
+        total += float(size["w"]) * float(size["l"]) * float(size.get("m", 1))
+    return total
+
+
+def areas():
+    lines = ["| Block | Count | Device area |", "|---|---|---|"]
+    total = 0.0
+    for block, count in BLOCKS.items():
+        area = count * device_area_um2((ROOT / f"cells/{block}.spice").read_text())
+        total += area
+        lines.append(f"| `{block}` | {count} | {area:.0f} um2 |")
+    lines.append(f"| all | | {total:.0f} um2 |")
     return "\n".join(lines)
 
 
@@ -79,6 +110,8 @@ def main():
     if not args.values.exists():
         raise SystemExit(f"{args.values} is missing: run the sign-off first")
     print(table(read_values(args.values)))
+    print()
+    print(areas())
     return 0
 
 

@@ -174,3 +174,22 @@ this repository, or says plainly that it is not covered yet.
      - serious
      - The repaired isolation switch.
      - Row ``compliance_high_supply`` of the project's configuration.
+   * - D1
+     - A code on the pins at the edge that raised READY reached the switches for one cycle, while
+       CODE is to be sampled only once READY is high.
+     - minor
+     - The code register holds the mid-scale residue until READY is high.
+     - The logic bench's cases ``codes_before_ready`` and ``range_in_operation``.
+   * - D2
+     - The bias block's reference stack of 27 cell devices was one instance with ``m``, whose
+       copies share one mismatch draw, so every mismatch run moved full scale by a whole cell's
+       spread.
+     - minor
+     - 27 separate instances of the source device and of the cascode.
+     - The ``model`` bench's ``cell_current_na`` at each sample.
+   * - D3
+     - The supply bench's Liberty-energy estimate of the controller leaves out the clock tree.
+     - minor
+     - None in the bench, which cannot read the flow's result. The datasheet gives both figures
+       and the supply current with the flow's.
+     - The ``flow`` bench prints ``current_ua`` beside ``logic_estimate_ua``.

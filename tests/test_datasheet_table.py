@@ -17,7 +17,7 @@ def test_least_typical_and_greatest_in_both_orders(tmp_path):
     lines = ["inl,tt full_scale_ua=10.0 sample 1,0.2,LSB,schematic",
              "inl,ss_cold full_scale_ua=10.0 sample 1,0.7,LSB,schematic",
              "inl,tt full_scale_ua=10.0 sample 2,0.4,LSB,schematic",
-             "inl,tt full_scale_ua=40.0 sample 1,0.1,LSB,schematic"]
+             "inl,tt full_scale_ua=40 sample 1,0.1,LSB,schematic"]
     for order in (lines, lines[::-1]):
         values = datasheet_table.read_values(write(tmp_path, order))
         text = datasheet_table.table(values)
@@ -30,11 +30,22 @@ def test_typical_prefers_the_run_without_mismatch(tmp_path):
     values = datasheet_table.read_values(write(tmp_path, [
         "function_corners,tt full_scale_ua=10.0,0.28,LSB,schematic",
         "function_corners,ff_hot full_scale_ua=10.0,0.30,LSB,schematic"]))
-    assert datasheet_table.typical(values[("function_corners", "10.0")]) == 0.28
+    assert datasheet_table.typical(values[("function_corners", 10.0)]) == 0.28
 
 
 def test_missing_or_garbled_value_fails(tmp_path):
     with pytest.raises(ValueError):
         datasheet_table.read_values(write(tmp_path, ["inl,tt full_scale_ua=10.0,,LSB,schematic"]))
     with pytest.raises(ValueError):
-        datasheet_table.read_values(write(tmp_path, ["inl,somewhere,0.2,LSB,schematic"]))
+        datasheet_table.read_values(write(tmp_path, ["inl,tt full_scale_ua=ten,0.2,LSB,schematic"]))
+
+
+def test_device_area_counts_gates_resistors_and_capacitors():
+    text = ("XM1 a b c d sg13_lv_nmos w=2u l=1u ng=2 ; note\n"
+            "XM2 a b c d sg13_lv_pmos w=0.5u l=4u m=3\n"
+            "XR1 a b VSS rppd w=0.5u l=100u b=0\n"
+            "XC1 a VSS cap_cmim w=10u l=10u ; plate\n"
+            "RW a b 1k\n")
+    assert datasheet_table.device_area_um2(text) == pytest.approx(2 + 6 + 50 + 100)
+    with pytest.raises(ValueError):
+        datasheet_table.device_area_um2("XM1 a b c d sg13_lv_nmos l=1u\n")

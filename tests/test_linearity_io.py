@@ -165,3 +165,31 @@ def test_keeper_is_silent_inside_its_band(tmp_path, target, expected):
     subprocess.run(["ngspice", "-b", "k.sp"], cwd=tmp_path, check=True, capture_output=True)
     value = float((tmp_path / "out.txt").read_text().split("=")[1])
     assert value == pytest.approx(expected, abs=1e-6)
+
+
+def test_transient_attempts_in_order(tmp_path, monkeypatch):
+    tried = []
+
+    def fake_run(folder, text, name):
+        tried.append((text, name))
+        if len(tried) < 3:
+            raise cosim.StepTooSmall("stopped")
+        return "done"
+
+    monkeypatch.setattr(cosim, "run_ngspice", fake_run)
+    assert cosim.run_transient(tmp_path, lambda step, reltol: f"{step} {reltol}", "run") == "done"
+    assert tried == [("40 None", "run"), ("20 None", "run_fine"), ("40 0.0001", "run_tight")]
+
+    # a third stop fails the bench
+    tried.clear()
+    monkeypatch.setattr(cosim, "run_ngspice", lambda folder, text, name: (_ for _ in ()).throw(cosim.StepTooSmall("x")))
+    with pytest.raises(SystemExit):
+        cosim.run_transient(tmp_path, lambda step, reltol: "deck", "run")
+
+
+def test_tight_tolerance_reaches_the_deck(tmp_path):
+    corner = corner_in(tmp_path)
+    tight = cosim.deck(corner, 4, [128] * 4, [0] * 4, [], [], tmp_path / "x.vvp", reltol=1e-4)
+    plain = cosim.deck(corner, 4, [128] * 4, [0] * 4, [], [], tmp_path / "x.vvp")
+    assert ".options reltol=0.0001" in tight.splitlines()
+    assert not any("reltol" in line for line in plain.splitlines())

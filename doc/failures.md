@@ -94,7 +94,7 @@ Every operating point of the linearity bench needed gmin stepping, 260 to 700 Ne
 A DC sweep of a word index was tried next, because each `op` command sets the circuit up again and a point still cost about 0.7 s. Between two words each changed driver input stepped through fractions of the supply. At ss_cold steps of a tenth of the supply passed, with one point of 2160 falling back to gmin stepping and the currents within 7e-6 of full scale of the separate operating points. At tt and ff_hot, where the drivers switch at another input level, 47 to 81 points of a run fell back, each for about 700 iterations: Newton fails wherever an input crosses the drivers' switching region in one step, even a step of 60 mV, and that region moves with the corner. The sweep was dropped for the separate operating points.
 
 ## Time step too small at a rising clock edge
-About one start-up transient in three at a 100 ns step limit stopped at a rising clock edge, at 36.5 us to 77.5 us, with Newton failing at every step size from the edge down to 1e-19 s and the cause unrecorded or the first node, `iref`, at NaN. Changing the d_cosim output delay to 10 ns, the bridge edges to 2 ns, the bridge delay to 0.1 ns or reltol to 5e-4 each moved or removed the stop in a 42 us piece, so no one element was found to cause it. Separately, ngspice calls the co-simulated controller before it checks the truncation error of a step, so a step rejected afterwards leaves Icarus ahead of the analog time ("time reversal" in the Icarus shim, "XSPICE time is behind vtime" in d_cosim); the replay check of the linearity bench guards the decisions against this. At a 40 ns step limit the transient took 79 000 Newton iterations for 214 cycles against about 90 000 at 100 ns, because fewer steps are rejected for truncation error, and it ran through in three runs at ss_cold, 10 uA. In the CI run of record one of the 24 start-up transients (ss_cold, 10 uA, sample 2) still stopped this way and ran through again at 20 ns, so the cause is not removed and the bench keeps its second run.
+About one start-up transient in three at a 100 ns step limit stopped at a rising clock edge, at 36.5 us to 77.5 us, with Newton failing at every step size from the edge down to 1e-19 s and the cause unrecorded or the first node, `iref`, at NaN. Changing the d_cosim output delay to 10 ns, the bridge edges to 2 ns, the bridge delay to 0.1 ns or reltol to 5e-4 each moved or removed the stop in a 42 us piece, so no one element was found to cause it. Separately, ngspice calls the co-simulated controller before it checks the truncation error of a step, so a step rejected afterwards leaves Icarus ahead of the analog time ("time reversal" in the Icarus shim, "XSPICE time is behind vtime" in d_cosim); the replay check of the linearity bench guards the decisions against this. At a 40 ns step limit the transient took 79 000 Newton iterations for 214 cycles against about 90 000 at 100 ns, because fewer steps are rejected for truncation error, and it ran through in three runs at ss_cold, 10 uA. In the CI run of record one of the 24 start-up transients (ss_cold, 10 uA, sample 2) still stopped this way and ran through again at 20 ns, so the cause is not removed and the bench keeps its second run. After the bias block's reference stack became separate instances, the start-up at ss_cold, 10 uA, without mismatch stopped at 78.0 us with a 40 ns limit and at 76.0 us with 20 ns, each a few ns after a falling clock edge with the cause unrecorded, and that sign-off run failed the row `function_corners` for it. The same deck ran through with reltol 1e-4 at both step limits, in about twice the CPU time, so the bench now makes a third attempt at 40 ns with reltol 1e-4. The cause is still not found.
 
 ## Linearity run above 4 CPU minutes
 The plan allows one linearity run 4 CPU minutes alone at ss_cold with the extracted array. It took about 10 minutes at tt before this work. These attempts were made, each measured at ss_cold, 10 uA:

@@ -67,7 +67,7 @@ The constraints derate every cell and net by 5 %, early by 0.95 and late by 1.05
 
 ## Power
 
-The script renames the routed netlist's module, puts it under a shell (`flow/gate_wrapper.sv`) that takes the bench's `J0` parameter and dumps the netlist's activity, and runs the logic bench's `typical` case on it in Icarus with the kit's cell models. The case holds three start-ups and three sweeps of all 256 codes, 1385 us at 1 MHz, and every check of the bench must pass on the routed netlist. OpenROAD annotates every pin but the three antenna cells from this VCD and reports power at the typical corner.
+The script renames the routed netlist's module, puts it under a shell (`flow/gate_wrapper.sv`) that takes the bench's `J0` and `NOMINAL` parameters and dumps the netlist's activity, and runs the logic bench's `typical` case on it in Icarus with the kit's cell models. The case holds three start-ups and three sweeps of all 256 codes, 1385 us at 1 MHz, and every check of the bench must pass on the routed netlist. OpenROAD annotates every pin but the three antenna cells from this VCD and reports power at the typical corner.
 
 Use the VCD and not the default activity. With the default activity, OpenSTA propagates toggle rates that grow along the add and subtract chains, and on the placed database of an earlier configuration it reported 48 mW.
 
