@@ -25,28 +25,35 @@ DABIM is an 8-bit differential current-steering DAC for IHP SG13G2 that cancels 
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` in a clean clone with an empty HOME on 8 cores, with no other work on the machine (the run of record). Every whole-circuit bench simulated the array extracted from its drawing (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the corners, ranges and mismatch samples that it names. That run ended in SIGNOFF PASS for the array and SIGNOFF OPEN for the whole circuit, with only the model, yield, agreement and flow rows and the listed miss of the planted fault `short_cascode` open.
+The figures below come from the sign-off run of `.ci/run` in a clean clone with an empty HOME on 8 cores, with no other work on the machine (the run of record). Every whole-circuit bench simulated the array extracted from its drawing (capacitance only) with the other blocks as schematics, and the model figures come from `model/dac.py` with parameters from the model bench's block runs at the same corner and seed. Each row gives the worst figure over the corners, ranges and mismatch samples that it names. That run ended in SIGNOFF PASS for the array and SIGNOFF OPEN for the whole circuit, with only the listed miss of the planted fault `short_cascode` open. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest figure of each row in both ranges.
 
 | Row | Worst | Where | Limit | Margin |
 |---|---|---|---|---|
-| INL, no mismatch, typical (`function_typical`) | 0.280 LSB | tt, 10 uA | 1.0 | 0.72 |
-| INL, no mismatch, every corner (`function_corners`) | 0.296 LSB | ff_hot, 10 uA | 1.0 | 0.70 |
-| INL with mismatch (`inl`, 18 runs) | 0.286 LSB | ss_cold, 10 uA, sample 2 | 1.0 | 0.71 |
-| DNL with mismatch (`dnl`, 18 runs) | 0.322 LSB | ff_hot, 10 uA, sample 1 | 0.75 | 0.43 |
-| Weight error (`weight_error`, 9 runs) | 0.081 LSB rms | ff_hot, 10 uA, sample 1 | 0.4 | 0.32 |
-| Full-scale change, 0.6 V to 0.8 V (`compliance`) | 0.022 LSB | ss_cold, 40 uA | 0.5 | 0.48 |
+| INL, no mismatch, typical (`function_typical`) | 0.259 LSB | tt, 10 uA | 1 | 0.741 |
+| INL, no mismatch, every corner (`function_corners`) | 0.297 LSB | ff_hot, 10 uA | 1 | 0.703 |
+| INL with mismatch (`inl`, 18 runs) | 0.306 LSB | ff_hot, 10 uA, sample 3 | 1 | 0.694 |
+| DNL with mismatch (`dnl`, 18 runs) | 0.314 LSB | ss_cold, 10 uA, sample 1 | 0.75 | 0.436 |
+| Weight error (`weight_error`, 9 runs) | 0.083 LSB rms | ff_hot, 10 uA, sample 2 | 0.4 | 0.317 |
+| Full-scale change, 0.6 V to 0.8 V (`compliance`) | 0.022 LSB | ss_cold, 40 uA | 0.5 | 0.478 |
 | Output noise at 100 kHz (`noise`) | 2.86 pA/rtHz | ff_hot, 40 uA | 6 | 3.14 |
-| Supply current (`supply`) | 74.0 uA | tt, 40 uA | 120 | 46 |
-| Start-up (`calibration_cycles`, stretch) | 178 cycles | every corner | 200 | 22 |
+| Supply current (`supply`) | 74.1 uA | tt, 40 uA | 120 | 45.9 |
+| Yield at 1 LSB, model (`yield`, 12 runs of 1000 instances) | 100.0 % | every run (12) | 99 | 1.0 |
+| Model against transistors, largest INL (`model_agreement`, 4 runs) | 0.092 LSB | tt, 40 uA, sample 1 | 0.3 | 0.208 |
+| Yield at 0.5 LSB, model (`yield_half_lsb`, stretch) | 100.0 % | every run (12) | 99 | 1.0 |
+| Start-up (`calibration_cycles`, stretch) | 178 cycles | every corner, both ranges | 200 | 22 |
 | Logic bench failures and unknown outputs after reset | 0 and 0 | Icarus | 0 | 0 |
-| Full-scale error of the all-OP word (`full_scale`, own row) | 3.75 % | ss_cold, 40 uA | 5 % | 1.25 % |
-| Full-scale change at ss, 1.32 V, -20 C (`compliance_high_supply`, own row) | 0.140 LSB | 40 uA | 0.5 | 0.36 |
-| Full-scale change of the extracted array alone (`array_compliance`) | 0.019 LSB | ss_cold, 40 uA | 0.5 | 0.48 |
+| Setup and hold slack of the routed controller (`flow_setup_slack`, `flow_hold_slack`) | 33.75 ns and 0.109 ns | slow and fast corners, 5 % derate | 0 | 0.109 ns |
+| Routing and antenna violations (`flow_violations`) | 0 | routed controller | 0 | 0 |
+| Full-scale error of the all-OP word (`full_scale`, own row) | 3.75 % | ss_cold, 40 uA | 5 | 1.25 |
+| Full-scale change at ss, 1.32 V, -20 C (`compliance_high_supply`, own row) | 0.140 LSB | ss_cold, 40 uA, 1.32 V | 0.5 | 0.360 |
+| Full-scale change of the extracted array alone (`array_compliance`) | 0.021 LSB | ss_cold, 40 uA | 0.5 | 0.479 |
 | Array area (`array.area_um2`) | 8431 um2 | drawn | 10000 um2 (plan) | 1569 um2 |
+
+The supply row adds the controller's current estimated from the kit's Liberty energies (13.7 uA), since the co-simulated controller draws none. The routed controller with the logic bench's switching activity draws 28.6 uA (`flow` bench), the difference mostly in its clock tree, and with that figure the supply current is 89.0 uA, still inside the limit. The design failures record the difference.
 
 With the extracted array on OP and ON, the comparator bench (`comparator`, no row reads it) holds the calibration node at 0.96 pF to 1.07 pF and its time constant at 52 ns to 78 ns at every corner in both ranges.
 
-The model rows (`yield`, `model_agreement`, `yield_half_lsb`) are open, with their reasons in `signoff/pending`. The flow rows were open in that run, and the `flow` bench now judges them (*Controller*, section Results). The best case of the 10 uA range is at ss_cold (INL 0.117 LSB without mismatch), while tt and ff_hot at 10 uA reach 0.28 and 0.30 LSB with the extracted array, where ff_hot at 10 uA gave 0.11 LSB on the schematic array. The design failures record this as open.
+The best case of the 10 uA range is at ss_cold, while tt and ff_hot at 10 uA reach about 0.26 and 0.30 LSB without mismatch with the extracted array, where ff_hot at 10 uA gave 0.11 LSB on the schematic array. The design failures record this as open. The model, given each run's own source currents and comparator offset, predicts 0.10 to 0.11 LSB there (`model_inl_lsb`), so the difference to the transistors is largest in these runs.
 
 The supply bench's output current, 40.0 uA at the 40 uA range, is taken 22 us to 84 us after the bias filter bypass opens at READY. The first cut read 41.6 uA there: while the bypass was closed the cells carried 4.6 % more than their settled current, and the gate leakage of the cells then pulled VG down through the 6 MOhm filter with a time constant of 0.22 ms, so the window still held part of that step. With the reference stack of 27 cells the same window reads 40.0 uA against 38.6 uA settled.
 
@@ -109,9 +116,19 @@ Sources 0 to 5 sit off the centroid by up to 18 um, which a gradient of 1 % per 
 
 `model/dac.py` is the behavioural model that the yield rows judge. An instance draws every unit cell and every stack of sources 0 to 4 on its own, from the mean current, spread and stack ratios that the block runs measured at the same corner and seed. Each source's current then follows its node's voltage through the array's output conductance. In calibration the two nodes are the resistor pair's drops, each settles from the last word for 495 ns with the node's time constant, and the comparator decides on their difference against its offset and noise, taken between the two ends of its input range. One offset is drawn for an instance and a new noise sample for every decision. The search, the average of both polarities with 3 fraction bits, the nominal weights below J0 and the sign, add and subtract map are those of `model/algorithm.py`, which the logic bench holds the RTL to. INL and DNL come from `benches/measure.py`, as in the linearity bench. A run of 1000 instances takes about 2 s.
 
-The `model` bench prints the yield at 1 LSB and 0.5 LSB, the 99th percentiles of INL and DNL, and the share of instances with a saturated search (one that kept every trial or none), for J0 at 3 to 7 on the same instances. At ss_cold, 10 uA (`signoff sim signoff/dabim.toml model --corner ss_cold --at full_scale_ua=10 --samples 2`) every choice reaches 100 % at 1 LSB. With J0 at 3 or 4, 62 % and 27 % of the instances have a saturated search, since sources 3 and 4 have less spare redundancy than the comparator's offset spread. With J0 at 5 the share falls to 0.6 %, and the 99th percentile of INL is lowest there, because every later source measured adds the error of its nominal weight's neighbours. J0 therefore stays at 5.
+The `model` bench prints the yield at 1 LSB and 0.5 LSB, the 99th percentiles of INL and DNL, and the share of instances with a saturated search (one that kept every trial or none), for J0 at 3 to 7 on the same instances. Over the 12 runs of the CI run of record (three corners, two ranges, two samples) it gives:
 
-The linearity bench compares model and transistors on one seed. It takes the source currents from its own single-source operating points, less the all-ON point, and finds the comparator offset that best repeats the recorded decisions of the start-up with those currents. The model then runs the start-up and the map with these currents and this offset, and `model_inl_difference_lsb` is the difference between its largest INL and the transistors'. The offset fit leaves some decisions unexplained (about 15 of 136 at tt, 10 uA), because the sources run at the calibration node's voltage there and at the TIA's in the operating points.
+| J0 | Least yield at 1 LSB | Greatest 99th percentile of INL | Greatest share with a saturated search |
+|---|---|---|---|
+| 3 | 100 % | 0.47 LSB | 74.6 % |
+| 4 | 100 % | 0.37 LSB | 44.9 % |
+| 5 | 100 % | 0.31 LSB | 1.5 % |
+| 6 | 100 % | 0.35 LSB | 1.4 % |
+| 7 | 100 % | 0.47 LSB | 1.0 % |
+
+Every choice meets the yield row. Below 5 the searches of sources 3 and 4 saturate in a large share of the instances, since their spare redundancy is smaller than the comparator's offset spread, and their clipped weights raise the INL. Above 5 more sources keep a nominal weight whose error the redundancy no longer covers. J0 = 5 gives the lowest of these worst-case percentiles. In some runs of the 40 uA range J0 = 6 is lower by up to 0.03 LSB, while in the 10 uA range it is higher by up to 0.07 LSB, so J0 stays at 5.
+
+The linearity bench compares model and transistors on one seed. It takes the source currents from its own single-source operating points, less the all-ON point, and finds the comparator offset that best repeats the recorded decisions of the start-up with those currents. The model then runs the start-up and the map with these currents and this offset, and `model_inl_difference_lsb` is the difference between its largest INL and the transistors'. The offset fit leaves up to 13 of the 136 decisions unexplained in the CI run of record, because the sources run at the calibration node's voltage there and at the TIA's in the operating points.
 
 ## Sign-off
 
@@ -155,13 +172,14 @@ Runs of the crossed corners (slow or fast devices at the other end of the supply
 |---|---|
 | `linearity`, ss_cold, 10 uA, no mismatch, with three other runs on the machine | 7.1 CPU minutes: about 6 for the transient of 198 cycles and 65 s for the 270 operating points |
 | `linearity`, tt, 10 uA, no mismatch, with two other runs on the machine | 7.3 CPU minutes: 6.4 for the transient and 59 s for the operating points |
-| `linearity` in the CI sign-off run, eight runs sharing 8 cores | 7.0 to 8.3 min wall for the transient (11.4 min for the one that ran again at a 20 ns step limit) and 1.1 to 1.7 min for the operating points (6.7 min in the two runs whose points fell back to gmin stepping) |
-| `supply` in the CI sign-off run | 7.0 min wall |
-| `flow`, with two other runs on the machine | 12.4 min wall and 22.6 CPU minutes on 2 cores, 16.9 of them in detailed routing |
+| `linearity` in the CI run of record, eight runs sharing 8 cores | 8.1 to 9.5 min wall; 14.2 min for the run that ran again at a 20 ns step limit (ss_cold, 10 uA, sample 2) and 22.9 min for the one that needed its third attempt at reltol 1e-4 (ss_cold, 10 uA, no mismatch) |
+| `model` in the CI run of record | 1.5 to 4.4 min wall, about 2 CPU minutes of block runs and 10 s for the model's 1000 instances, six times over |
+| `supply` in the CI run of record | 8.2 min wall |
+| `flow` in the CI run of record, 4 threads | 5.4 min wall, 14.6 CPU minutes |
 | `signoff run signoff/array.toml` | 20 s wall |
-| whole CI run of record | 34.3 min wall on 8 cores, 238 CPU minutes |
+| whole CI run of record | 49.2 min wall on 8 cores, 302 CPU minutes: 37.4 min for the rows and 11.4 min for the planted faults |
 
-The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. The operating points now take about a minute a run, and what is left is the start-up transient, about 6 CPU minutes alone, nearly all of it in the transistor models at the clock edges. The design failures give the attempts. The sign-off runs 25 long benches (24 linearity runs and the supply bench) on 8 cores, and the supply bench started last, at minute 27. The CPU time is inflated by eight runs sharing the machine: one run alone takes about 7.2 CPU minutes, so the same work on a machine with 2 cores comes to about 190 CPU minutes and about 100 minutes of wall time, inside CI's 120-minute limit with little margin. That estimate was not run.
+The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. The operating points take about a minute a run, and what is left is the start-up transient, about 6 CPU minutes alone, nearly all of it in the transistor models at the clock edges. The design failures give the attempts. The sign-off runs the 24 linearity runs, the supply bench and the 12 model runs first, and the flow and the planted faults after them, among them the 12 model runs again under the faulted unit cell. The CPU time is inflated by eight runs sharing the machine (one linearity run alone takes about 7.2 CPU minutes against 8 to 9 in CI), so the same work on a machine with 2 cores comes to about 250 CPU minutes and about 125 minutes of wall time, above CI's 120-minute limit. That estimate was not run.
 
 ## Tools
 

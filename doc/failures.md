@@ -125,7 +125,10 @@ The crossed-corner runs (`make crossed`, on the committed cells) found the full-
 With CODE changing on every falling edge from reset on, the logic bench found the map of a code applied before READY on DP and DN in the cycle after READY. The residue register sampled CODE on every edge, so it also took the code on the pins at the edge that raises READY, while the pin table has CODE sampled only once READY is high. The register now loads the mid-scale residue W until READY is high, and the mid-scale word holds until the first code sampled with READY high reaches the switches. The co-simulation benches hold CODE at 128 through the start-up, where both versions give the same word.
 
 ## Reference stack sharing one mismatch draw
-The model bench's block runs found the mean cell current moving between mismatch samples by about one cell's spread (43.7 nA against 47.2 nA at ss_cold, 10 uA). The bias block wrote its reference stack of 27 cell devices and 27 cascodes, and its pair of cascode-bias devices, as single instances with `m`, and copies made with `m` share one mismatch draw, so the simulated reference had the mismatch of one cell instead of 27. Each device is now its own instance. The same runs then gave 44.8 nA and 46.0 nA. The electrical circuit without mismatch is unchanged.
+The model bench's block runs found the mean cell current moving between mismatch samples by about one cell's spread (43.7 nA against 47.2 nA at ss_cold, 10 uA). The bias block wrote its reference stack of 27 cell devices and 27 cascodes, and its pair of cascode-bias devices, as single instances with `m`, and copies made with `m` share one mismatch draw, so the simulated reference had the mismatch of one cell instead of 27. Each device is now its own instance. The model bench at ss_cold, 10 uA, samples 1 and 2, then gave 44.8 nA and 46.0 nA. The electrical circuit without mismatch is unchanged.
 
 ## Controller current from Liberty energies against the routed flow (open)
-The supply bench adds the controller's current estimated from the kit's Liberty energies at an assumed activity of 0.25 with 3 fF a net, 13.6 uA at typical. The `flow` bench reports 30.0 uA (36.1 uW) for the routed controller with the switching activity of the logic bench's typical case on the routed netlist, and 12.9 uW of that is the clock tree, which the estimate leaves out. The two do not agree. The supply row still holds with the flow's figure in place of the estimate (about 90 uA against 120 uA), and the README and the datasheet give both. The supply bench cannot read the flow's result, since the sign-off runs each bench on its own.
+The supply bench adds the controller's current estimated from the kit's Liberty energies at an assumed activity of 0.25 with 3 fF a net, 13.6 uA at typical. The `flow` bench of the CI run of record reports 28.6 uA (34.3 uW) for the routed controller with the switching activity of the logic bench's typical case on the routed netlist, and 11.0 uW of that is the clock tree, which the estimate leaves out. The two do not agree. The supply row still holds with the flow's figure in place of the estimate (89.0 uA against 120 uA), and the README and the datasheet give both. The supply bench cannot read the flow's result, since the sign-off runs each bench on its own.
+
+## CI above its 30 minutes (open)
+With the model bench, its planted fault and the controller's flow, the CI run of record took 49.2 minutes on 8 cores and 302 CPU minutes, against 34.3 minutes and 238 CPU minutes before them. The rows took 37.4 minutes, of which the linearity run that needed three attempts took 22.9, and the planted faults 11.4 minutes after them, most of it the 12 model runs under the faulted unit cell. The flow runs last among the rows, on 4 threads, in 5.4 minutes. On a machine with 2 cores the same work is estimated at about 125 minutes, above the 120-minute limit of CI; that was not run. The linearity transient remains the cost to remove, as the note on the linearity run above 4 CPU minutes says.

@@ -71,30 +71,30 @@ The script renames the routed netlist's module, puts it under a shell (`flow/gat
 
 Use the VCD and not the default activity. With the default activity, OpenSTA propagates toggle rates that grow along the add and subtract chains, and on the placed database of an earlier configuration it reported 48 mW.
 
-The flow's figure is more than twice the supply bench's estimate. The estimate counts the cells of its own synthesis, charges each clock pin every cycle and gives every output 0.25 toggles a cycle, but it has no clock tree. The tree alone takes 12.9 uW of the 36.1 uW, or 10.7 uA. With the flow's figure in place of the estimate, the supply current of the run of record (74.0 uA at tt, 40 uA) would rise by 16.4 uA to about 90 uA, against the limit of 120 uA.
+The flow's figure is about twice the supply bench's estimate. The estimate counts the cells of its own synthesis, charges each clock pin every cycle and gives every output 0.25 toggles a cycle, but it has no clock tree. The tree alone takes 11.0 uW of the 34.3 uW, or 9.1 uA. With the flow's figure in place of the estimate, the supply current of the run of record (74.1 uA at tt, 40 uA) would rise by 14.9 uA to 89.0 uA, against the limit of 120 uA.
 
 | Group | Power |
 |---|---|
 | registers | 13.6 uW |
-| clock tree | 12.9 uW |
-| logic | 9.6 uW |
+| clock tree | 11.0 uW |
+| logic | 9.8 uW |
 | leakage, in the groups above | 0.9 uW |
-| total | 36.1 uW |
+| total | 34.3 uW |
 
 ## Results
 
-All figures come from one run of `signoff sim signoff/dabim.toml flow --out build/flowrun -j 1` on this configuration, which met the rows `flow_setup_slack`, `flow_hold_slack` and `flow_violations`.
+All figures come from the `flow` bench in the sign-off run of record (`.ci/run` on a clean clone), which met the rows `flow_setup_slack`, `flow_hold_slack` and `flow_violations`.
 
 | Figure | Value | Where |
 |---|---|---|
-| Setup slack, slow | 34.0 ns | CMP to the DP and DN registers, through the search decision and the mid-scale map |
-| Setup slack, fast | 49.4 ns | DP to its port, against the 50 ns budget |
-| Hold slack, slow | 0.311 ns | DP to its port |
-| Hold slack, fast | 0.106 ns | DP to its port |
+| Setup slack, slow | 33.75 ns | CMP to the DP and DN registers, through the search decision and the mid-scale map |
+| Setup slack, fast | 49.58 ns | DP to its port, against the 50 ns budget |
+| Hold slack, slow | 0.320 ns | DP to its port |
+| Hold slack, fast | 0.109 ns | DP to its port |
 | Routing DRC violations | 0 | detailed router's report |
-| Antenna violations | 0 | `check_antennas`, after the router's repair added 3 antenna cells |
-| Cell area | 64611 um2 | die of 434.6 um x 434.6 um |
-| Power at typical, 1 MHz | 36.1 uW (30.0 uA at 1.2 V) | logic bench's typical case on the routed netlist |
-| Liberty estimate of the supply bench | 13.6 uA | `logic_estimate_ua` of the same run |
+| Antenna violations | 0 | `check_antennas` |
+| Cell area | 65193 um2 | die of 441.3 um x 441.3 um at 40 % utilisation |
+| Power at typical, 1 MHz | 34.3 uW (28.6 uA at 1.2 V) | logic bench's typical case on the routed netlist |
+| Liberty estimate of the supply bench | 13.7 uA | `logic_estimate_ua` of the same run |
 
-That run took 12.4 minutes of wall time and 22.6 CPU minutes on 2 cores, with two other runs on the machine, and the detailed router used 16.9 of those CPU minutes. Its first pass left 1613 violations, most of them on Metal2, which later passes cleared. With this floorplan the router took 9.3 and 10.5 CPU minutes in two earlier runs with the platform's Liberty copies, the second within a whole flow of 7.5 minutes and 13.7 CPU minutes. At 50 % and 0.62 with the flow's default adders it took 15.2 CPU minutes. The machine's load thus moves the router's time about as much as the floorplan does.
+In that run the flow took 5.4 minutes of wall time and 14.6 CPU minutes on 4 threads, at the end of the sign-off with few other runs on the machine. With two other runs on the machine and 2 threads it took 12.4 minutes of wall time and 22.6 CPU minutes, 16.9 of them in the detailed router, whose first pass leaves about 1500 violations, most of them on Metal2, which later passes clear. The machine's load moves the router's time about as much as the floorplan does.
