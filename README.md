@@ -149,7 +149,7 @@ signoff sim signoff/dabim.toml compliance --corner ss_cold --at full_scale_ua=40
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| `linearity` | command, `benches/linearity.py` | d_cosim transient of the start-up at 1 MHz with the RTL in Icarus, CMP recorded and replayed into the same RTL (the replayed weights must equal the co-simulation's readout), then all 256 codes and the 13 single sources as operating points of the same circuit |
+| `linearity` | command, `benches/linearity.py` | d_cosim transient of the start-up at 1 MHz with the RTL in Icarus, CMP recorded and replayed into the same RTL (the replayed weights must equal the co-simulation's readout), then all 256 codes and the 13 single sources as operating points of the same circuit, and the model's largest INL for this run's source currents and comparator offset (section Model) |
 | `compliance` | deck | drivers at the all-OP word, IOUTP held at 0.6 V and 0.8 V; prints the full-scale change and error, the isolation switch drop, the lowest COM voltage and the saturation margins of replica cells on the COM lines of sources 5 to 12 |
 | `noise` | deck | drivers at the all-OP word, .noise of the current through a 0 V sense source in series with the TIA model |
 | `supply` | command, `benches/supply.py` | d_cosim transient, start-up then 64 random codes at 1 MHz; adds the controller's current estimated from the kit's Liberty energies, printed apart |
