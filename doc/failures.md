@@ -130,5 +130,11 @@ The model bench's block runs found the mean cell current moving between mismatch
 ## Controller current from Liberty energies against the routed flow (open)
 The supply bench adds the controller's current estimated from the kit's Liberty energies at an assumed activity of 0.25 with 3 fF a net, 13.6 uA at typical. The `flow` bench of the CI run of record reports 28.6 uA (34.3 uW) for the routed controller with the switching activity of the logic bench's typical case on the routed netlist, and 11.0 uW of that is the clock tree, which the estimate leaves out. The two do not agree. The supply row still holds with the flow's figure in place of the estimate (89.0 uA against 120 uA), and the README and the datasheet give both. The supply bench cannot read the flow's result, since the sign-off runs each bench on its own.
 
-## CI above its 30 minutes (open)
-With the model bench, its planted fault and the controller's flow, the CI run of record took 49.2 minutes on 8 cores and 302 CPU minutes, against 34.3 minutes and 238 CPU minutes before them. The rows took 37.4 minutes, of which the linearity run that needed three attempts took 22.9, and the planted faults 11.4 minutes after them, most of it the 12 model runs under the faulted unit cell. The flow runs last among the rows, on 4 threads, in 5.4 minutes. On a machine with 2 cores the same work is estimated at about 125 minutes, above the 120-minute limit of CI; that was not run. The linearity transient remains the cost to remove, as the note on the linearity run above 4 CPU minutes says.
+## CI above its 30 minutes (missed)
+The plan asks for CI within 30 minutes on 8 cores. Four attempts were recorded, each a clean-clone run of `.ci/run` after a change aimed at the run time:
+1. Operating points started from the solved all-OP point and the transient at a 40 ns step limit: 66 minutes, with one linearity run at its time limit.
+2. The shorted dummies of the extracted array left out of the simulated netlist, and the operating points given keepers, KLU and nodesets on the COM lines: 34.3 minutes and 238 CPU minutes.
+3. The same with the model bench, its planted fault and the controller's flow added: 49.2 minutes and 302 CPU minutes, the rows 37.4 minutes and the planted faults 11.4.
+4. The same code on a 2.0 GHz machine of the same kind: 76.5 minutes, 58 for the rows and 18 for the planted faults.
+
+The linearity transient sets the floor. It takes about 6 CPU minutes a run alone, 57 % of it in the PSP model's evaluation, and 24 runs make up most of the rows. Every looser integration setting that shortened it moved the search decisions (see "Linearity run above 4 CPU minutes"). The 30 minutes stay missed. Every landing must stay within 80 minutes on 8 cores with no more CPU time than the run of record. On a machine with 2 cores the same work is estimated at about 125 minutes, above the 120-minute limit of CI; that was not run.
