@@ -22,7 +22,7 @@ VHI hi_s 0 {vdd}
 RHI hi_s hi 1k
 VLO lo_s 0 0
 RLO lo_s lo 1k
-XARRAY op on vg vc 0 hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo array
+XARRAY op on vg vc 0 vdd hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo array
 
 * both outputs forced to each end of the output range
 VOP op 0 0.6

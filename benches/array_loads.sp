@@ -26,7 +26,9 @@ VGP gp_s 0 0
 RGP gp_s gp 1k
 VGN gn_s 0 0
 RGN gn_s gn 1k
-XARRAY op on vg vc 0 gp gp gp gp gp gp gp gp gp gp gp gp gp12 gn gn gn gn gn gn gn gn gn gn gn gn gn12 array
+VGD gd_s 0 0
+RGD gd_s gd 1k
+XARRAY op on vg vc 0 vdd gp gp gp gp gp gp gp gp gp gp gp gp gp12 gn gn gn gn gn gn gn gn gn gn gn gn gn12 gd gd gd gd gd gd gd gd gd gd gd gd gd array
 
 * both outputs at the TIA level, one at a time with a 1 V test signal
 VOP op 0 dc 0.7 ac 1

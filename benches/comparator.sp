@@ -36,7 +36,7 @@ ccmp cmp 0 5f
 
 * Array side of OP and ON: the array itself, every source and switch off, so that
 * the node carries its buses and switch drains as drawn
-xarray op on 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 array
+xarray op on 0 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 array
 
 * Open isolation switches into the TIA input models
 xiso op on ioutp ioutn calen vdd out_switch

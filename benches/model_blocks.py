@@ -210,10 +210,11 @@ def supply_and_bias(corner, fast, calen):
 
 
 def array_card(name, op, on, on_op, on_on):
-    """The array with the sources of on_op switched to OP and those of on_on to ON."""
+    """The array with the sources of on_op switched to OP, those of on_on to ON and the rest to VDD."""
     gp = " ".join("hi" if j in on_op else "lo" for j in range(SOURCES))
     gn = " ".join("hi" if j in on_on else "lo" for j in range(SOURCES))
-    return f"{name} {op} {on} vg vc 0 {gp} {gn} array"
+    gd = " ".join("lo" if j in on_op or j in on_on else "hi" for j in range(SOURCES))
+    return f"{name} {op} {on} vg vc 0 vdd {gp} {gn} {gd} array"
 
 
 def printed(names, path, per_line=20):

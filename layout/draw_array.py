@@ -72,6 +72,11 @@ CHANNEL = [12, 9, 8, 7, 6, 5, 4, 3, 2, 1, 0, 10, 11]
 LONG_GAP = 1000
 # a switch pair's second device starts where its source head lies on the first's
 SWITCH_SHARE = 510
+# A dump device stands in the gap beside its pair, left of the pairs of the left half and right
+# of the rest, with its gate line midway between the risers of the gap, so OP and ON see the same
+# gate lines. The gap between the two halves stays empty.
+DUMP_LEFT, DUMP_RIGHT = -1595, 2105
+VDD_BELOW = 550
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -278,8 +283,13 @@ for source, lines in risers.items():
         box(METAL2, line_x - 105, bottom, line_x + 105, y + 150)
         via2(line_x, y)
 
-# switch row: pairs share their COM head, OP and ON buses above, gates to the top edge
+# switch row: pairs share their COM head, OP and ON buses above, gates to the top edge; each
+# dump device takes COM from its pair's riser on a Metal3 link above the channel, where no
+# riser of the array reaches
 switch_y = max(channel_y.values()) + 1000
+link_y = max(channel_y.values()) + 520
+vdd_y = switch_y - VDD_BELOW
+dump_drains = []
 widest = max(SWITCH_WIDTH_UM.values())
 op_y = switch_y + round(widest * 1000) + 1200
 on_y = op_y + 1000
@@ -302,7 +312,18 @@ for index, source in enumerate(SWITCH_ORDER):
         box(METAL2, riser_x - 105, switch_y, riser_x + 105, on_y + 150)
         via2(riser_x, bus_y)
         bus_ends.append(riser_x)
-    for gate_x, name in ((x + 405, "GP"), (x + 915, "GN")):
+    left = index < (len(SWITCH_ORDER) + 1) // 2
+    dump_x = x + (DUMP_LEFT if left else DUMP_RIGHT)
+    place(SWITCHES[SWITCH_WIDTH_UM[source]], dump_x, switch_y)
+    dump_com, dump_drain = (dump_x + 660, dump_x + 150) if left else (dump_x + 150, dump_x + 660)
+    via2(com_x, link_y)
+    box(METAL3, min(com_x, dump_com) - 150, link_y - 100, max(com_x, dump_com) + 150, link_y + 100)
+    via2(dump_com, link_y)
+    box(METAL2, dump_com - 105, link_y, dump_com + 105, switch_y + 300)
+    via1(dump_com, switch_y + 150)
+    box(METAL1, dump_drain - 80, vdd_y - 150, dump_drain + 80, switch_y + 150)
+    dump_drains.append(dump_drain)
+    for gate_x, name in ((x + 405, "GP"), (x + 915, "GN"), (dump_x + 405, "GD")):
         contact_y = switch_y + width + 330
         box(POLY, gate_x - 150, switch_y + width + 180, gate_x + 150, contact_y + 150)
         box(CONT, gate_x - 80, contact_y - 80, gate_x + 80, contact_y + 80)
@@ -313,6 +334,8 @@ for index, source in enumerate(SWITCH_ORDER):
 for source, y in channel_y.items():
     xs = [line_x for line_x, _ in risers[source]]
     box(METAL3, min(xs) - 150, y - 100, max(xs) + 150, y + 100)
+box(METAL1, min(dump_drains) - 300, vdd_y - 150, max(dump_drains) + 300, vdd_y + 150)
+label(METAL1, "VDD", (min(dump_drains) + max(dump_drains)) // 2, vdd_y)
 bus_left, bus_right = min(bus_ends) - 150, max(bus_ends) + 150
 for name, y in (("OP", op_y), ("ON", on_y)):
     box(METAL3, bus_left, y - 200, bus_right, y + 200)

@@ -60,3 +60,15 @@ def test_committed_array_matches_its_generator():
     table, _ = size_array(0.0823)
     committed = (Path(__file__).resolve().parents[1] / "cells" / "array.spice").read_text()
     assert committed == netlist(table)
+
+
+def test_every_source_has_a_dump_device_of_its_switch_width():
+    import re
+    from model.write_array import SWITCH_WIDTH_UM, netlist
+    table, _ = size_array(0.0823)
+    text = netlist(table)
+    dumps = re.findall(r"^XD(\d+) VDD GD(\d+) COM(\d+) VSS sg13_lv_nmos w=([\d.]+)u l=0.13u", text, re.M)
+    assert [int(j) for j, _, _, _ in dumps] == list(range(len(table)))
+    for j, gate, com, width in dumps:
+        assert j == gate == com
+        assert float(width) == SWITCH_WIDTH_UM[int(j)]

@@ -28,8 +28,8 @@ Apply the supply, the reference current and the clock, and release RST_N. The co
 | Step | Cycles | What happens |
 |---|---|---|
 | Reset synchroniser | 2 | the release of RST_N is taken into the clock domain |
-| Settling | 16 | every source off, resistor pair and comparator connected, bias filter bypassed |
-| Searches | 136 | sources 5 to 12, each with itself on OP and then on ON, one trial a cycle |
+| Settling | 16 | every source into VDD through its dump device, resistor pair and comparator connected, bias filter bypassed |
+| Searches | 136 | sources 5 to 12, each with itself on OP and then on ON, one trial a cycle; the sources outside a trial run into VDD |
 | Mid-scale | 8 | mid-scale word with the calibration path still on |
 | Outputs connected | 8 | isolation switches closed, resistor pair open |
 | Filter in | 8 | bias filter bypass opened |

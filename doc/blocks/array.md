@@ -1,6 +1,6 @@
 # Source array layout
 
-The array level holds the 213 unit cells, the stacks of sources 0 to 4, the 13 switch pairs, the dummies and a substrate ring. Every transistor is a PCell of the kit (`nmos` of the SG13_dev library), evaluated once for each size and placed as a cell. One short KLayout script places and wires them, and the GDS is built from source:
+The array level holds the 213 unit cells, the stacks of sources 0 to 4, the 13 switch pairs with a dump device each, the dummies and a substrate ring. Every transistor is a PCell of the kit (`nmos` of the SG13_dev library), evaluated once for each size and placed as a cell. One short KLayout script places and wires them, and the GDS is built from source:
 
 ```
 make -f mk/layout.mk layout          # $PYTHON_EXE layout/draw_array.py, writes build/layout/array.gds
@@ -24,6 +24,8 @@ All ports are labelled on metal in the top cell `array`.
 | VC | Metal3 | cascode gate line, joined like VG |
 | VSS | Metal1 | substrate ring, row ties and shields |
 | GP0 to GP12, GN0 to GN12 | Metal2 | switch gates, at the top edge |
+| GD0 to GD12 | Metal2 | dump gates, at the top edge |
+| VDD | Metal1 | drains of the dump devices, a line under the switch row |
 
 ## Floorplan
 
@@ -40,7 +42,9 @@ Each row, from the bottom, carries a p+ substrate tie under its VSS line, the de
 
 Each full column's drains sit on one vertical Metal2 COM line. In the centre block each source in a column has its own Metal2 track, reached by a Metal3 stub from each drain. All COM lines rise into a channel above the array, where each source has one horizontal Metal3 line. The lines of sources 10, 11 and 12 reach far out to their columns and keep 1 um from their neighbours. The lines of sources 0 to 9 stay over the centre block.
 
-The switch pairs stand in one row above the channel, half a column apart, with their two devices on a shared COM head. GP and GN rise on Metal2 from the gate contacts to the top edge and cross no VG or VC line. Above the pairs run the OP and ON buses, of equal length. Both drain risers of every pair run up past both buses, so each bus is crossed by the same 26 gate lines and the 13 risers of the other bus.
+The switch pairs stand in one row above the channel, half a column apart, with their two devices on a shared COM head. GP and GN rise on Metal2 from the gate contacts to the top edge and cross no VG or VC line. Above the pairs run the OP and ON buses, of equal length. Both drain risers of every pair run up past both buses, so each bus is crossed by the same 39 gate lines and the 13 risers of the other bus.
+
+Each pair has a dump device of the switches' size beside it, which carries the source's current into VDD while both switch gates are low. The dump devices of the left seven pairs stand to their left and those of the right six to their right, each in the gap between two pairs with its GD line midway between the risers of that gap, so OP and ON see the same neighbours and the gap at the centre stays empty. With every dump device on the right, the gate lines ran nearer the ON risers and the buses came out 7.8 % apart. A dump device's source head reaches its pair's COM riser over a Metal3 link 0.52 um above the topmost channel line, where no riser of the array reaches, and its drain sits on a VDD line of Metal1 under the switch row. GD rises to the top edge like GP and GN. The dump devices keep every COM line at its operating voltage through the start-up. Without them an idle source drained its COM line with its own current, at about 1 V/us, and the falling line coupled into the COM lines beside it (see the design failures, "Small sources weighed high with the extracted array").
 
 ## Centroid offsets
 
@@ -70,10 +74,10 @@ The loads below come from the extracted array (`signoff extract signoff/array.to
 
 | Item | Wiring (extraction) | Node (array_loads, tt / ss_cold / ff_hot, 40 uA) | Budget |
 |---|---|---|---|
-| COM line of source 12 | 58.0 fF | 97.3 to 98.0 fF | at most 200 fF |
-| OP bus | 18.5 fF | 26.5 to 26.9 fF | at most 300 fF |
-| ON bus | 19.0 fF | 27.0 to 27.4 fF | at most 300 fF |
-| OP against ON | 2.7 % | 1.8 % to 1.9 % | within 5 % |
+| COM line of source 12 | 59.2 fF | 101.0 to 101.6 fF | at most 200 fF |
+| OP bus | 22.6 fF | 30.6 to 31.0 fF | at most 300 fF |
+| ON bus | 23.2 fF | 31.2 to 31.5 fF | at most 300 fF |
+| OP against ON | 2.6 % | 1.7 % | within 5 % |
 | VG line | 1010 fF | | |
 | VC line | 1238 fF | | |
 
@@ -83,6 +87,6 @@ The array measures 167.2 um by 50.4 um, 8431 um2 (`array.area_um2` of the sign-o
 
 ## Sign-off
 
-`signoff run signoff/array.toml` ends in SIGNOFF PASS in about 21 s of wall time and one minute of CPU time. DRC finds no violation, LVS matches 503 devices and 31 ports, and the full-scale change from 0.6 V to 0.8 V on both outputs is 0.021 LSB (`array_compliance`, extracted array under the schematic bias block, ss_cold, 40 uA, no mismatch), against 0.5 LSB. The planted fault names source 9 in one slot of the centre block map where source 8 belongs, and LVS refuses it.
+`signoff run signoff/array.toml` ends in SIGNOFF PASS in about 21 s of wall time and one minute of CPU time. DRC finds no violation, LVS matches 516 devices and 45 ports, and the full-scale change from 0.6 V to 0.8 V on both outputs is 0.019 LSB (`array_compliance`, extracted array under the schematic bias block, ss_cold, 40 uA, no mismatch), against 0.5 LSB. The planted fault names source 9 in one slot of the centre block map where source 8 belongs, and LVS refuses it.
 
 Mismatch was not simulated on the extracted array. The whole-circuit benches still simulate the schematic array until the whole circuit's configuration gives the array its layout.
