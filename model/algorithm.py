@@ -18,6 +18,11 @@ SETTLE_CYCLES = 16
 STEP_CYCLES = 8
 END_STEPS = 3
 
+# The search keeps the largest sum below each source, so each result is low by the residue of its
+# last trial, 1.7 eighths of u on average with these sources. Three added to the sum of both
+# polarities put back 1.5 of them.
+RESIDUE_CORRECTION = 3
+
 # Search polarities
 SOURCE_ON_OP = 0
 SOURCE_ON_ON = 1
@@ -96,8 +101,8 @@ def search(source, polarity, weights, comparator, trace=None):
 
 
 def average(result_a, result_b):
-    """Mean of the two polarities, ties to even, clipped to the weight range."""
-    total = result_a + result_b
+    """Mean of the two polarities with the residue correction, ties to even, clipped to the weight range."""
+    total = result_a + result_b + RESIDUE_CORRECTION
     half = total >> 1
     if total & 1 and half & 1:
         half += 1

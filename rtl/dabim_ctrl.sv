@@ -33,6 +33,8 @@ module dabim_ctrl #(
   localparam logic [3:0] STEP_LAST = 4'd7;
   localparam logic [3:0] FIRST = 4'(J0);
   localparam logic [3:0] LAST = 4'(SOURCES - 1);
+  // Added to the sum of both polarities: 1.5 eighths of u of the search's residue
+  localparam logic [SUM_BITS:0] RESIDUE_CORRECTION = 3;
 
   typedef enum logic [2:0] {
     SETTLE,
@@ -135,15 +137,16 @@ module dabim_ctrl #(
   assign result_sum = result + (keep ? SUM_BITS'(weight[trial]) : '0);
   assign kept_sum = kept | (SOURCES'(keep) << trial);
 
-  // Average both polarities, ties to even to avoid a bias that adds up over the sources
-  assign pair_sum = {1'b0, result_a} + {1'b0, result_sum};
+  // Average both polarities with the residue correction, ties to even to avoid a bias that adds
+  // up over the sources
+  assign pair_sum = {1'b0, result_a} + {1'b0, result_sum} + RESIDUE_CORRECTION;
   assign pair_mean = pair_sum[SUM_BITS:1] + SUM_BITS'(pair_sum[0] & pair_sum[1]);
   assign weight_new = (pair_mean > SUM_BITS'({WEIGHT_BITS{1'b1}})) ? '1 : pair_mean[WEIGHT_BITS-1:0];
 
   // Take the weight of source 12 from the search while it runs. The last
   // decision stores that weight on the edge that applies the mid-scale word,
-  // and waiting a cycle for it would turn every source off, pull OP and ON to
-  // VDD and collapse every COM node.
+  // and waiting a cycle for it would leave OP and ON without current for a
+  // cycle and pull them up to VDD.
   always_comb begin
     weight_map = weight;
     if (phase == SEARCH) begin

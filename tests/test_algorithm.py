@@ -61,8 +61,10 @@ def test_search_with_offset():
 def test_offset_cancels_in_average():
     # Equal and opposite offsets give the same weight
     weights = [self_measure(current_comparator(CURRENTS, offset), NOMINAL)[5] for offset in (-25, 25)]
-    assert weights == [32, 32]
-    assert self_measure(current_comparator(CURRENTS, 0), NOMINAL)[5] == 30
+    assert weights == [34, 34]
+
+    # Without offset both searches keep 30 against a source of 33, and the correction stores 32
+    assert self_measure(current_comparator(CURRENTS, 0), NOMINAL)[5] == 32
 
 
 def test_saturating_search():
@@ -72,7 +74,7 @@ def test_saturating_search():
     assert search(5, SOURCE_ON_ON, NOMINAL, comparator) == (0, 0)
     run = startup(comparator, NOMINAL)
     assert run.searches[:2] == [(5, SOURCE_ON_OP, 67, 0b11111), (5, SOURCE_ON_ON, 0, 0)]
-    assert run.weights[5] == 34
+    assert run.weights[5] == 35
 
 
 def test_search_timing():
@@ -121,11 +123,15 @@ def test_startup_sequence_rejects_a_short_trace():
 
 
 def test_average_rounding():
-    assert average(34, 30) == 32
-    assert average(33, 34) == 34
-    assert average(34, 35) == 34
-    assert average(2, 3) == 2
+    # The mean plus 1.5 eighths, ties to even
+    assert average(33, 30) == 33
+    assert average(31, 30) == 32
+    assert average(32, 30) == 32
+    assert average(34, 30) == 34
+    assert average(30, 34) == 34
+    assert average(0, 0) == 2
     assert average(8000, 9000) == WEIGHT_MAX
+    assert average(WEIGHT_MAX, WEIGHT_MAX - 3) == WEIGHT_MAX
 
 
 def test_weights_clip_without_redundancy():
@@ -134,8 +140,8 @@ def test_weights_clip_without_redundancy():
     for _ in range(5, 13):
         currents.append(sum(currents) * 11 // 10)
     weights = self_measure(current_comparator(currents, 0), NOMINAL)
-    assert weights[5] == 67
-    assert weights[11] == 67 * 64
+    assert weights[5] == 68
+    assert weights[11] == 68 * 64
     assert weights[12] == WEIGHT_MAX
 
 
