@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification before any circuit was built, by reading it and
 recomputing its budgets with small arithmetic models. No circuit was simulated in the review. Each
 finding below was then fixed in the plan; the last column names the test or run that covers it in
-this repository, or says plainly that it is not covered yet.
+this repository, or says plainly that it is not covered yet. B5 comes from the third round, on the IP
+around the array, and S1 from the plan's section "Self-measurement at 10 uA".
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +194,26 @@ this repository, or says plainly that it is not covered yet.
      - None in the bench, which cannot read the flow's result. The datasheet gives both figures
        and the supply current with the flow's.
      - The ``flow`` bench prints ``current_ua`` beside ``logic_estimate_ua``.
+   * - B5
+     - The 10 uA self-measurement error (INL 0.26 and 0.30 LSB at tt and ff_hot, against 0.11 LSB
+       from the model on the same currents) passed every locked row, so a fix that a later drawing
+       undid would pass CI.
+     - serious
+     - A dump device on every source keeps each COM line still through the start-up. Idle sources
+       had drained their COM lines, which coupled into the lines of active neighbours. The
+       project's row ``function_model_agreement`` holds
+       ``linearity.model_inl_difference_lsb`` without mismatch at 10 uA to 0.1 LSB at every corner.
+     - That row, from the runs of ``function_corners``: 0.040, 0.025 and 0.023 LSB at tt, ss_cold and
+       ff_hot (``linearity``, 10 uA, no mismatch, extracted array, single runs). LVS of
+       ``signoff/array.toml`` holds the dump devices in the drawing.
+   * - S1
+     - The search keeps the largest sum below each source, so every measured weight is low by the
+       residue of its last trial, and the nominal weights of sources 0 to 4 weigh high against them
+       (3.1 % at source 12 at tt, 10 uA).
+     - minor
+     - 1.5 eighths of u added to every measured weight in ``model/algorithm.py`` and the RTL,
+       chosen with the model over 1 and 2 eighths; no cycle added.
+     - The logic bench holds the RTL to the algorithm every cycle; ``tests/test_algorithm.py`` has the
+       rounding's known answers; the ``model`` bench's ``inl_p99_lsb`` (0.287 LSB at worst over 12
+       runs of block figures against 0.310 without the correction; design failures, "Measured weights
+       low by the search's residue").

@@ -53,7 +53,7 @@ The supply row adds the controller's current estimated from the kit's Liberty en
 
 With the extracted array on OP and ON, the comparator bench (`comparator`, no row reads it) holds the calibration node at 0.96 pF to 1.07 pF and its time constant at 52 ns to 78 ns at every corner in both ranges.
 
-The best case of the 10 uA range is at ss_cold, while tt and ff_hot at 10 uA reach about 0.26 and 0.30 LSB without mismatch with the extracted array, where ff_hot at 10 uA gave 0.11 LSB on the schematic array. The design failures record this as open. The model, given each run's own source currents and comparator offset, predicts 0.10 to 0.11 LSB there (`model_inl_lsb`), so the difference to the transistors is largest in these runs.
+In the run of record tt and ff_hot at 10 uA reached 0.26 and 0.30 LSB without mismatch with the extracted array, against 0.11 LSB from the model on each run's own source currents and comparator offset (`model_inl_lsb`). The cause was the COM lines of idle sources, which drained during the start-up and coupled into the lines of their active neighbours (design failures, "Small sources weighed high with the extracted array"). Each source now has a dump device that keeps its COM line still. With it and the residue correction (section Model), single runs after the run of record give INL without mismatch at 10 uA of 0.154, 0.151 and 0.137 LSB at tt, ss_cold and ff_hot, within 0.040, 0.025 and 0.023 LSB of the model (`linearity`, extracted array), and 0.125 LSB at tt, 40 uA, where the model gives 0.124 LSB. The project's row `function_model_agreement` holds that difference to 0.1 LSB at 10 uA and every corner. The table above comes from the run of record and predates both changes.
 
 The supply bench's output current, 40.0 uA at the 40 uA range, is taken 22 us to 84 us after the bias filter bypass opens at READY. The first cut read 41.6 uA there: while the bypass was closed the cells carried 4.6 % more than their settled current, and the gate leakage of the cells then pulled VG down through the 6 MOhm filter with a time constant of 0.22 ms, so the window still held part of that step. With the reference stack of 27 cells the same window reads 40.0 uA against 38.6 uA settled.
 
@@ -85,7 +85,7 @@ The controller runs from its own supply of the analog supply's voltage.
 
 ## Operation
 
-After reset is released, or after RANGE changes, the controller isolates the outputs, connects the resistor pair and the comparator, closes the bias filter bypass and turns every source off. After 16 settling cycles it measures sources 5 to 12 in turn. For each it searches a sum of smaller sources that just stays below the source, once with the source on OP and once on ON, and stores the mean of the two sums as the source's weight, which cancels the comparator's offset. Sources 0 to 4 keep nominal weights. The last search word is followed directly by the mid-scale word, and the start-up ends in three steps of 8 cycles: mid-scale with the filter bypass and the calibration path still on, then the outputs connected, then the filter in and READY high. From then on each code is mapped by the successive-approximation sign, add and subtract algorithm onto the 13 sources. The mid-scale word holds until the first code sampled with READY high reaches the switches on the following edge.
+After reset is released, or after RANGE changes, the controller isolates the outputs, connects the resistor pair and the comparator, closes the bias filter bypass and sends every source's current into VDD through its dump device. After 16 settling cycles it measures sources 5 to 12 in turn. For each it searches a sum of smaller sources that just stays below the source, once with the source on OP and once on ON, and stores the mean of the two sums as the source's weight, which cancels the comparator's offset, with 1.5 eighths of u added for the residue that the search leaves below each source. A source outside the trial keeps running into VDD, so its COM line never moves. Sources 0 to 4 keep nominal weights. The last search word is followed directly by the mid-scale word, and the start-up ends in three steps of 8 cycles: mid-scale with the filter bypass and the calibration path still on, then the outputs connected, then the filter in and READY high. From then on each code is mapped by the successive-approximation sign, add and subtract algorithm onto the 13 sources. The mid-scale word holds until the first code sampled with READY high reaches the switches on the following edge.
 
 ## Array
 
@@ -101,20 +101,20 @@ The sum is 859.6 u (214.9 cells), so 1 LSB is 3.37 u. J0, the first measured sou
 
 ### Layout
 
-The level `array` is drawn by `layout/draw_array.py` from the kit's PCells (`make layout` writes `build/layout/array.gds`). The unit cells stand in columns of 15 rows, source device under its cascode, with a dummy row at top and bottom and a dummy column at each side. Sources 12, 11 and 10 take 8, 4 and 2 full columns, mirrored about the centre, and the rest of the cells and the stacks of sources 0 to 4 fill a common-centroid block of 6 columns at the centre. VG, VC and VSS run in every row, with a VSS line between VG and VC, and the 13 switch pairs stand in one row above the columns under two equal OP and ON buses. `doc/blocks/array.md` gives the floorplan and its reasons, and `doc/array_layout.png` shows it.
+The level `array` is drawn by `layout/draw_array.py` from the kit's PCells (`make layout` writes `build/layout/array.gds`). The unit cells stand in columns of 15 rows, source device under its cascode, with a dummy row at top and bottom and a dummy column at each side. Sources 12, 11 and 10 take 8, 4 and 2 full columns, mirrored about the centre, and the rest of the cells and the stacks of sources 0 to 4 fill a common-centroid block of 6 columns at the centre. VG, VC and VSS run in every row, with a VSS line between VG and VC, and the 13 switch pairs, each with a dump device that takes an idle source's current to VDD, stand in one row above the columns under two equal OP and ON buses. `doc/blocks/array.md` gives the floorplan and its reasons, and `doc/array_layout.png` shows it.
 
 | Figure | Value | Budget | Run |
 |---|---|---|---|
 | Area, dummies and ring included | 8431 um2 (167.2 um x 50.4 um) | 10000 um2 | `array.area_um2`, `signoff run signoff/array.toml` |
-| COM line of source 12 | 97 fF to 98 fF | 200 fF | `array_loads`, extracted, three corners |
-| OP and ON buses, switches off | 26.5 fF to 27.4 fF, 1.9 % apart | 300 fF, 5 % | `array_loads`, extracted |
+| COM line of source 12 | 101 fF to 102 fF | 200 fF | `array_loads`, extracted, three corners |
+| OP and ON buses, switches off | 30.6 fF to 31.5 fF, 1.7 % apart | 300 fF, 5 % | `array_loads`, extracted |
 | Largest centroid offset, sources 6 to 12 | 2.1 um (source 8) | | printed by `layout/draw_array.py` |
 
-Sources 0 to 5 sit off the centroid by up to 18 um, which a gradient of 1 % per 100 um turns into less than 0.002 LSB. The array passes DRC and LVS (503 devices, the 148 dummies with every terminal at VSS dropped), and the whole-circuit benches simulate its Magic extraction (capacitance only). The benches leave the shorted dummies out of the simulated netlist as well, since they carry no current and join no two nets.
+Sources 0 to 5 sit off the centroid by up to 18 um, which a gradient of 1 % per 100 um turns into less than 0.002 LSB. The array passes DRC and LVS (516 devices, the 148 dummies with every terminal at VSS dropped), and the whole-circuit benches simulate its Magic extraction (capacitance only). The benches leave the shorted dummies out of the simulated netlist as well, since they carry no current and join no two nets.
 
 ## Model
 
-`model/dac.py` is the behavioural model that the yield rows judge. An instance draws every unit cell and every stack of sources 0 to 4 on its own, from the mean current, spread and stack ratios that the block runs measured at the same corner and seed. Each source's current then follows its node's voltage through the array's output conductance. In calibration the two nodes are the resistor pair's drops, each settles from the last word for 495 ns with the node's time constant, and the comparator decides on their difference against its offset and noise, taken between the two ends of its input range. One offset is drawn for an instance and a new noise sample for every decision. The search, the average of both polarities with 3 fraction bits, the nominal weights below J0 and the sign, add and subtract map are those of `model/algorithm.py`, which the logic bench holds the RTL to. INL and DNL come from `benches/measure.py`, as in the linearity bench. A run of 1000 instances takes about 2 s.
+`model/dac.py` is the behavioural model that the yield rows judge. An instance draws every unit cell and every stack of sources 0 to 4 on its own, from the mean current, spread and stack ratios that the block runs measured at the same corner and seed. Each source's current then follows its node's voltage through the array's output conductance. In calibration the two nodes are the resistor pair's drops, each settles from the last word for 495 ns with the node's time constant, and the comparator decides on their difference against its offset and noise, taken between the two ends of its input range. One offset is drawn for an instance and a new noise sample for every decision. The search, the average of both polarities with 3 fraction bits and the residue correction, the nominal weights below J0 and the sign, add and subtract map are those of `model/algorithm.py`, which the logic bench holds the RTL to. INL and DNL come from `benches/measure.py`, as in the linearity bench. A run of 1000 instances takes about 2 s.
 
 The `model` bench prints the yield at 1 LSB and 0.5 LSB, the 99th percentiles of INL and DNL, and the share of instances with a saturated search (one that kept every trial or none), for J0 at 3 to 7 on the same instances. Over the 12 runs of the CI run of record (three corners, two ranges, two samples) it gives:
 
@@ -128,6 +128,8 @@ The `model` bench prints the yield at 1 LSB and 0.5 LSB, the 99th percentiles of
 
 Every choice meets the yield row. Below 5 the searches of sources 3 and 4 saturate in a large share of the instances, since their spare redundancy is smaller than the comparator's offset spread, and their clipped weights raise the INL. Above 5 more sources keep a nominal weight whose error the redundancy no longer covers. J0 = 5 gives the lowest of these worst-case percentiles. In some runs of the 40 uA range J0 = 6 is lower by up to 0.03 LSB, while in the 10 uA range it is higher by up to 0.07 LSB, so J0 stays at 5.
 
+The table above predates the residue correction. The search keeps the largest sum that stays below each source, so each result is low by what its last trial leaves, 1.7 eighths of u on average with these sources. The controller adds 1.5 eighths to every measured weight, which the model chose over 1 and 2 eighths and over none: over the same 12 runs of block figures (`model` bench with the dump devices, three corners, two ranges, samples 1 and 2) the greatest 99th percentile of INL is 0.287 LSB against 0.310 LSB without it, and 0.352 LSB of DNL against 0.381. J0 = 5 still gives the lowest worst case (0.287 LSB, against 0.336 for J0 = 6 and 0.361 for J0 = 4). The design failures give the whole comparison.
+
 The linearity bench compares model and transistors on one seed. It takes the source currents from its own single-source operating points, less the all-ON point, and finds the comparator offset that best repeats the recorded decisions of the start-up with those currents. The model then runs the start-up and the map with these currents and this offset, and `model_inl_difference_lsb` is the difference between its largest INL and the transistors'. The offset fit leaves up to 13 of the 136 decisions unexplained in the CI run of record, because the sources run at the calibration node's voltage there and at the TIA's in the operating points.
 
 ## Sign-off
@@ -137,7 +139,7 @@ The linearity bench compares model and transistors on one seed. It takes the sou
 | Configuration | Kind | What it judges |
 |---|---|---|
 | `signoff/array.toml` | analog | the drawn array: DRC, LVS, extraction, `array_compliance` (locked in `signoff/array.limits.toml`), the layout budgets of the COM line and the buses, the area goal and the planted layout fault |
-| `signoff/dabim.toml` | models | every row of the specification (locked in `signoff/dabim.limits.toml`), the project's own rows `full_scale` and `compliance_high_supply`, and the planted circuit and logic faults |
+| `signoff/dabim.toml` | models | every row of the specification (locked in `signoff/dabim.limits.toml`), the project's own rows `full_scale`, `compliance_high_supply` and `function_model_agreement`, and the planted circuit and logic faults |
 
 `signoff/dabim.toml` gives the array its layout, so every whole-circuit bench simulates the array as extracted from `build/layout/array.gds` (capacitance only), with the other blocks as schematics. The sign-off's tables still label those rows "on the schematic", because the configuration is of kind models and the other blocks are schematics. Each run's `cells.spice` holds the extracted array.
 

@@ -150,4 +150,4 @@ The blocks outside the array are not drawn. Their figure is the sum of their dev
 
 ![Array layout](array_layout.png)
 
-*The drawn array: unit cells in columns with dummies and ring, the stacks of sources 0 to 4 at the centre, and the 13 switch pairs in a row above (`layout/draw_array.py`).*
+*The drawn array: unit cells in columns with dummies and ring, the stacks of sources 0 to 4 at the centre, and the 13 switch pairs with their dump devices in a row above (`layout/draw_array.py`).*

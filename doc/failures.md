@@ -105,8 +105,48 @@ The plan allows one linearity run 4 CPU minutes alone at ss_cold with the extrac
 
 What is left is the transient, about 6 CPU minutes. A profile (`perf` on a running transient) puts 57 % of the time in the PSP model's evaluation and 15 % more in its maths library calls, and none measurable in the co-simulated controller. A 40 us piece of the start-up (ss_cold, 10 uA) takes 3538 accepted and 617 rejected time points and 16 000 Newton iterations. About 35 time points follow each clock edge. At the falling edge they cover the latch's regeneration over 1 ns to 50 ns, and at the rising edge the drivers and switches over 1 ns to 5 ns and the settling of COM and OP over 20 ns to 100 ns. Between the edges the step sits at its 40 ns limit with 2.1 iterations a point. Every rejected step is rejected for truncation error, because itl4 = 20 left the counts unchanged. None of these changed the time by more than 5 % on that piece: a 100 ns step limit, clock edges and bridge edges of 0.2 ns or 5 ns, `newtrunc`, trapezoidal integration, and the ground node for VSS. A looser truncation tolerance cut the transient by 18 % (xtrtol 20 against 7), but INL rose from 0.117 to 0.193 LSB and the weight error from 0.013 to 0.034 LSB (`linearity`, ss_cold, 10 uA), so the decisions of the search depend on the integration and the tolerance stays. Shorter still would take fewer clock cycles in the start-up or fewer transistors in the array, both changes of the design.
 
-## Small sources weighed high with the extracted array (open)
-With the extracted array the 10 uA range lost accuracy at the warm corners. At ff_hot, 10 uA, no mismatch, the measured weights of sources 5 to 12 came out 15 % low against the nominal weights of sources 0 to 4 (source 12: 356.9 u against 420 u), so the start-up transient saw the sub-cell stacks about 18 % stronger against the cells than their operating-point currents are. INL was 0.297 LSB, DNL 0.383 LSB and the weight error 0.096 LSB rms, against 0.111, 0.157 and 0.028 LSB for the same code and cells on the schematic array (`linearity`, ff_hot, 10 uA, with and without `--schematic`). tt, 10 uA, gave 0.280, 0.194 and 0.048 LSB; the 40 uA range and ss_cold stayed at about 0.1 LSB of INL. Every row is still met. A likely cause, not yet checked, is the drawn COM lines of sources 0 to 4: a stack carries 6 nA to 40 nA at 10 uA, so a COM line of a few tens of fF that moves with OP or ON between trials settles over hundreds of ns, and its charge reaches the comparator as extra current. Another candidate is the top of the comparator's input range: in the start-up record (ff_hot, 10 uA) OP and ON sit 3 mV below VDD (1.3167 V) through the searches of sources 5 and 6, where the isolation switches leak most (32 nA a side at ff_hot, `comparator`) and the preamplifier has the least gain. The next step is to probe the COM lines of sources 0 to 4 and the isolation switch currents in the start-up record, and then to shorten those lines in the centre block or lower the top of the calibration range. The integration tolerance was ruled out: at tt, 10 uA, a tighter truncation tolerance (xtrtol 3 against 7) gave INL 0.318 LSB and a weight error of 0.055 LSB against 0.280 and 0.048 LSB (`linearity`, extracted array, no mismatch), so the figures move by a few hundredths of an LSB with the tolerance but do not fall toward the schematic's.
+## Small sources weighed high with the extracted array
+With the extracted array the start-up measured sources 5 to 12 lower than a search on the same run's operating-point currents. At tt, 10 uA, without mismatch, it stored 31, 62, 120, 213, 422, 817, 1599 and 3171 eighths of u where that search stores 31, 62, 124, 217, 434, 837, 1643 and 3255, and at ff_hot it stored 27 for source 5 in both polarities against 31. INL was 0.259 LSB at tt and 0.297 LSB at ff_hot, against 0.112 and 0.109 LSB from the model on the same currents, while the schematic array gave 0.114 LSB at tt with exactly the ideal search's weights (`linearity`, 10 uA, no mismatch).
+
+The cause was the COM lines of idle sources. A source with both switch gates low drains its COM line with its own current. In the schematic the line holds a few fF and is nearly empty by the next decision. In the drawing each COM line of sources 0 to 9 holds 7 fF to 54 fF of wiring, 60 % to 90 % of it to the COM lines beside it in the centre block's risers and in the channel (COM5: 11.0 fF of 12.0 fF). A source rejected by a trial goes idle at the next edge, and its line then falls at about 1 V/us through the whole of the following trial. The rejected source sat on the sum side, as did most of the sources beside it, so the falling line pulled extra current from the sum side through its coupling and later trials were rejected that should have been kept.
+
+The start-up was probed by rerunning its first 60 cycles from the same decks with the inner nodes saved (tt, 10 uA, no mismatch, both arrays). At the trial of sources 4 and 2 against source 5, V(OP) - V(ON) read +0.785 mV at the decision against +0.343 mV with the schematic array, and was still falling by 0.09 mV in the last 50 ns. COM3, idle from that trial's edge, stood at 0.104 V and fell at 1.01 V/us at the decision, and it couples 3.39 fF to COM4 and 2.17 fF to COM2, both on ON. In the schematic COM3 had already reached 2 mV. The stack and cascode nodes of a source that joins a trial recharged alike in both arrays (source 0 at the trial of sources 4 and 0: its cascode source at 291.8 mV against 292.3 mV), so the stacks were not the cause. Moving only the 78 capacitors between two COM lines of the extracted netlist to VSS gave back INL 0.1135 LSB, the ideal search's weights and a model difference of 0.001 LSB (tt, 10 uA), which also rules out the isolation switches' leakage at the top of the input range.
+
+The comparator has no memory. At ff_hot the trial of sources 4 and 0 against source 5 read -0.005 mV at the decision, falling by 0.017 mV in the last 50 ns, while the preamplifier's output stood at +0.076 mV: its gain of 5.3 times the input of 50 ns earlier. The latch decided on that, so the decision repeated the previous one in both polarities. The preamplifier and latch alone (ideal inputs 3 mV below VDD, ff_hot, no mismatch) decided every input of 1 uV or more by its sign, after a decision on +2 mV as well as on -2 mV. The preamplifier and the latch are unchanged.
+
+Each source now has a dump device from its COM line to VDD, as wide as its switches and driven by a NOR of DP and DN in its driver. An idle source keeps running into VDD at the COM voltage that its switches give it, so no COM line moves between trials, and a source joins OP or ON without recharging anything. In operation every source is on OP or ON and the dump devices are off. In the same probe with the dump devices drawn, every COM line of sources 0 to 6 held its voltage within 1 mV through the searches of sources 5 and 6 (COM3 at 0.779 V at the trial of sources 4 and 2), and every V(OP) - V(ON) of source 5's and source 6's searches lay within 3 uV of the value that the operating-point currents give.
+
+The figures below are in LSB (`linearity`, extracted array, no mismatch). The second column comes from the code of the CI run of record, the third from the first drawing of the dump devices, all to the right of their pairs, and the last from the committed array with the residue correction of the next note.
+
+| Run | Figure | Run of record | Dump devices | Committed |
+|---|---|---|---|---|
+| tt, 10 uA | INL, DNL | 0.259, 0.194 | 0.114, 0.157 | 0.154, 0.191 |
+| | weight error, model difference | 0.046, 0.146 | 0.013, 0.001 | 0.041, 0.040 |
+| ss_cold, 10 uA | INL, DNL | 0.117, 0.158 | 0.117, 0.158 | 0.151, 0.191 |
+| | weight error, model difference | 0.013, 0.000 | 0.013, 0.000 | 0.029, 0.025 |
+| ff_hot, 10 uA | INL, DNL | 0.297, 0.383 | 0.111, 0.156 | 0.137, 0.190 |
+| | weight error, model difference | 0.096, 0.188 | 0.029, 0.003 | 0.016, 0.023 |
+| tt, 40 uA | INL, DNL | 0.111, 0.154 | 0.111, 0.154 | 0.125, 0.168 |
+| | weight error, model difference | 0.009, 0.008 | 0.009, 0.008 | 0.023, 0.001 |
+
+With the dump devices the stored weights at all three corners at 10 uA were those of the ideal search on the run's own currents. The row `function_model_agreement` of the project's configuration now holds the model difference to 0.1 LSB at 10 uA and every corner, so a later drawing that brings the coupling back fails it.
+
+## Dump devices across the array's risers and beside the ON risers
+The first drawing of the dump devices fed each one from its source's channel line with a Metal2 riser. In the centre block the array's COM risers stand 0.42 um apart right up to the channel, and DRC found four Metal2 spacing errors and one merged Via2 there. Each dump device now takes COM from its pair's riser over a Metal3 link 0.52 um above the topmost channel line, where no riser of the array reaches, and the array passes DRC and LVS with 516 devices and 45 ports. With every dump device to the right of its pair, the GD lines ran 0.53 um from the ON risers and 0.64 um from the next pair's OP risers, and the row `bus_balance` failed with the buses 7.8 % apart (`signoff run signoff/array.toml`). The dump devices of the left half now stand to the left of their pairs, each GD line lies midway between the risers of its gap, and the buses are 1.7 % apart.
+
+## Measured weights low by the search's residue
+The search keeps the largest sum of smaller sources that stays below the source, so each result is low by what is left after its last trial, and the measured weights come out a few per cent low against the nominal weights of sources 0 to 4 (3.1 % at source 12 in the ideal search on the tt, 10 uA operating points above). With the sources as drawn the residue is 1.7 eighths of u on average, less than half of source 0's 4 eighths, because the sums of sources 0 and 1 leave small residues more often. The model (`model/dac.py`, 1000 instances, the block figures of the `model` bench at three corners, both ranges and samples 1 and 2, with the dump devices) gave these 99th percentiles of INL over the 12 runs for a correction added to each weight:
+
+| Correction (eighths of u) | Greatest INL, 99th percentile | Mean | Greatest DNL, 99th percentile |
+|---|---|---|---|
+| none | 0.310 | 0.286 | 0.381 |
+| 1 | 0.287 | 0.253 | 0.369 |
+| 1.5 | 0.287 | 0.254 | 0.352 |
+| 2 (half of the last step) | 0.308 | 0.266 | 0.352 |
+
+The correction of 1.5 eighths is adopted in `model/algorithm.py` and the RTL together: 3 is added to the sum of both polarities' results before it is halved. It adds no cycle, so the start-up stays at 178 cycles, and J0 = 5 still gives the lowest of the worst percentiles (0.287 LSB, against 0.336 LSB for J0 = 6). A final rounding trial would need a source of half the last step, which the array does not have.
+
+Without mismatch the correction costs the transistors some INL. Every cell is then equal, so the searches of sources 8 to 12 meet exact ties, for example the seven cells of source 8 against the four, two and one of sources 7, 6 and 5 (0.01 eighths apart in the operating points, 1.1 uV at the comparator). A tie of 1 uV goes either way. The runs with the dump devices alone rejected these ties, as the model does, while the committed runs kept them in both polarities, so the search landed exactly and the correction stored 226 for source 8 at tt, 10 uA, where its current is 224.0. INL without mismatch went from 0.11 LSB to between 0.14 and 0.15 LSB at 10 uA and to 0.125 LSB at tt, 40 uA (table above), still within 0.04 LSB of the model, which predicts the rise at 40 uA as well (0.124 LSB against 0.103 LSB). With mismatch no two sums are equal, and the model's percentiles above are the ones that count.
 
 ## Planted circuit fault no longer reaching the benches
 The planted fault `short_cascode` shortens the cascode of the schematic unit cell. Once the array was drawn, every bench simulated the array extracted from its drawing, so the patch changed nothing that the compliance deck simulates (0.023 LSB with it, against 0.022 LSB without), and the CI run of record failed on the uncaught fault. It stays in as a listed miss. A replacement written first, the isolation switches at a tenth of their width, was not caught either (87 mV drop, 0.064 LSB, ss_cold, 40 uA), nor was the switch length written as 3 um (0.063 LSB). The planted circuit fault that the compliance row now catches is a decimal-point slip in the cascode gate ladder of the bias block, 335 um for 33.5 um: it pushes the cascodes out of saturation and changes full scale by 0.52 LSB at ss_cold, 40 uA, and by 3.3 LSB at 1.32 V (`compliance`, patched copy), so the fault is aimed at the row `compliance_high_supply`.
