@@ -44,61 +44,62 @@ XPCC VC pmos_gate cascode_feed VDD sg13_lv_pmos w=16u l=0.5u ; cascode as on the
 
 * copy the unit cell as the reference
 * 27 cell copies for 1.25 uA: with IREF fed from VDD, 26 put full scale 7 % high at ff_hot, 10 uA.
-* Each copy is its own instance, since copies made with m share one mismatch draw.
-XREF1 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF2 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF3 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF4 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF5 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF6 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF7 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF8 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF9 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF10 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF11 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF12 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF13 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF14 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF15 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF16 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF17 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF18 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF19 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF20 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF21 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF22 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF23 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF24 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF25 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF26 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREF27 reference_mid reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
-XREFC1 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC2 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC3 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC4 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC5 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC6 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC7 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC8 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC9 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC10 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC11 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC12 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC13 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC14 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC15 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC16 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC17 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC18 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC19 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC20 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC21 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC22 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC23 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC24 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC25 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC26 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
-XREFC27 reference VC reference_mid VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+* Each copy is its own instance with its own middle node, as in the array's cells, since
+* copies made with m share one mismatch draw.
+XREF1 reference_mid1 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF2 reference_mid2 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF3 reference_mid3 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF4 reference_mid4 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF5 reference_mid5 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF6 reference_mid6 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF7 reference_mid7 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF8 reference_mid8 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF9 reference_mid9 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF10 reference_mid10 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF11 reference_mid11 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF12 reference_mid12 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF13 reference_mid13 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF14 reference_mid14 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF15 reference_mid15 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF16 reference_mid16 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF17 reference_mid17 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF18 reference_mid18 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF19 reference_mid19 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF20 reference_mid20 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF21 reference_mid21 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF22 reference_mid22 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF23 reference_mid23 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF24 reference_mid24 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF25 reference_mid25 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF26 reference_mid26 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREF27 reference_mid27 reference VSS VSS sg13_lv_nmos w=0.15u l=5u ; the cell's source device
+XREFC1 reference VC reference_mid1 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC2 reference VC reference_mid2 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC3 reference VC reference_mid3 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC4 reference VC reference_mid4 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC5 reference VC reference_mid5 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC6 reference VC reference_mid6 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC7 reference VC reference_mid7 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC8 reference VC reference_mid8 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC9 reference VC reference_mid9 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC10 reference VC reference_mid10 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC11 reference VC reference_mid11 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC12 reference VC reference_mid12 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC13 reference VC reference_mid13 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC14 reference VC reference_mid14 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC15 reference VC reference_mid15 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC16 reference VC reference_mid16 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC17 reference VC reference_mid17 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC18 reference VC reference_mid18 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC19 reference VC reference_mid19 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC20 reference VC reference_mid20 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC21 reference VC reference_mid21 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC22 reference VC reference_mid22 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC23 reference VC reference_mid23 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC24 reference VC reference_mid24 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC25 reference VC reference_mid25 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC26 reference VC reference_mid26 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
+XREFC27 reference VC reference_mid27 VSS sg13_lv_nmos w=0.3u l=1u ; the cell's cascode
 
 * set the cascode gate
 XCB1 VC VC cascode_source VSS sg13_lv_nmos w=0.3u l=1u ; two cascodes at 13 times the cell density: their extra gate voltage grows with temperature like the source device's saturation voltage
@@ -108,37 +109,22 @@ XLB ladder VSS VSS rppd w=0.5u l=140u ; about 72 kOhm more at the 10 uA range
 XLS ladder RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u ; shorts the lower part at the 40 uA range
 
 * filter the source gate
-XRF1 reference filter1 VSS rhigh w=0.5u l=102u ; 20 segments make about 6 MOhm: corner near 800 Hz, noise current small
-XRF2 filter1 filter2 VSS rhigh w=0.5u l=102u ; filter segment
-XRF3 filter2 filter3 VSS rhigh w=0.5u l=102u ; filter segment
-XRF4 filter3 filter4 VSS rhigh w=0.5u l=102u ; filter segment
-XRF5 filter4 filter5 VSS rhigh w=0.5u l=102u ; filter segment
-XRF6 filter5 filter6 VSS rhigh w=0.5u l=102u ; filter segment
-XRF7 filter6 filter7 VSS rhigh w=0.5u l=102u ; filter segment
-XRF8 filter7 filter8 VSS rhigh w=0.5u l=102u ; filter segment
-XRF9 filter8 filter9 VSS rhigh w=0.5u l=102u ; filter segment
-XRF10 filter9 filter10 VSS rhigh w=0.5u l=102u ; filter segment
-XRF11 filter10 filter11 VSS rhigh w=0.5u l=102u ; filter segment
-XRF12 filter11 filter12 VSS rhigh w=0.5u l=102u ; filter segment
-XRF13 filter12 filter13 VSS rhigh w=0.5u l=102u ; filter segment
-XRF14 filter13 filter14 VSS rhigh w=0.5u l=102u ; filter segment
-XRF15 filter14 filter15 VSS rhigh w=0.5u l=102u ; filter segment
-XRF16 filter15 filter16 VSS rhigh w=0.5u l=102u ; filter segment
-XRF17 filter16 filter17 VSS rhigh w=0.5u l=102u ; filter segment
-XRF18 filter17 filter18 VSS rhigh w=0.5u l=102u ; filter segment
-XRF19 filter18 filter19 VSS rhigh w=0.5u l=102u ; filter segment
-XRF20 filter19 VG VSS rhigh w=0.5u l=102u ; filter segment
+XRF1 reference filter1 VSS rhigh w=0.5u l=150u ; 10 segments make 4.9 MOhm at tt: the cells' gate leakage drops 7 mV across them at ff_wcs, and VG noise stays low
+XRF2 filter1 filter2 VSS rhigh w=0.5u l=150u ; filter segment
+XRF3 filter2 filter3 VSS rhigh w=0.5u l=150u ; filter segment
+XRF4 filter3 filter4 VSS rhigh w=0.5u l=150u ; filter segment
+XRF5 filter4 filter5 VSS rhigh w=0.5u l=150u ; filter segment
+XRF6 filter5 filter6 VSS rhigh w=0.5u l=150u ; filter segment
+XRF7 filter6 filter7 VSS rhigh w=0.5u l=150u ; filter segment
+XRF8 filter7 filter8 VSS rhigh w=0.5u l=150u ; filter segment
+XRF9 filter8 filter9 VSS rhigh w=0.5u l=150u ; filter segment
+XRF10 filter9 VG VSS rhigh w=0.5u l=150u ; filter segment
 
-* Use MIM capacitors: a thin-oxide MOS capacitor leaks about 1 nA through
-* the 6 MOhm filter resistor, a shift of several mV on VG.
-XCF1 VG plate cap_cmim w=52u l=52u ; 4.1 pF each, 32 pF in all
-XCF2 VG plate cap_cmim w=52u l=52u ; filter capacitor
-XCF3 VG plate cap_cmim w=52u l=52u ; filter capacitor
-XCF4 VG plate cap_cmim w=52u l=52u ; filter capacitor
-XCF5 VG plate cap_cmim w=52u l=52u ; filter capacitor
-XCF6 VG plate cap_cmim w=52u l=52u ; filter capacitor
-XCF7 VG plate cap_cmim w=52u l=52u ; filter capacitor
-XCF8 VG plate cap_cmim w=52u l=52u ; filter capacitor
+* Use MIM capacitors: a thin-oxide MOS capacitor of this size leaks about 1 nA through
+* the filter resistor, a shift of several mV on VG.
+XCF1 VG plate cap_cmim w=51.9u l=90.8u ; 7.1 pF each, 21.2 pF in all: the block's whole area, over its own devices, under the kit's largest MIM
+XCF2 VG plate cap_cmim w=51.9u l=90.8u ; filter capacitor
+XCF3 VG plate cap_cmim w=51.9u l=90.8u ; filter capacitor
 
 * bypass the filter while FAST
 * The bottom plate is released rather than VG switched: a series switch on

@@ -1,47 +1,20 @@
 # Source array layout
 
-import os
 import sys
 from pathlib import Path
 
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from layout.drawing import ACTIV, CONT, METAL1, METAL2, METAL3, POLY, PSD, ROOT, VIA1, Canvas  # noqa: E402
+from layout.unit_grid import (  # noqa: E402
+    COLUMN, DRAIN_HEAD, ROW, SLOT_WIDTH, TIE, VC_LINE, VG_LINE, draw_rows, draw_slots)
 from model.write_array import SWITCH_WIDTH_UM  # noqa: E402
 
 OUT = ROOT / "build/layout/array.gds"
 
-ACTIV, POLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-LABEL = 25
-
-# grid in nm: a slot holds one source device and its cascode
-ROW = 2280
-COLUMN = 7400
 ROWS = 13
 TRACK = 420
-
-# slot features, x from the slot's left edge, y from its active bottom; the cascode's
-# source head lies on the source device's drain head
-SOURCE_HEAD, MID_HEAD, DRAIN_HEAD = 150, 5590, 6970
-CASCODE_AT = 5440
-SLOT_WIDTH = CASCODE_AT + 1680
-SOURCE_GATE, CASCODE_GATE = (-105, 405), (-180, 480)
-TIE = (-630, -330)
-VG_LINE = (480, 690)
-SHIELD = (870, 1080)
-VC_LINE = (1260, 1470)
-VG_CONTACT_X, VC_CONTACT_X = 2870, 6280
-LINK_Y = -480
 STUB_Y = 700
 BLOCK_TRACKS = [600 + TRACK * i for i in range(11)] + [6240]
-# Put the dummies' gate contacts 45 nm above the tie's middle: at the middle, their poly
-# comes within 0.18 um of the VC contact of the row below.
-DUMMY_GATE_Y = -435
 
 # full columns beside the block, from the block outwards; the right side mirrors the left
 OUTER = [12, 11, 12, 10, 12, 11, 12]
@@ -73,52 +46,9 @@ LONG_GAP = 1000
 # a switch pair's second device starts where its source head lies on the first's
 SWITCH_SHARE = 510
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("array")
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*layer)).insert(pya.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(layer, text, x, y):
-    top.shapes(layout.layer(layer[0], LABEL)).insert(pya.Text(text, x, y))
-
-
-def place(cell, x, y):
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
-
-
-def via1(x, y):
-    # Reach down a further 0.15 um: a head's pad alone is under the Metal1 minimum area.
-    box(METAL1, x - 105, y - 300, x + 105, y + 150)
-    box(VIA1, x - 95, y - 95, x + 95, y + 95)
-    box(METAL2, x - 105, y - 150, x + 105, y + 150)
-
-
-def via2(x, y):
-    box(METAL2, x - 105, y - 150, x + 105, y + 150)
-    box(VIA2, x - 95, y - 95, x + 95, y + 95)
-    box(METAL3, x - 150, y - 100, x + 150, y + 100)
-
-
-def poly_contact(x, y):
-    box(POLY, x - 150, y - 150, x + 150, y + 150)
-    box(CONT, x - 80, y - 80, x + 80, y + 80)
-
-
-def pcell(name, **params):
-    # Evaluate each variant of the kit's PCell once, then keep a static copy.
-    variant = layout.create_cell("nmos", "SG13_dev", {"ng": 1, **params})
-    static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
-    static.name = name
-    return static
-
-
-SOURCE = pcell("source_device", w="0.15u", l="5u")
-CASCODE = pcell("cascode", w="0.3u", l="1u")
-SWITCHES = {w: pcell(f"switch_{str(w).replace('.', 'p')}u", w=f"{w}u", l="0.13u") for w in sorted(set(SWITCH_WIDTH_UM.values()))}
+canvas = Canvas("array")
+box, label, place, via1, via2 = canvas.box, canvas.label, canvas.place, canvas.via1, canvas.via2
+SWITCHES = {w: canvas.pcell(f"switch_{str(w).replace('.', 'p')}u", w=f"{w}u", l="0.13u") for w in sorted(set(SWITCH_WIDTH_UM.values()))}
 
 # floorplan: column 0 and the last are dummies, as are rows 0 and ROWS + 1
 block = [line.split() for line in BLOCK.strip().splitlines()][::-1]
@@ -175,45 +105,7 @@ for source in sorted({slot[1] for slot in slots.values() if slot[0] != "dummy"},
 
 
 # devices, gates and heads
-gaps = {row: [] for row in range(ROWS + 2)}
-drains = {}
-for (column, row), slot in slots.items():
-    x, y = origin(column, row)
-    kind = slot[0]
-    has_cascode = kind != "stack" or slot[2] == slot[3] - 1
-    place(SOURCE, x, y)
-    if has_cascode:
-        place(CASCODE, x + CASCODE_AT, y)
-    if kind != "stack" or slot[2] == 0:
-        box(METAL1, x + 70, y + TIE[1], x + 230, y + 20)
-    if kind == "dummy":
-        # Tie the dummy's gates to VSS under the tie's metal; the tie's diffusion steps aside.
-        for head in (MID_HEAD, DRAIN_HEAD):
-            box(METAL1, x + head - 80, y + TIE[1], x + head + 80, y + 20)
-        for gate_x, (gate_bottom, _) in ((VG_CONTACT_X, SOURCE_GATE), (VC_CONTACT_X, CASCODE_GATE)):
-            box(POLY, x + gate_x - 150, y + gate_bottom, x + gate_x + 150, y + DUMMY_GATE_Y)
-            poly_contact(x + gate_x, y + DUMMY_GATE_Y)
-            gaps[row].append((x + gate_x - 220, x + gate_x + 220))
-        continue
-    gate_y = sum(VG_LINE) // 2
-    box(POLY, x + VG_CONTACT_X - 150, y + SOURCE_GATE[1], x + VG_CONTACT_X + 150, y + gate_y)
-    poly_contact(x + VG_CONTACT_X, y + gate_y)
-    if has_cascode:
-        cascode_y = sum(VC_LINE) // 2
-        box(POLY, x + VC_CONTACT_X - 150, y + CASCODE_GATE[1], x + VC_CONTACT_X + 150, y + cascode_y)
-        poly_contact(x + VC_CONTACT_X, y + cascode_y)
-        drains.setdefault(slot[1], []).append((column, row))
-        box(METAL1, x + MID_HEAD - 110, y - 150, x + MID_HEAD + 110, y + 300)
-    if kind == "stack" and slot[2] > 0:
-        # link the drain of the device below to this source
-        below = y - ROW
-        via1(x + MID_HEAD, below + 150)
-        box(METAL2, x + MID_HEAD - 105, below, x + MID_HEAD + 105, y + LINK_Y + 150)
-        via2(x + MID_HEAD, y + LINK_Y)
-        box(METAL3, x + SOURCE_HEAD - 150, y + LINK_Y - 100, x + MID_HEAD + 150, y + LINK_Y + 100)
-        via2(x + SOURCE_HEAD, y + LINK_Y)
-        box(METAL2, x + SOURCE_HEAD - 105, y + LINK_Y, x + SOURCE_HEAD + 105, y + 150)
-        via1(x + SOURCE_HEAD, y + 150)
+gaps, drains = draw_slots(canvas, slots, origin)
 
 # Rows: substrate tie with VSS, VG and VC lines, straps at both ends. A VSS line runs between
 # VG and VC: side by side they coupled 0.59 pF, through which the cascode bias's noise reached VG.
@@ -221,20 +113,7 @@ right_edge = (COLUMNS - 1) * COLUMN + SLOT_WIDTH
 RING = 400
 ring_left, ring_right = -2300, right_edge + 2300
 straps = {"VG": (-1400, right_edge + 1400, VG_LINE), "VC": (-700, right_edge + 700, VC_LINE)}
-for row in range(ROWS + 2):
-    _, y = origin(0, row)
-    edges = [ring_left + RING] + [edge for gap in sorted(gaps[row]) for edge in gap] + [ring_right - RING]
-    for start, end in zip(edges[::2], edges[1::2]):
-        box(ACTIV, start, y + TIE[0], end, y + TIE[1])
-        for contact_x in range(start + 300, end - 149, 1000):
-            box(CONT, contact_x - 80, y + TIE[0] + 70, contact_x + 80, y + TIE[0] + 230)
-    box(PSD, ring_left, y + TIE[0] - 30, ring_right, y + TIE[1] + 30)
-    box(METAL1, ring_left, y + TIE[0], ring_right, y + TIE[1])
-    box(METAL1, ring_left, y + SHIELD[0], ring_right, y + SHIELD[1])
-    for left, right, (bottom, top_edge) in straps.values():
-        box(METAL1, left - 200, y + bottom, right + 200, y + top_edge)
-        for strap_x in (left, right):
-            box(VIA1, strap_x - 95, y + bottom + 10, strap_x + 95, y + top_edge - 10)
+draw_rows(canvas, {row: origin(0, row)[1] for row in range(ROWS + 2)}, gaps, ring_left, ring_right, RING, straps.values())
 _, top_row = origin(0, ROWS + 1)
 for name, (left, right, _) in straps.items():
     join_y = 150 if name == "VG" else 850
@@ -333,6 +212,4 @@ for y in range(ring_bottom + 1200, ring_top - 1199, 1000):
         box(CONT, x - 80, y - 80, x + 80, y + 80)
 label(METAL1, "VSS", ring_left + 200, (ring_bottom + ring_top) // 2)
 
-OUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUT))
-print(f"wrote {OUT.relative_to(ROOT)}, {top.dbbox().width():.2f} um x {top.dbbox().height():.2f} um")
+canvas.write(OUT)
