@@ -109,7 +109,7 @@ XLB ladder VSS VSS rppd w=0.5u l=140u ; about 72 kOhm more at the 10 uA range
 XLS ladder RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u ; shorts the lower part at the 40 uA range
 
 * filter the source gate
-XRF1 reference filter1 VSS rhigh w=0.5u l=150u ; 10 segments make 4.9 MOhm at tt: the cells' gate leakage drops 7 mV across them at ff_wcs, and VG noise stays low
+XRF1 reference filter1 VSS rhigh w=0.5u l=150u ; 10 segments make 4.9 MOhm at tt: the cells' gate leakage drops 8 mV across them at ff_wcs, 3.7 % of full scale, and the output noise stays at 3.3 pA/rtHz or less
 XRF2 filter1 filter2 VSS rhigh w=0.5u l=150u ; filter segment
 XRF3 filter2 filter3 VSS rhigh w=0.5u l=150u ; filter segment
 XRF4 filter3 filter4 VSS rhigh w=0.5u l=150u ; filter segment
@@ -122,7 +122,7 @@ XRF10 filter9 VG VSS rhigh w=0.5u l=150u ; filter segment
 
 * Use MIM capacitors: a thin-oxide MOS capacitor of this size leaks about 1 nA through
 * the filter resistor, a shift of several mV on VG.
-XCF1 VG plate cap_cmim w=51.9u l=90.8u ; 7.1 pF each, 21.2 pF in all: the block's whole area, over its own devices, under the kit's largest MIM
+XCF1 VG plate cap_cmim w=51.9u l=90.8u ; 7.1 pF each, 21.2 pF in all: the whole block under its own capacitors, each below the kit's largest MIM area
 XCF2 VG plate cap_cmim w=51.9u l=90.8u ; filter capacitor
 XCF3 VG plate cap_cmim w=51.9u l=90.8u ; filter capacitor
 

@@ -13,17 +13,17 @@ from layout.unit_grid import (  # noqa: E402
 
 OUT = ROOT / "build/layout/bias.gds"
 
-# block outline, nm: the filter capacitors' bottom plate covers all of it
+# block outline in nm, all of it under the capacitors' bottom plate
 WIDTH, HEIGHT = 160000, 92000
 
-# filter capacitors side by side, each under the kit's largest MIM area; the bottom-left corner
-# keeps the top plate's way down to VG
+# Put the capacitors side by side, each below the kit's largest MIM area. The bottom-left
+# corner keeps the top plate's way down to VG free.
 CAPACITORS = 3
 CAP_LEFT, CAP_GAP, CAP_EDGE = 2500, 600, 600
 CAP_WIDTH = (WIDTH - CAP_EDGE - CAP_LEFT - CAP_GAP * (CAPACITORS - 1)) // CAPACITORS
 CAP_LENGTH = HEIGHT - 2 * CAP_EDGE
 
-# filter and ladder resistors, one row each, with their bodies along x
+# resistors, one row each, bodies along x
 FILTER_SEGMENTS, FILTER_LENGTH = 10, 150000
 FILTER_LEFT = 7000
 RESISTOR_ROW, RESISTOR_Y = 1400, 1600
@@ -31,7 +31,7 @@ PLATE_RESISTOR = 60000
 LADDER_UPPER, LADDER_LOWER = 33500, 140000
 RIGHT_END = FILTER_LEFT + FILTER_LENGTH
 
-# reference stack: 27 cells in 3 rows of 9, with a ring of dummies as in the array
+# reference stack of 27 cells
 STACK_COLUMNS, STACK_ROWS = 9, 3
 GRID_X, GRID_Y = 9000, 21800
 
@@ -39,7 +39,7 @@ GRID_X, GRID_Y = 9000, 21800
 MIRROR_Y, CASCODE_Y, PMOS_Y, PMOS_CASCODE_Y = 37000, 45000, 59000, 67400
 MIRROR_PITCH, PMOS_PITCH = 9200, 5000
 
-# cascode gate diodes, over the upper ladder resistor's top end
+# cascode-gate diodes
 DIODE_X = 120500
 
 # left margin lines on Metal2
@@ -79,6 +79,15 @@ def gate(device, side="top", at=None, y=None):
     return x, y
 
 
+def resistor(kind, length, x, y):
+    """A resistor with its body from x to x + length; returns its left and right head centres."""
+    key = (kind, length)
+    if key not in devices:
+        devices[key] = canvas.pcell(f"{kind}_{length}", kind, w="0.5u", l=f"{length / 1000:g}u")
+    canvas.place(devices[key], x + length, y, rotation=1)
+    return (x - 280, y + 250), (x + length + 280, y + 250)
+
+
 def strip_to(device, index, y):
     """Extend a source or drain strip's Metal1 to y."""
     x = device.strips[index]
@@ -112,7 +121,7 @@ def tie(x1, x2, y, well=False):
     box(METAL1, x1, y - 100, x2, y + 400)
 
 
-# Channels: a Metal3 track for each net, reached by Metal2 from the pins
+# channels: a Metal3 track for each net, reached by Metal2 from the pins
 tracks = {}
 points = {}
 
@@ -159,16 +168,8 @@ def port(layer, name, x1, y1, x2, y2):
     label(layer, name, (x1 + x2) // 2, (y1 + y2) // 2)
 
 
-# Filter: ten segments as a serpentine, the reference at the top left and VG at the bottom left
-def resistor(kind, length, x, y):
-    """A resistor with its body from x to x + length; returns its left and right head centres."""
-    key = (kind, length)
-    if key not in devices:
-        devices[key] = canvas.pcell(f"{kind}_{length}", kind, w="0.5u", l=f"{length / 1000:g}u")
-    canvas.place(devices[key], x + length, y, rotation=1)
-    return (x - 280, y + 250), (x + length + 280, y + 250)
 
-
+# draw the filter serpentine, the reference at the top left and VG at the bottom left
 heads = []
 for segment in range(FILTER_SEGMENTS):
     heads.append(resistor("rhigh", FILTER_LENGTH, FILTER_LEFT, RESISTOR_Y + (FILTER_SEGMENTS - 1 - segment) * RESISTOR_ROW))
@@ -178,13 +179,14 @@ for segment in range(FILTER_SEGMENTS - 1):
     box(METAL1, x - 150, heads[segment + 1][side][1] - 230, x + 150, y_from + 230)
 reference_head, vg_head = heads[0][0], heads[-1][0]
 
+# draw the plate and ladder resistors
 plate_left, plate_right = resistor("rhigh", PLATE_RESISTOR, RIGHT_END - PLATE_RESISTOR, RESISTOR_Y + 10 * RESISTOR_ROW)
 lower_left, lower_right = resistor("rppd", LADDER_LOWER, RIGHT_END - LADDER_LOWER, RESISTOR_Y + 12 * RESISTOR_ROW)
 upper_left, upper_right = resistor("rppd", LADDER_UPPER, RIGHT_END - LADDER_UPPER, RESISTOR_Y + 13 * RESISTOR_ROW)
 box(METAL1, upper_right[0] - 150, lower_right[1] - 230, upper_right[0] + 150, upper_right[1] + 230)
 stack(plate_left[0], plate_left[1], METAL5)
 
-# VG: the last segment's head, the bypass switch and the way up to the top plate
+# join VG to the top plates through an island in the bottom plate
 VG_STACK = (900, 1800)
 vg_y = vg_head[1]
 box(METAL1, VG_STACK[0] - 200, vg_y - 230, vg_head[0] + 150, vg_y + 230)
@@ -195,11 +197,12 @@ box(TOPVIA1, VG_STACK[0] - 210, VG_STACK[1] - 210, VG_STACK[0] + 210, VG_STACK[1
 box(TOPMETAL1, 100, 980, CAP_LEFT + 1000, 2620)
 port(METAL3, "VG", 0, VG_STACK[1] - 200, VG_STACK[0] + 200, VG_STACK[1] + 200)
 
+# place the bypass switch beside VG
 bypass = mos("nmos", 4000, 130, 3000, 2600)
 strip_to(bypass, 1, vg_y)
 fast_gate = gate(bypass, at=bypass.x + 900)
 
-# Reference stack: the array's slots, with reference on the VG line and the drains on it too
+# draw the reference stack in the array's slots, reference on their VG line
 slots = {}
 for column in range(STACK_COLUMNS + 2):
     for row in range(STACK_ROWS + 2):
@@ -218,7 +221,7 @@ straps = [(GRID_X - 1400, grid_right + 1400, VG_LINE), (GRID_X - 700, grid_right
 draw_rows(canvas, {row: origin(0, row)[1] for row in range(STACK_ROWS + 2)}, gaps, ring_left, ring_right, 400, straps)
 grid_top = origin(0, STACK_ROWS + 1)[1] + VC_LINE[1]
 
-# channel above the stack: reference bar and VC bar
+# join the drains and both lines in bars above the stack
 REFERENCE_BAR, VC_BAR = grid_top + 800, grid_top + 1500
 for (left, right, _), bar, net in ((straps[0], REFERENCE_BAR, "reference"), (straps[1], VC_BAR, "VC")):
     for strap_x in (left, right):
@@ -236,7 +239,7 @@ box(METAL3, REFERENCE_X - 150, REFERENCE_BAR - 100, straps[0][1] + 150, REFERENC
 box(METAL3, 0, VC_BAR - 100, straps[1][1] + 150, VC_BAR + 100)
 label(METAL3, "VC", 200, VC_BAR)
 
-# VSS of the stack rows on Metal2 at both ends, up to the mirror's rail and down to the ladder's foot
+# tie the stack rows to the mirror's rail and the ladder's foot
 mirror_rail = MIRROR_Y - 1250
 for strap_x in (ring_left + 200, ring_right - 200):
     for row in range(STACK_ROWS + 2):
@@ -246,15 +249,13 @@ for strap_x in (ring_left + 200, ring_right - 200):
     wire(METAL2, strap_x, origin(0, 0)[1] + TIE[0], strap_x, mirror_rail + 250, "VSS")
 box(METAL1, lower_left[0] - 150, lower_left[1] - 230, lower_left[0] + 150, GRID_Y + TIE[1])
 
-
-# Channels, bottom up: between the mirror and its cascodes, below the PMOS row, inside the
-# PMOS well and above the PMOS cascodes
+# set the channels between the rows
 LOWER = channel(["IREF", "input_mid", "unit1", "unit2", "unit3", "unit4", "vbn_mid"], MIRROR_Y + 2000)
 MIDDLE = channel(["pmos_gate", "VDD", "RANGE", "CALEN", "calen_bar", "VBN", "vbn_gate", "FAST", "fast_bar"], CASCODE_Y + 5500)
 WELL = channel(["pmos_mid", "reference_feed", "cascode_feed"], PMOS_Y + 3800)
 UPPER = channel(["pmos_gate", "reference", "VC"], PMOS_CASCODE_Y + 5500)
 
-# Mirror row: input and output units interdigitated about the tail feed, a dummy at each end
+# draw the mirror row, dummies at the ends
 MIRROR = ["dummy", "input_mid", "unit1", "unit2", "input_mid", "vbn_mid", "input_mid", "unit3", "unit4", "input_mid", "dummy"]
 tie(8000, GRID_X + MIRROR_PITCH * len(MIRROR), mirror_rail)
 box(METAL1, 0, mirror_rail - 100, VSS_X + 200, mirror_rail + 400)
@@ -277,7 +278,7 @@ pin("IREF", iref_gates[len(iref_gates) // 2][0], gate_y, LOWER)
 reach("IREF", LOWER, 0)
 label(METAL3, "IREF", 200, tracks["IREF", LOWER])
 
-# Cascodes of the mirror, the range switches beside their outputs, and the tail branch
+# draw the mirror's cascodes, range switches and tail branch
 cascode_rail = CASCODE_Y - 550
 jumper_y = CASCODE_Y + 500
 
@@ -331,7 +332,7 @@ wire(METAL2, device.strips[-2], jumper_y, enable.strips[0], jumper_y, "vbn_sink"
 gate_y = cascode_gates[0][1]
 box(METAL1, cascode_gates[0][0] - 150, gate_y - 150, cascode_gates[-1][0] + 150, gate_y + 150)
 
-# Switches to VSS: comparator tail device and its pull-down, the two inverters' NMOS, the plate switch
+# draw the switches to VSS
 small_x = tail_x + 7000
 small_rail = CASCODE_Y - 1300
 tie(small_x - 800, small_x + 14000, small_rail)
@@ -356,7 +357,7 @@ stack(plate_switch.strips[2], plate_y, METAL5, METAL2)
 plate_gate = gate(plate_switch)
 pin("fast_bar", plate_gate[0], plate_gate[1], MIDDLE)
 
-# PMOS units: three mirrors of pmos_gate interdigitated, then the tail mirror, dummies between
+# draw the PMOS units, dummies at the ends and between the groups
 PMOS_ROW = ["dummy", "pmos_mid", "reference_feed", "cascode_feed", "pmos_mid", "reference_feed", "cascode_feed",
             "cascode_feed", "reference_feed", "pmos_mid", "cascode_feed", "reference_feed", "pmos_mid", "dummy",
             "vbn_gate", "VBN", "dummy"]
@@ -382,12 +383,12 @@ for index, drain in enumerate(PMOS_ROW):
         pin("VBN", unit.strips[1], PMOS_Y + 1000, MIDDLE)
     else:
         pin(drain, unit.strips[1], PMOS_Y + 1000, WELL)
-for group, points_ in gate_groups.items():
-    gate_y = points_[0][1]
-    box(METAL1, points_[0][0] - 150, gate_y - 150, points_[-1][0] + 150, gate_y + 150)
-    pin(group, points_[-1][0], gate_y, MIDDLE)
+for group, contacts in gate_groups.items():
+    gate_y = contacts[0][1]
+    box(METAL1, contacts[0][0] - 150, gate_y - 150, contacts[-1][0] + 150, gate_y + 150)
+    pin(group, contacts[-1][0], gate_y, MIDDLE)
 
-# PMOS inverters of FAST and CALEN, beside the tail mirror
+# draw the PMOS inverters
 inverter_x = GRID_X + PMOS_PITCH * len(PMOS_ROW) + 1000
 for offset, (net_gate, net_drain) in enumerate((("FAST", "fast_bar"), ("CALEN", "calen_bar"))):
     device = mos("pmos", 1000, 130, inverter_x + 2000 * offset, PMOS_Y)
@@ -397,15 +398,15 @@ for offset, (net_gate, net_drain) in enumerate((("FAST", "fast_bar"), ("CALEN", 
     pin(net_drain, device.strips[1], PMOS_Y + 250, MIDDLE)
 box(NWELL, GRID_X - 1200, PMOS_Y - 700, inverter_x + 3500, PMOS_CASCODE_Y + 4700)
 
-# PMOS cascodes: sources below to the units' drains, drains and gates above
-cascode_rail = PMOS_CASCODE_Y - 550
+# draw the PMOS cascodes
+pmos_cascode_rail = PMOS_CASCODE_Y - 550
 pmos_gates = []
 for index, (source, drain) in enumerate((("pmos_mid", "pmos_gate"), ("reference_feed", "reference"), ("cascode_feed", "VC"))):
     device = mos("pmos", 16000, 500, GRID_X + 5000 * index, PMOS_CASCODE_Y, 4)
     for strip in (0, 2, 4):
-        strip_to(device, strip, cascode_rail - 150)
-    box(METAL1, device.strips[0] - 80, cascode_rail - 150, device.strips[-1] + 80, cascode_rail + 150)
-    pin(source, device.strips[0], cascode_rail, WELL)
+        strip_to(device, strip, pmos_cascode_rail - 150)
+    box(METAL1, device.strips[0] - 80, pmos_cascode_rail - 150, device.strips[-1] + 80, pmos_cascode_rail + 150)
+    pin(source, device.strips[0], pmos_cascode_rail, WELL)
     drain_y = PMOS_CASCODE_Y + 2000
     for strip in (1, 3):
         via1(device.strips[strip], drain_y)
@@ -416,7 +417,7 @@ gate_y = pmos_gates[0][1]
 box(METAL1, pmos_gates[0][0] - 150, gate_y - 150, pmos_gates[-1][0] + 150, gate_y + 150)
 pin("pmos_gate", pmos_gates[-1][0], gate_y, UPPER)
 
-# Cascode gate: two cell cascodes on the ladder, the range switch across its lower part
+# draw the cascode-gate diodes on the ladder
 ladder_tie = GRID_Y + 700
 tie(grid_right + 26000, RIGHT_END - 1000, ladder_tie)
 cascode_source_y = GRID_Y + 3000
@@ -439,6 +440,7 @@ via2(diodes[0].strips[0], upper_left[1])
 box(METAL3, min(diodes[0].strips[0], upper_left[0]) - 150, upper_left[1] - 100, max(diodes[0].strips[0], upper_left[0]) + 150, upper_left[1] + 100)
 stack(upper_left[0], upper_left[1], METAL3)
 
+# draw the ladder's range switch
 range_switch = mos("nmos", 4000, 130, RIGHT_END - 8000, cascode_source_y)
 strip_to(range_switch, 0, ladder_tie)
 range_gate = gate(range_switch)
@@ -450,7 +452,7 @@ wire(METAL2, range_switch.strips[1], cascode_source_y + 500, range_switch.strips
 wire(METAL2, range_switch.strips[1], ladder_y, upper_right[0], ladder_y, "ladder")
 via1(upper_right[0], ladder_y)
 
-# Right margin: RANGE up to its track, VSS joining the rails down to the plate resistor's foot
+# route RANGE and VSS in the right margin
 wire(METAL2, RANGE_X, range_gate[1], RANGE_X, tracks["RANGE", MIDDLE], "RANGE")
 via2(RANGE_X, tracks["RANGE", MIDDLE])
 reach("RANGE", MIDDLE, RANGE_X)
@@ -461,8 +463,7 @@ for y in rails:
     box(VIA1, VSS_X - 95, y - 95, VSS_X + 95, y + 95)
 wire(METAL2, VSS_X, rails[0] - 100, VSS_X, rails[-1] + 100, "VSS")
 
-# Left margin: the reference from the bypass switch to the top, FAST up from the bypass gate,
-# VC from the stack's bar to the PMOS cascode, VDD for the first range switch
+# route reference, FAST, VC and VDD in the left margin
 via1(bypass.strips[0], bypass.y + 500)
 wire(METAL2, REFERENCE_X, bypass.y + 500, REFERENCE_X, tracks["reference", UPPER], "reference")
 via1(REFERENCE_X, reference_head[1])
@@ -484,6 +485,7 @@ wire(METAL2, VDD_X, tracks["VDD", MIDDLE], VDD_X, pmos_rail + 250, "VDD")
 via2(VDD_X, tracks["VDD", MIDDLE])
 box(VIA1, VDD_X - 95, pmos_rail + 55, VDD_X + 95, pmos_rail + 245)
 reach("VDD", MIDDLE, VDD_X)
+# join pmos_gate across the PMOS rows and put the ports on the tracks
 GATE_X = inverter_x + 5000
 wire(METAL2, GATE_X, tracks["pmos_gate", MIDDLE], GATE_X, tracks["pmos_gate", UPPER], "pmos_gate")
 for lane in (MIDDLE, UPPER):
@@ -493,10 +495,11 @@ for name in ("RANGE", "CALEN", "VBN", "FAST"):
     reach(name, MIDDLE, 0)
     label(METAL3, name, 200, tracks[name, MIDDLE])
 
+# check and draw the tracks
 check_metal2()
 draw_tracks()
 
-# Filter capacitors: plates side by side over everything, top plates joined on TopMetal1
+# draw the filter capacitors over everything
 capacitor = canvas.pcell("filter_capacitor", "cmim", w=f"{CAP_WIDTH / 1000:g}u", l=f"{CAP_LENGTH / 1000:g}u")
 top_plate = pya.Region(capacitor.begin_shapes_rec(canvas.layout.layer(*TOPMETAL1))).bbox().moved(0, CAP_EDGE)
 for index in range(CAPACITORS):
@@ -507,4 +510,6 @@ for index in range(CAPACITORS):
 plate = pya.Region(pya.Box(0, 0, WIDTH, HEIGHT)) - pya.Region(pya.Box(0, 0, 1900, 3000))
 canvas.top.shapes(canvas.layout.layer(*METAL5)).insert(plate)
 
+print(f"filter: {FILTER_SEGMENTS} segments of {FILTER_LENGTH / 1000:g} um, {CAPACITORS} capacitors of "
+      f"{CAP_WIDTH / 1000:g} um x {CAP_LENGTH / 1000:g} um")
 canvas.write(OUT)

@@ -51,6 +51,8 @@ The specification holds the full-scale change to 0.5 LSB as the output moves fro
 | `ff_wcs` | 10 uA | 0.281 | 10.20 | 2.0 | 1.56 | met |
 | `ff_wcs` | 40 uA | 0.226 | 37.64 | **5.90** | 2.68 | **full_scale missed** |
 
+Since this run the bias has been drawn and its filter resized to 4.9 MOhm and 21.2 pF. With the extracted bias and array, `compliance` at `ff_wcs` gives a full-scale error of 3.1 % and 3.7 % in the 10 uA and 40 uA ranges, and at `ss_bcs` 1.2 % and 1.8 % (`signoff sim crossed/crossed.toml compliance --corner ff_wcs,ss_bcs --at full_scale_ua=10,40`). The other rows of the table were not run again.
+
 The run also takes `compliance` to 1.32 V at `ss_low_hot` and `ss_bcs`, because the row `compliance_high_supply` names that supply. At ss, 1.32 V, 85 C with wcs passives the full-scale change is 0.223 LSB and 0.180 LSB in the 10 uA and 40 uA ranges, and at ss, 1.32 V, -20 C with bcs passives it is 0.167 LSB and 0.154 LSB. The full-scale error stays at 1.6 % or less at both.
 
 With the first-cut isolation switch (60 um / 0.13 um), `ss_high_cold` in the 40 uA range lost 30.3 LSB of full scale between 0.6 V and 0.8 V. The repaired switch gives 0.140 LSB there, and that point is now the sign-off row `compliance_high_supply`.

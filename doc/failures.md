@@ -118,8 +118,8 @@ The cause is in the start of Newton. With gmin and source stepping off, the word
 
 A DC sweep of a word index with the same keepers was tried as well, a point with the keepers on and then one with them off for each word. Nearly every word fell back to gmin stepping at its first point, also with the COM lines held, so separate operating points stayed.
 
-## Full scale at fast devices with worst-case passives (open)
-The crossed-corner runs (`make crossed`, on the committed cells) found the full-scale error of the all-OP word at 5.90 % in the 40 uA range at fast MOS, 1.32 V and 85 C with worst-case passives, against the 5 % of the row `full_scale`. The cells' gate leakage flows through the bias filter resistor, which the worst-case passives put at its highest value, and lowers VG by 10.5 mV in operation. With best-case passives at the same devices and temperature the error is 3.6 %. No specification row holds the full scale, and the crossing stays on the open list. A smaller filter resistor or a larger reference stack at the fast end would mend it, and either needs the noise and full-scale rows run again at every corner.
+## Full scale at fast devices with worst-case passives
+The crossed-corner runs (`make crossed`, on the committed cells) found the full-scale error of the all-OP word at 5.90 % in the 40 uA range at fast MOS, 1.32 V and 85 C with worst-case passives (`ff_wcs`), against the 5 % of the row `full_scale`. The cells' gate leakage, about 1.5 nA there, flows through the bias filter resistor, which the worst-case passives put at its highest value, and lowered VG by 10.7 mV in operation. With best-case passives at the same devices and temperature the error was 3.6 %. The filter resistor went from 20 segments of 102 um (6.64 MOhm at tt in the kit model) to 10 segments of 150 um (4.88 MOhm), which the smaller capacitor of the drawn bias allowed for noise. The drop is now 8.0 mV and the error 3.7 % (`compliance`, `ff_wcs`, 40 uA, extracted bias), and `signoff/bias.toml` holds that crossing in a row of its own. The error at ff_hot, 10 uA, rose from 3.4 % to 4.0 % with the same change.
 
 ## A code from before READY on the switches
 With CODE changing on every falling edge from reset on, the logic bench found the map of a code applied before READY on DP and DN in the cycle after READY. The residue register sampled CODE on every edge, so it also took the code on the pins at the edge that raises READY, while the pin table has CODE sampled only once READY is high. The register now loads the mid-scale residue W until READY is high, and the mid-scale word holds until the first code sampled with READY high reaches the switches. The co-simulation benches hold CODE at 128 through the start-up, where both versions give the same word.
@@ -138,3 +138,15 @@ The plan asks for CI within 30 minutes on 8 cores. Four attempts were recorded, 
 4. The same code on a 2.0 GHz machine of the same kind: 76.5 minutes, 58 for the rows and 18 for the planted faults.
 
 The linearity transient sets the floor. It takes about 6 CPU minutes a run alone, 57 % of it in the PSP model's evaluation, and 24 runs make up most of the rows. Every looser integration setting that shortened it moved the search decisions (see "Linearity run above 4 CPU minutes"). The 30 minutes stay missed. Every landing must stay within 80 minutes on 8 cores with no more CPU time than the run of record. On a machine with 2 cores the same work is estimated at about 125 minutes, above the 120-minute limit of CI; that was not run.
+
+## Slow tail on VG after a kick with the smaller filter capacitor
+With the filter capacitor cut from 32 pF to 21.2 pF and the plate resistor kept at 34 um (about 110 kOhm), VG in the bias testbench took 1159 ns to settle within 0.1 mV after source 12 turned off at ff_hot, 10 uA, against 293 ns before (schematic). In calibration the released bottom plate and its resistor form a slow path beside VG, and a smaller capacitor let VG follow it further. A longer plate resistor shrinks that tail but damps the kick less: 60 um gave 363 ns at ff_hot, 10 uA and 426 ns at ss_cold, 40 uA, and 130 um 452 ns there (schematic). At ss_cold, 40 uA, the 1 um bypass switch was about as large as the reference stack's own resistance. With the 60 um plate resistor and a 4 um bypass switch the slowest recovery is 356 ns, at ff_hot, 10 uA (`bias`, every corner and range, extracted bias).
+
+## Reference stack unmatched in LVS
+LVS of the first bias drawing found 27 source-device and cascode pairs in the layout where the schematic, once parallel devices were merged, had one. The schematic's reference cells shared a single middle node, while the drawn slots, like the array's cells, each have their own. The schematic now gives each reference cell its own middle node, as the unit cell has.
+
+## Stack rows on VSS only through the substrate
+The first bias drawing joined the VSS ties of the reference stack's rows with each other but with no other VSS metal. `signoff extract` matched it through the substrate, while the LVS check of `signoff run` refused the cells that reached VSS only that way. The stack's VSS straps now run up to the mirror's rail.
+
+## Slipped ladder resistor crossing the margin lines
+The planted fault `long_ladder_resistor` draws the upper ladder resistor ten times longer, out past the block's left edge. Its top end was first reached on Metal2, which then crossed the reference and FAST lines of the left margin, and the cascode-gate diodes had been placed relative to the resistor's end. The diodes now have a fixed place and the top of the ladder runs on Metal3, so the patched drawing passes LVS and its extraction carries 335 um.
