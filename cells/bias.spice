@@ -131,7 +131,7 @@ XCF3 VG plate cap_cmim w=51.9u l=90.8u ; filter capacitor
 * VG would add its own noise and gate leakage, while at the plate both go to VSS.
 XBYP reference FAST VG VSS sg13_lv_nmos w=4u l=0.13u ; wide: at ss_cold, 40 uA its on resistance is small against the reference stack's own few kOhm, so VG recovers fast from a kick
 XPLT plate fast_bar VSS VSS sg13_lv_nmos w=10u l=0.13u ; full gate drive at 0 V: under 100 Ohm, so under 1.3 nV/rtHz on VG
-XPLR plate VSS VSS rhigh w=0.5u l=60u ; about 200 kOhm: keeps the released plate at VSS on average, and at 21 pF no shorter one lets VG settle faster after a kick
+XPLR plate VSS VSS rhigh w=0.5u l=60u ; about 200 kOhm: keeps the released plate at VSS on average; at 21 pF a shorter one leaves a slow tail over 0.1 mV on VG after a kick at ff_hot
 XFN fast_bar FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; inverter
 XFP fast_bar FAST VDD VDD sg13_lv_pmos w=1u l=0.13u ; inverter
 

@@ -150,3 +150,6 @@ The first bias drawing joined the VSS ties of the reference stack's rows with ea
 
 ## Slipped ladder resistor crossing the margin lines
 The planted fault `long_ladder_resistor` draws the upper ladder resistor ten times longer, out past the block's left edge. Its top end was first reached on Metal2, which then crossed the reference and FAST lines of the left margin, and the cascode-gate diodes had been placed relative to the resistor's end. The diodes now have a fixed place and the top of the ladder runs on Metal3, so the patched drawing passes LVS and its extraction carries 335 um.
+
+## Start-up weights at 10 uA moved by the resized bias
+With the resized bias the linearity testbench at tt, 10 uA, without mismatch, gave INL 0.317 LSB and a weight error of 0.055 LSB rms against 0.259 and 0.046 LSB with the bias before the resize, and stored source 12 as 3051 against 3171 (`linearity`, extracted and schematic bias alike). All of it comes from the two trials of source 0 in the search of source 6, one in each polarity. Sources 5, 4 and 0 are 1.2 % below source 6 in DC, and the start-up's dynamic error at 10 uA (entry "Small sources weighed high with the extracted array") takes nearly all of that margin, so small changes decide these two trials, and every larger source follows because it is measured against sums that hold source 6. On 46 us of the start-up transient with a 34 um plate resistor, the extracted bias flipped both trials, the same netlist without the couplings of the bottom plate flipped only the second, and the schematic bias flipped neither (INL 0.262 LSB over the whole run). The schematic bias with a 60 um plate resistor stored the same weights as the extraction. In the extracted circuit the plate resistor at 34 um and 60 um gave the same weights, so it stays at 60 um for its settling. The earlier tighter-tolerance run of that entry (INL 0.318 LSB, weight error 0.055 LSB) reached the same two decisions with the old bias. The row holds INL to 1 LSB; the margin of these trials belongs to the open entry.

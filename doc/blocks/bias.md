@@ -155,15 +155,15 @@ signoff sim CONFIG unit_spread -j 2 --corner tt,ss_cold --at full_scale_ua=10,40
 
 ### Sign-off of the drawn bias
 
-`signoff/bias.toml` checks the drawn bias and the drawn array with DRC, LVS and extraction, and judges three figures with the extracted bias in the whole circuit, every other block as its schematic:
+`signoff/bias.toml` checks the drawn bias and the drawn array with DRC, LVS and extraction, and judges three figures with the extracted bias and array in the whole circuit, every other block as its schematic:
 
 | Row | Bench | Corners | Limit |
 |---|---|---|---|
-| `bias_noise` (locked) | `benches/bias_noise.sp`: one .noise point at 100 kHz of the noise circuit, no sweep | tt, ss_cold, ff_hot, ff_wcs, 40 uA | 6 pA/rtHz |
+| `bias_noise` (locked) | `benches/bias_noise.sp`: one .noise point at 100 kHz of the noise bench's circuit, no sweep | tt, ss_cold, ff_hot, ff_wcs, 40 uA | 6 pA/rtHz |
 | `full_scale` | `benches/compliance.sp`: full-scale error of the all-OP word | ff_wcs, 40 uA | 5 % |
 | area goal | `bias.area_um2` | | 15,000 um2 |
 
-The corner `ff_wcs` is fast MOS with worst-case passives at 1.32 V and 85 C, where the cells' gate leakage drops most across the filter resistor. The compliance and noise decks include every block's schematic through `benches/all_op.spice`, and the sign-off command replaces those that a configuration lists with their extraction or its own netlists. A `bias_noise` run takes about 15 s of CPU time, and the whole `signoff run signoff/bias.toml` 50 s of wall time and 2.1 CPU minutes.
+The corner `ff_wcs` is fast MOS with worst-case passives at 1.32 V and 85 C, where the cells' gate leakage drops most across the filter resistor. The compliance and noise decks include every block's schematic through `benches/all_op.spice`, and the sign-off command replaces those that a configuration lists with their extraction or its own netlists. A `bias_noise` run takes about 15 s of CPU time, and the whole `signoff run signoff/bias.toml -j 2` 72 s of wall time and 1.9 CPU minutes.
 
 ## Results
 
@@ -190,6 +190,17 @@ Bias testbench, extracted bias (`signoff sim signoff/dabim.toml bias`), no misma
 | vg_settle_ns | 286 | 290 | 356 | 270 | 269 | 321 |
 
 Against the schematic bias with 32 pF and 6.6 MOhm (both at tt from the kit models), VG noise has risen by about 1.7 times and the leakage drop and the gain step have fallen by about a quarter. The slowest recovery from a kick is now 356 ns, against 399 ns before, although at ff_hot in the 10 uA range it has grown from 293 ns.
+
+The linearity testbench runs the start-up and every code on the whole circuit, with the extracted array. Without mismatch in the 10 uA range it gives:
+
+| Corner | Bias | INL (LSB) | DNL (LSB) | Weight error (LSB rms) | Stored weight of source 12 |
+|---|---|---|---|---|---|
+| tt | before the resize, schematic | 0.259 | 0.194 | 0.046 | 3171 |
+| tt | drawn, extracted | 0.317 | 0.194 | 0.055 | 3051 |
+| ss_cold | drawn, extracted | 0.116 | 0.157 | 0.013 | 3255 |
+| ff_hot | drawn, extracted | 0.309 | 0.234 | 0.100 | 2839 |
+
+The CI run of record gave 0.297 LSB at ff_hot with the bias before the resize. At tt the whole difference comes from two marginal trials of the start-up, which the resize flipped (design failures). The 40 uA range was not run.
 
 Unit spread testbench, schematic bias before the resize, one mismatch draw per cell:
 
