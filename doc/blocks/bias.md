@@ -256,4 +256,4 @@ The whole circuit keeps its full scale within -3.7 % and +4.0 % of its nominal v
 | ff_hot | +4.0 % | -1.3 % |
 | ff_wcs (fast MOS, wcs passives, 1.32 V, 85 C) | +3.1 % | -3.7 % |
 
-The highest is at ff_hot and the 10 uA range, where VG is only 0.16 V and the reference stack's cascode runs in triode, and the lowest at ff_wcs and 40 uA, where the leakage drop is largest. A shorter filter resistor would lower the second and raise the first.
+The highest is at ff_hot and the 10 uA range, where VG is only 0.16 V and the reference stack's cascode runs in triode, and the lowest at ff_wcs and 40 uA, where the leakage drop is largest. A shorter filter resistor would shrink the error at ff_wcs and raise it at ff_hot, 10 uA.
