@@ -1,0 +1,389 @@
+# Calibration path layout
+
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build/layout"
+
+ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+LABEL = 25
+
+# drawing grid in nm
+WIRE = 290
+VIA = 190
+TRACK = 520
+SPACE = 250
+PAD_DROP = 650
+GATE_BAR = (100, 400)
+GATE_PAD_TOP = 600
+LEG = 400
+RES_PITCH = 680
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+# Schematic devices
+# The drawing takes every size from the schematic, so a change of w, l or ng in
+# cells/*.spice needs no change here; only a new or removed device does.
+@dataclass
+class Device:
+    name: str
+    model: str
+    nodes: list
+    params: dict
+
+    def size(self, key):
+        return float(self.params[key].rstrip("u"))
+
+
+def read_schematic(cell):
+    devices, ports = {}, []
+    for line in (ROOT / f"cells/{cell}.spice").read_text().splitlines():
+        line = line.split(";")[0].strip()
+        words = line.split()
+        if line.lower().startswith(".subckt"):
+            ports = words[2:]
+        if not line.startswith("X"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        params = dict(word.split("=") for word in words if "=" in word)
+        devices[words[0]] = Device(words[0], nodes[-1], nodes[:-1], params)
+    return ports, devices
+
+
+class Drawing:
+    def __init__(self, name):
+        self.name = name
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.cache = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layout.layer(*layer)).insert(pya.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(layer[0], LABEL)).insert(pya.Text(text, x, y))
+
+    def pcell(self, kind, **params):
+        # Evaluate each variant of a kit PCell once and keep a static copy.
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.cache:
+            variant = self.layout.create_cell(kind, "SG13_dev", params)
+            static = self.layout.cell(self.layout.convert_cell_to_static(variant.cell_index()))
+            static.name = f"{kind}_{len(self.cache)}"
+            self.cache[key] = static
+        return self.cache[key]
+
+    def shapes(self, cell, layer):
+        return [shape.bbox() for shape in cell.shapes(self.layout.layer(*layer)).each() if not shape.is_text()]
+
+    def place(self, cell, x, y, flip=False):
+        trans = pya.Trans(pya.Trans.M90, x, y) if flip else pya.Trans(x, y)
+        self.top.insert(pya.CellInstArray(cell.cell_index(), trans))
+
+    def via(self, cut, lower, upper, x, y, lower_size=(WIRE, WIRE), upper_size=(WIRE, WIRE)):
+        self.box(lower, x - lower_size[0] // 2, y - lower_size[1] // 2, x + lower_size[0] // 2, y + lower_size[1] // 2)
+        self.box(cut, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+        self.box(upper, x - upper_size[0] // 2, y - upper_size[1] // 2, x + upper_size[0] // 2, y + upper_size[1] // 2)
+
+    def write(self):
+        OUT.mkdir(parents=True, exist_ok=True)
+        path = OUT / f"{self.name}.gds"
+        self.layout.write(str(path))
+        box = self.top.dbbox()
+        print(f"wrote {path.relative_to(ROOT)}, {box.width():.2f} um x {box.height():.2f} um = {box.width() * box.height():.0f} um2")
+        return box.width() * box.height()
+
+
+# Parts of a row. Each reports its outline (left, right, bottom, top) about its origin
+# and, once drawn, the terminals that drop into the channel below the row.
+@dataclass
+class Terminal:
+    x: int
+    y: int
+    net: str
+
+
+class Mos:
+    def __init__(self, model, w, l, ng, gate, columns, flip=False):
+        self.model, self.w, self.l, self.ng = model, w, l, ng
+        self.gate, self.columns, self.flip = gate, columns, flip
+        assert len(columns) == ng + 1
+
+    def build(self, drawing):
+        kind = "pmos" if "pmos" in self.model else "nmos"
+        self.cell = drawing.pcell(kind, w=f"{self.w:g}u", l=f"{self.l:g}u", ng=self.ng)
+        boxes = drawing.shapes(self.cell, ACTIV)
+        self.width = max(box.right for box in boxes)
+        self.height = max(box.top for box in boxes)
+        stripes = drawing.shapes(self.cell, METAL1)
+        self.centres = sorted({box.center().x for box in stripes})
+        self.stripe_bottom = min(box.bottom for box in stripes)
+        self.fingers = sorted({(box.left, box.right) for box in drawing.shapes(self.cell, POLY)})
+        assert len(self.centres) == len(self.columns), (self.model, self.w, self.l, self.ng)
+        self.pmos = kind == "pmos"
+        if self.flip:
+            self.left, self.right = -LEG - 150, self.width - 5
+        else:
+            self.left, self.right = 5, self.width + LEG + 150
+        self.bottom, self.top = -PAD_DROP, self.height + GATE_PAD_TOP
+
+    def draw(self, drawing, x, y):
+        drawing.place(self.cell, x + self.width if self.flip else x, y, self.flip)
+
+        def local(value):
+            return x + (self.width - value if self.flip else value)
+
+        terminals = []
+        for centre, net in zip(self.centres, self.columns):
+            cx = local(centre)
+            drawing.box(METAL1, cx - WIRE // 2, y - PAD_DROP, cx + WIRE // 2, y + self.stripe_bottom + 20)
+            drawing.via(VIA1, METAL1, METAL2, cx, y - PAD_DROP + 250, (WIRE, 500), (WIRE, 500))
+            terminals.append(Terminal(cx, y - PAD_DROP, net))
+
+        # gate bar over the fingers, contact and via at the leg
+        leg = local(self.width + LEG)
+        ends = [local(edge) for finger in self.fingers for edge in finger] + [leg - 150, leg + 150]
+        drawing.box(POLY, min(ends), y + self.height + GATE_BAR[0], max(ends), y + self.height + GATE_BAR[1])
+        contact_y = y + self.height + (GATE_BAR[0] + GATE_BAR[1]) // 2
+        drawing.box(CONT, leg - 80, contact_y - 80, leg + 80, contact_y + 80)
+        drawing.box(METAL1, leg - WIRE // 2, y + self.height + GATE_BAR[0], leg + WIRE // 2, y + self.height + GATE_PAD_TOP)
+        drawing.via(VIA1, METAL1, METAL2, leg, y + self.height + 400, (WIRE, 400), (WIRE, 400))
+        terminals.append(Terminal(leg, y + self.height + GATE_PAD_TOP, self.gate))
+        return terminals
+
+
+class Tap:
+    def __init__(self, net, well=False):
+        self.net, self.well = net, well
+
+    def build(self, drawing):
+        if self.well:
+            self.cell = drawing.pcell("ntap1", w="1u", l="1u")
+            self.size = 1000
+            self.left, self.right = -400, 1400
+        else:
+            self.cell = drawing.pcell("ptap1", w="0.5u", l="1u")
+            self.size = 500
+            self.left, self.right = -200, 700
+        self.bottom, self.top = 0, 1000
+        self.pmos = self.well
+
+    def draw(self, drawing, x, y):
+        drawing.place(self.cell, x, y)
+        cx = x + self.size // 2
+        drawing.via(VIA1, METAL1, METAL2, cx, y + 500, (WIRE, 500), (WIRE, 500))
+        return [Terminal(cx, y + 750, self.net)]
+
+
+class Space:
+    def __init__(self, width):
+        self.width = width
+
+    def build(self, drawing):
+        self.left, self.right, self.bottom, self.top, self.pmos = 0, self.width, 0, 0, None
+
+    def draw(self, drawing, x, y):
+        return []
+
+
+class Resistors:
+    """Poly stripes of equal length; each chain runs through its stripes in order and has
+    an even number of them, so both of its ends lie at the bottom. Neighbouring stripes of
+    a chain are joined on Metal1, others on Metal2 over the stripes between them."""
+
+    def __init__(self, length, stripes, chains):
+        self.length, self.stripes, self.chains = round(length, 2), stripes, chains
+
+    def build(self, drawing):
+        self.cell = drawing.pcell("rppd", w="0.5u", l=f"{self.length:g}u", b=0, ps="0.18u")
+        self.span = nm(self.length)
+        self.left, self.right = -200, (len(self.stripes) - 1) * RES_PITCH + 700
+        self.bottom, self.top = -430, self.span + 430
+        self.pmos = None
+
+    def draw(self, drawing, x, y):
+        terminals = []
+        for index in range(len(self.stripes)):
+            drawing.place(self.cell, x + index * RES_PITCH, y)
+        for key, (start, end) in self.chains.items():
+            places = [index for index, name in enumerate(self.stripes) if name == key]
+            assert len(places) % 2 == 0, key
+            for order, (a, b) in enumerate(zip(places, places[1:])):
+                level = y + (self.span + 280 if order % 2 == 0 else -280)
+                xa, xb = x + a * RES_PITCH + 250, x + b * RES_PITCH + 250
+                if b == a + 1:
+                    drawing.box(METAL1, xa - 230, level - 150, xb + 230, level + 150)
+                else:
+                    for cx in (xa, xb):
+                        drawing.box(VIA1, cx - VIA // 2, level - VIA // 2, cx + VIA // 2, level + VIA // 2)
+                    drawing.box(METAL2, xa - WIRE // 2, level - 150, xb + WIRE // 2, level + 150)
+            for index, net in ((places[0], start), (places[-1], end)):
+                cx = x + index * RES_PITCH + 250
+                drawing.box(VIA1, cx - VIA // 2, y - 375, cx + VIA // 2, y - 185)
+                drawing.box(METAL2, cx - WIRE // 2, y - 430, cx + WIRE // 2, y - 130)
+                terminals.append(Terminal(cx, y - 430, net))
+        return terminals
+
+
+# Rows and channels
+@dataclass
+class Row:
+    parts: list
+    centre: tuple = None
+    x: list = field(default_factory=list)
+
+
+def arrange(drawing, rows, ports, spines=None, min_tracks=0):
+    """Place the rows from the top down, each above its own channel, and route every
+    net on one Metal3 track a channel, with Metal4 spines between channels."""
+    spines = dict(spines or {})
+    for row in rows:
+        for part in row.parts:
+            part.build(drawing)
+        x, row.x = 0, []
+        for index, part in enumerate(row.parts):
+            if index:
+                previous = row.parts[index - 1]
+                x = row.x[-1] + previous.right + SPACE - part.left
+                if previous.pmos is not None and part.pmos is not None and previous.pmos != part.pmos:
+                    x += 1000
+            row.x.append(x)
+        first, last = row.centre or (0, len(row.parts) - 1)
+        middle = (row.x[first] + row.parts[first].left + row.x[last] + row.parts[last].right) // 2
+        row.x = [(value - middle) // 10 * 10 for value in row.x]
+
+    # vertical placement and terminals
+    channels, y = [], 0
+    for row in rows:
+        top = max(part.top for part in row.parts)
+        base = y - top
+        terminals = []
+        for part, x in zip(row.parts, row.x):
+            terminals += part.draw(drawing, x, base)
+        wells = [(x + part.left, x + part.right, part.top) for part, x in zip(row.parts, row.x) if part.pmos]
+        if wells:
+            drawing.box(NWELL, min(w[0] for w in wells) - 200, base - 310, max(w[1] for w in wells) + 200, base + max(w[2] for w in wells) - GATE_PAD_TOP + 310)
+        bottom = base + min(part.bottom for part in row.parts)
+        channels.append((bottom - 300 - WIRE // 2, terminals))
+        nets = {t.net for t in terminals}
+        y = bottom - 300 - max(len(nets), min_tracks) * TRACK - 300
+
+    # spines for nets in more than one channel
+    presence = {}
+    for index, (_, terminals) in enumerate(channels):
+        for terminal in terminals:
+            presence.setdefault(terminal.net, set()).add(index)
+    taken = [x for x, _ in spines.values()]
+    for net, where in sorted(presence.items()):
+        if len(where) > 1 and net not in spines:
+            xs = sorted(t.x for _, terminals in channels for t in terminals if t.net == net)
+            spot = xs[len(xs) // 2]
+            step = 0
+            while any(abs(spot + step - other) < TRACK for other in taken):
+                step = -step if step > 0 else -step + TRACK // 2
+            spines[net] = (spot + step, None)
+            taken.append(spot + step)
+
+    # tracks, by the left-edge rule
+    track_y = {}
+    for index, (first_y, terminals) in enumerate(channels):
+        spans = {}
+        for terminal in terminals:
+            spans.setdefault(terminal.net, []).append(terminal.x)
+        for net in spans:
+            if net in spines:
+                spans[net].append(spines[net][0])
+        ends = []
+        for net, xs in sorted(spans.items(), key=lambda item: min(item[1])):
+            lo, hi = min(xs), max(xs)
+            if hi - lo < TRACK:
+                lo, hi = (lo + hi) // 2 // 10 * 10 - TRACK // 2, (lo + hi) // 2 // 10 * 10 + TRACK // 2
+            slot = next((k for k, end in enumerate(ends) if end + WIRE + 210 <= lo), None)
+            if slot is None:
+                slot = len(ends)
+                ends.append(0)
+            ends[slot] = hi
+            ty = first_y - slot * TRACK
+            track_y[index, net] = ty
+            drawing.box(METAL3, lo - WIRE // 2, ty - WIRE // 2, hi + WIRE // 2, ty + WIRE // 2)
+        for terminal in terminals:
+            ty = track_y[index, terminal.net]
+            drawing.box(METAL2, terminal.x - WIRE // 2, ty - WIRE // 2, terminal.x + WIRE // 2, terminal.y)
+            drawing.box(VIA2, terminal.x - VIA // 2, ty - VIA // 2, terminal.x + VIA // 2, ty + VIA // 2)
+
+    for net, (sx, reach) in spines.items():
+        levels = [track_y[index, net] for index in range(len(channels)) if (index, net) in track_y]
+        if reach is not None:
+            levels.append(reach)
+        drawing.box(METAL4, sx - WIRE // 2, min(levels) - WIRE // 2, sx + WIRE // 2, max(levels) + WIRE // 2)
+        for level in levels[: len(levels) - (reach is not None)]:
+            drawing.box(VIA3, sx - VIA // 2, level - VIA // 2, sx + VIA // 2, level + VIA // 2)
+
+    for port in ports:
+        index = min(index for index in range(len(channels)) if (index, port) in track_y)
+        xs = [t.x for t in channels[index][1] if t.net == port]
+        drawing.label(METAL3, port, (min(xs) + max(xs)) // 2, track_y[index, port])
+    return track_y, spines
+
+
+def mos(device, fingers=None, width=None, flip=False, swap=False):
+    drain, gate, source, _ = device.nodes
+    ng = fingers or int(device.params.get("ng", 1))
+    ends = (drain, source) if swap else (source, drain)
+    columns = [ends[i % 2] for i in range(ng + 1)]
+    return Mos(device.model, width or device.size("w"), device.size("l"), ng, gate, columns, flip)
+
+
+def dummy(device, net, width=None, length=None, flip=False):
+    return Mos(device.model, width or device.size("w"), length or device.size("l"), 1, net, [net, net], flip)
+
+
+# Preamplifier
+def draw_preamp():
+    ports, dev = read_schematic("preamp")
+    drawing = Drawing("preamp")
+    half1, half2 = dev["XM1"].size("w") / 2, dev["XM3"].size("w") / 2
+
+    # input pairs split in halves, ABBA between dummies, the right half mirrored
+    pair1 = [Tap("VSS"), dummy(dev["XM1"], "VSS", half1, 1),
+             mos(dev["XM1"], 1, half1), mos(dev["XM2"], 1, half1),
+             mos(dev["XM2"], 1, half1, flip=True), mos(dev["XM1"], 1, half1, flip=True),
+             dummy(dev["XM1"], "VSS", half1, 1, flip=True), Tap("VSS")]
+    pair2 = [Tap("VSS"), dummy(dev["XM3"], "VSS", half2, 1),
+             mos(dev["XM4"], 1, half2), mos(dev["XM3"], 1, half2),
+             mos(dev["XM3"], 1, half2, flip=True), mos(dev["XM4"], 1, half2, flip=True),
+             dummy(dev["XM3"], "VSS", half2, 1, flip=True), Tap("VSS")]
+    tails = [Tap("VSS"), mos(dev["XE1"]), mos(dev["XT1"]), mos(dev["XT2"], flip=True), mos(dev["XE2"], flip=True), Tap("VSS")]
+
+    # loads: each stage's pair interdigitated, split into stripes of about equal length
+    first, second = dev["XR1"].size("l"), dev["XR3"].size("l")
+    pieces1 = 14
+    pieces2 = 2 * round(second / first * pieces1 / 2)
+    pattern1 = "ABBA" * (pieces1 // 2)
+    pattern2 = "CDDC" * (pieces2 // 2)
+    loads1 = Resistors(first / pieces1, pattern1, {"A": ("VDD", dev["XR1"].nodes[1]), "B": ("VDD", dev["XR2"].nodes[1])})
+    loads2 = Resistors(second / pieces2, pattern2, {"C": ("VDD", dev["XR3"].nodes[1]), "D": ("VDD", dev["XR4"].nodes[1])})
+
+    rows = [Row(pair1), Row(pair2 + [Space(500)] + tails), Row([Tap("VSS"), loads1, loads2, Tap("VSS")])]
+    arrange(drawing, rows, ports)
+    return drawing.write()
+
+
+if __name__ == "__main__":
+    areas = {"preamp": draw_preamp()}
+    print(f"total {sum(areas.values()):.0f} um2")
