@@ -248,7 +248,14 @@ class Row:
     x: list = field(default_factory=list)
 
 
-def arrange(drawing, rows, ports, spines=None, min_tracks=0):
+class Sketch:
+    """Stands in for a drawing while the terminals are collected."""
+
+    def __getattr__(self, name):
+        return lambda *args, **kwargs: None
+
+
+def arrange(drawing, rows, ports, spines=None):
     """Place the rows from the top down, each above its own channel, and route every
     net on one Metal3 track a channel, with Metal4 spines between channels."""
     spines = dict(spines or {})
@@ -266,78 +273,74 @@ def arrange(drawing, rows, ports, spines=None, min_tracks=0):
         first, last = row.centre or (0, len(row.parts) - 1)
         middle = (row.x[first] + row.parts[first].left + row.x[last] + row.parts[last].right) // 2
         row.x = [(value - middle) // 10 * 10 for value in row.x]
-
-    # vertical placement and terminals
-    channels, y = [], 0
-    for row in rows:
-        top = max(part.top for part in row.parts)
-        base = y - top
-        terminals = []
-        for part, x in zip(row.parts, row.x):
-            terminals += part.draw(drawing, x, base)
-        wells = [(x + part.left, x + part.right, part.top) for part, x in zip(row.parts, row.x) if part.pmos]
-        if wells:
-            drawing.box(NWELL, min(w[0] for w in wells) - 200, base - 310, max(w[1] for w in wells) + 200, base + max(w[2] for w in wells) - GATE_PAD_TOP + 310)
-        bottom = base + min(part.bottom for part in row.parts)
-        channels.append((bottom - 300 - WIRE // 2, terminals))
-        nets = {t.net for t in terminals}
-        y = bottom - 300 - max(len(nets), min_tracks) * TRACK - 300
+        row.terminals = [t for part, x in zip(row.parts, row.x) for t in part.draw(Sketch(), x, 0)]
 
     # spines for nets in more than one channel
     presence = {}
-    for index, (_, terminals) in enumerate(channels):
-        for terminal in terminals:
+    for index, row in enumerate(rows):
+        for terminal in row.terminals:
             presence.setdefault(terminal.net, set()).add(index)
     taken = [x for x, _ in spines.values()]
     for net, where in sorted(presence.items()):
         if len(where) > 1 and net not in spines:
-            xs = sorted(t.x for _, terminals in channels for t in terminals if t.net == net)
-            spot = xs[len(xs) // 2]
-            step = 0
+            xs = sorted(t.x for row in rows for t in row.terminals if t.net == net)
+            spot, step = xs[len(xs) // 2], 0
             while any(abs(spot + step - other) < TRACK for other in taken):
                 step = -step if step > 0 else -step + TRACK // 2
             spines[net] = (spot + step, None)
             taken.append(spot + step)
 
-    # tracks, by the left-edge rule
-    track_y = {}
-    for index, (first_y, terminals) in enumerate(channels):
+    # tracks of each channel by the left-edge rule
+    for row in rows:
         spans = {}
-        for terminal in terminals:
+        for terminal in row.terminals:
             spans.setdefault(terminal.net, []).append(terminal.x)
         for net in spans:
             if net in spines:
                 spans[net].append(spines[net][0])
-        ends = []
+        ends, row.tracks = [], {}
         for net, xs in sorted(spans.items(), key=lambda item: min(item[1])):
             lo, hi = min(xs), max(xs)
             if hi - lo < TRACK:
-                lo, hi = (lo + hi) // 2 // 10 * 10 - TRACK // 2, (lo + hi) // 2 // 10 * 10 + TRACK // 2
+                centre = (lo + hi) // 20 * 10
+                lo, hi = centre - TRACK // 2, centre + TRACK // 2
             slot = next((k for k, end in enumerate(ends) if end + WIRE + 210 <= lo), None)
             if slot is None:
                 slot = len(ends)
                 ends.append(0)
             ends[slot] = hi
-            ty = first_y - slot * TRACK
-            track_y[index, net] = ty
-            drawing.box(METAL3, lo - WIRE // 2, ty - WIRE // 2, hi + WIRE // 2, ty + WIRE // 2)
+            row.tracks[net] = (slot, lo, hi)
+        row.slots = len(ends)
+
+    # rows, channels and their wires, top down
+    track_y, y = {}, 0
+    for index, row in enumerate(rows):
+        base = y - max(part.top for part in row.parts)
+        terminals = [t for part, x in zip(row.parts, row.x) for t in part.draw(drawing, x, base)]
+        wells = [(x + part.left, x + part.right, part.top) for part, x in zip(row.parts, row.x) if part.pmos]
+        if wells:
+            top = base + max(w[2] for w in wells) - GATE_PAD_TOP + 310
+            drawing.box(NWELL, min(w[0] for w in wells) - 200, base - 310, max(w[1] for w in wells) + 200, top)
+        first = base + min(part.bottom for part in row.parts) - 300 - WIRE // 2
+        for net, (slot, lo, hi) in row.tracks.items():
+            track_y[index, net] = first - slot * TRACK
+            drawing.box(METAL3, lo - WIRE // 2, track_y[index, net] - WIRE // 2, hi + WIRE // 2, track_y[index, net] + WIRE // 2)
         for terminal in terminals:
             ty = track_y[index, terminal.net]
             drawing.box(METAL2, terminal.x - WIRE // 2, ty - WIRE // 2, terminal.x + WIRE // 2, terminal.y)
             drawing.box(VIA2, terminal.x - VIA // 2, ty - VIA // 2, terminal.x + VIA // 2, ty + VIA // 2)
+        y = first - (row.slots - 1) * TRACK - WIRE // 2 - 300
 
-    for net, (sx, reach) in spines.items():
-        levels = [track_y[index, net] for index in range(len(channels)) if (index, net) in track_y]
-        if reach is not None:
-            levels.append(reach)
-        drawing.box(METAL4, sx - WIRE // 2, min(levels) - WIRE // 2, sx + WIRE // 2, max(levels) + WIRE // 2)
-        for level in levels[: len(levels) - (reach is not None)]:
+    for net, (sx, _) in spines.items():
+        levels = [track_y[index, net] for index in range(len(rows)) if (index, net) in track_y]
+        drawing.box(METAL4, sx - WIRE // 2, min(levels) - 250, sx + WIRE // 2, max(levels) + 250)
+        for level in levels:
             drawing.box(VIA3, sx - VIA // 2, level - VIA // 2, sx + VIA // 2, level + VIA // 2)
 
     for port in ports:
-        index = min(index for index in range(len(channels)) if (index, port) in track_y)
-        xs = [t.x for t in channels[index][1] if t.net == port]
-        drawing.label(METAL3, port, (min(xs) + max(xs)) // 2, track_y[index, port])
+        index = min(index for index in range(len(rows)) if (index, port) in track_y)
+        _, lo, hi = rows[index].tracks[port]
+        drawing.label(METAL3, port, (lo + hi) // 20 * 10, track_y[index, port])
     return track_y, spines
 
 
@@ -379,11 +382,124 @@ def draw_preamp():
     loads1 = Resistors(first / pieces1, pattern1, {"A": ("VDD", dev["XR1"].nodes[1]), "B": ("VDD", dev["XR2"].nodes[1])})
     loads2 = Resistors(second / pieces2, pattern2, {"C": ("VDD", dev["XR3"].nodes[1]), "D": ("VDD", dev["XR4"].nodes[1])})
 
-    rows = [Row(pair1), Row(pair2 + [Space(500)] + tails), Row([Tap("VSS"), loads1, loads2, Tap("VSS")])]
+    rows = [Row(pair1), Row(pair2 + [Space(500)] + tails), Row([Tap("VSS"), loads1, Space(400), loads2, Tap("VSS")])]
     arrange(drawing, rows, ports)
     return drawing.write()
 
 
+# Latch
+def draw_latch():
+    ports, dev = read_schematic("latch")
+    drawing = Drawing("latch")
+
+    def pair(left, right, fingers=None):
+        return [mos(dev[left], fingers)], [mos(dev[right], fingers, flip=True)]
+
+    # mirror-symmetric core between the clock logic on the left and the output latch on the right
+    p_left, p_right = zip(*(pair(a, b) for a, b in (("XP7", "XP8"), ("XP5", "XP6"), ("XP3", "XP4"), ("XPA", "XPB"))))
+    n_left, n_right = zip(*(pair(a, b, f) for a, b, f in (("XN3", "XN4", 1), ("XNA", "XNB", None))))
+    core_p = [Tap("VDD", True)] + [p[0] for p in p_left] + [p[0] for p in p_right][::-1] + [Tap("VDD", True)]
+    core_n = [Tap("VSS")] + [n[0] for n in n_left] + [n[0] for n in n_right][::-1] + [Tap("VSS")]
+    clock_p = [mos(dev[name]) for name in ("XPE", "XPK1", "XPK2", "XPD1", "XPD2")]
+    clock_n = [mos(dev[name]) for name in ("XNE", "XNK1", "XNK2", "XND1", "XND2")]
+    output_p = [mos(dev[name]) for name in ("XPS1", "XPS2", "XPR1", "XPR2", "XPR3")]
+    output_n = [mos(dev[name]) for name in ("XNS1", "XNS2", "XNR1", "XNR2", "XNR3")]
+    inputs = [Tap("VSS"), mos(dev["XN1"], 4), mos(dev["XN0"]), mos(dev["XN2"], 4, flip=True), Tap("VSS")]
+
+    def core_row(left, core, right):
+        return Row(left + core + right, (len(left), len(left) + len(core) - 1))
+
+    rows = [core_row(clock_p, core_p, output_p), core_row(clock_n, core_n, output_n), Row(inputs)]
+    arrange(drawing, rows, ports)
+    return drawing.write()
+
+
+# Calibration load
+MIM_ENCLOSURE = 600
+MIM_GAP = 1720
+TAB_GAP = 3500
+ISLAND = 620
+TAB = 1750
+
+
+def draw_cal_load():
+    ports, dev = read_schematic("cal_load")
+    drawing = Drawing("cal_load")
+
+    # switches mirrored about the logic, OP side on the left
+    switches_p = [mos(dev[name], swap=True) for name in ("XCPS", "XSP1", "XSP2", "XSP3", "XSP4")]
+    switches_n = [mos(dev[name], swap=True, flip=True) for name in ("XSN4", "XSN3", "XSN2", "XSN1", "XCNS")]
+    logic_p = [mos(dev[name]) for name in ("XPC", "XPR1", "XPR2")]
+    top = [Tap("VDD", True)] + switches_p + logic_p + switches_n + [Tap("VDD", True)]
+
+    # OP and ON segments interdigitated, four stripes each in ABBA order
+    length = dev["XRP1"].size("l")
+    stripes, chains = [], {}
+    for index in range(1, 5):
+        p, n = f"XRP{index}", f"XRN{index}"
+        stripes += [p, n, n, p, p, n, n, p]
+        chains[p] = tuple(dev[p].nodes[:2])
+        chains[n] = tuple(dev[n].nodes[:2])
+    segments = Resistors(length / 4, stripes, chains)
+    bottom = [Tap("VSS"), mos(dev["XKP"]), mos(dev["XNC"]), mos(dev["XNR1"]), Space(300), segments,
+              Space(300), mos(dev["XNR2"]), mos(dev["XKN"], flip=True), Tap("VSS")]
+
+    # MIM columns: node P, range P, range N, node N; tops reach their vias in the tab gaps
+    caps = [dev[name] for name in ("XCOP", "XCP", "XCN", "XCON")]
+    widths = [nm(cap.size("w")) for cap in caps]
+    height = max(nm(cap.size("l")) for cap in caps)
+    gaps = [TAB_GAP, MIM_GAP, TAB_GAP]
+    span = sum(widths) + sum(gaps)
+    lefts, x = [], -span // 2 // 10 * 10
+    for width, gap in zip(widths, gaps + [0]):
+        lefts.append(x)
+        x += width + gap
+    # vias of the tops: node caps at the top end, range caps at the bottom end
+    islands = {}
+    for index, cap in enumerate(caps):
+        node = cap.nodes[0]
+        outward = 1 if index in (0, 2) else -1
+        edge = lefts[index] + (widths[index] if outward > 0 else 0)
+        ix = edge + outward * (MIM_ENCLOSURE + 210 + ISLAND // 2)
+        islands[node] = (ix, index, outward, edge)
+
+    spines = {node: (ix, None) for node, (ix, *_) in islands.items()}
+    spines["VSS"] = (0, None)
+    track_y, spines = arrange(drawing, [Row(top), Row(bottom)], ports, spines)
+
+    # place the block over the circuit, centred on it
+    box = drawing.top.bbox()
+    base = (box.top + box.bottom) // 2 // 10 * 10 - height // 2
+    plate = pya.Region(pya.Box(lefts[0] - MIM_ENCLOSURE, base - MIM_ENCLOSURE, lefts[-1] + widths[-1] + MIM_ENCLOSURE, base + height + MIM_ENCLOSURE))
+    plates = {}
+    for index, cap in enumerate(caps):
+        cell = drawing.pcell("cmim", w=f"{cap.size('w'):g}u", l=f"{cap.size('l'):g}u")
+        drawing.place(cell, lefts[index], base)
+        plates[index] = drawing.shapes(cell, TOPMETAL1)[0].moved(pya.Vector(lefts[index], base))
+    for node, (ix, index, outward, edge) in islands.items():
+        plate_top = plates[index]
+        inner = plate_top.right if outward > 0 else plate_top.left
+        if index in (1, 2):
+            y1, y2 = plate_top.top - 1640, plate_top.top
+        else:
+            y1, y2 = plate_top.bottom, plate_top.bottom + 1640
+        iy = (y1 + y2) // 2
+        drawing.box(TOPMETAL1, inner - outward * 1000, y1, edge + outward * TAB, y2)
+        drawing.box(TOPVIA1, ix - 210, iy - 210, ix + 210, iy + 210)
+        drawing.box(METAL5, ix - ISLAND // 2, iy - ISLAND // 2, ix + ISLAND // 2, iy + ISLAND // 2)
+        drawing.box(VIA4, ix - VIA // 2, iy - VIA // 2, ix + VIA // 2, iy + VIA // 2)
+        plate -= pya.Region(pya.Box(ix - ISLAND // 2 - 210, iy - ISLAND // 2 - 210, ix + ISLAND // 2 + 210, iy + ISLAND // 2 + 210))
+        levels = [y for (row, net), y in track_y.items() if net == node]
+        drawing.box(METAL4, ix - WIRE // 2, min(levels + [iy]) - WIRE // 2, ix + WIRE // 2, max(levels + [iy]) + WIRE // 2)
+    drawing.top.shapes(drawing.layout.layer(*METAL5)).insert(plate)
+
+    # bottom plates down to the VSS spine
+    vss_x, _ = spines["VSS"]
+    vss_y = track_y[1, "VSS"]
+    drawing.box(VIA4, vss_x - VIA // 2, vss_y - VIA // 2, vss_x + VIA // 2, vss_y + VIA // 2)
+    return drawing.write()
+
+
 if __name__ == "__main__":
-    areas = {"preamp": draw_preamp()}
+    areas = {"preamp": draw_preamp(), "latch": draw_latch(), "cal_load": draw_cal_load()}
     print(f"total {sum(areas.values()):.0f} um2")
