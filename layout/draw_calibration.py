@@ -22,12 +22,12 @@ LABEL = 25
 # drawing grid in nm
 WIRE = 290
 VIA = 190
-TRACK = 520
-SPACE = 250
-PAD_DROP = 650
+TRACK = 500
+SPACE = 220
+PAD_DROP = 500
 GATE_BAR = (100, 400)
-GATE_PAD_TOP = 600
-LEG = 400
+GATE_PAD_TOP = 500
+LEG = 360
 RES_PITCH = 680
 
 
@@ -152,7 +152,7 @@ class Mos:
         for centre, net in zip(self.centres, self.columns):
             cx = local(centre)
             drawing.box(METAL1, cx - WIRE // 2, y - PAD_DROP, cx + WIRE // 2, y + self.stripe_bottom + 20)
-            drawing.via(VIA1, METAL1, METAL2, cx, y - PAD_DROP + 250, (WIRE, 500), (WIRE, 500))
+            drawing.via(VIA1, METAL1, METAL2, cx, y - PAD_DROP + 250, (WIRE, PAD_DROP), (WIRE, PAD_DROP))
             terminals.append(Terminal(cx, y - PAD_DROP, net))
 
         # gate bar over the fingers, contact and via at the leg
@@ -162,7 +162,7 @@ class Mos:
         contact_y = y + self.height + (GATE_BAR[0] + GATE_BAR[1]) // 2
         drawing.box(CONT, leg - 80, contact_y - 80, leg + 80, contact_y + 80)
         drawing.box(METAL1, leg - WIRE // 2, y + self.height + GATE_BAR[0], leg + WIRE // 2, y + self.height + GATE_PAD_TOP)
-        drawing.via(VIA1, METAL1, METAL2, leg, y + self.height + 400, (WIRE, 400), (WIRE, 400))
+        drawing.via(VIA1, METAL1, METAL2, leg, y + self.height + 300, (WIRE, 400), (WIRE, 400))
         terminals.append(Terminal(leg, y + self.height + GATE_PAD_TOP, self.gate))
         return terminals
 
@@ -321,7 +321,7 @@ def arrange(drawing, rows, ports, spines=None):
         if wells:
             top = base + max(w[2] for w in wells) - GATE_PAD_TOP + 310
             drawing.box(NWELL, min(w[0] for w in wells) - 200, base - 310, max(w[1] for w in wells) + 200, top)
-        first = base + min(part.bottom for part in row.parts) - 300 - WIRE // 2
+        first = base + min(part.bottom for part in row.parts) - WIRE // 2
         for net, (slot, lo, hi) in row.tracks.items():
             track_y[index, net] = first - slot * TRACK
             drawing.box(METAL3, lo - WIRE // 2, track_y[index, net] - WIRE // 2, hi + WIRE // 2, track_y[index, net] + WIRE // 2)
@@ -329,7 +329,7 @@ def arrange(drawing, rows, ports, spines=None):
             ty = track_y[index, terminal.net]
             drawing.box(METAL2, terminal.x - WIRE // 2, ty - WIRE // 2, terminal.x + WIRE // 2, terminal.y)
             drawing.box(VIA2, terminal.x - VIA // 2, ty - VIA // 2, terminal.x + VIA // 2, ty + VIA // 2)
-        y = first - (row.slots - 1) * TRACK - WIRE // 2 - 300
+        y = first - (row.slots - 1) * TRACK - WIRE // 2 - 250
 
     for net, (sx, _) in spines.items():
         levels = [track_y[index, net] for index in range(len(rows)) if (index, net) in track_y]
@@ -396,15 +396,15 @@ def draw_latch():
         return [mos(dev[left], fingers)], [mos(dev[right], fingers, flip=True)]
 
     # mirror-symmetric core between the clock logic on the left and the output latch on the right
-    p_left, p_right = zip(*(pair(a, b) for a, b in (("XP7", "XP8"), ("XP5", "XP6"), ("XP3", "XP4"), ("XPA", "XPB"))))
-    n_left, n_right = zip(*(pair(a, b, f) for a, b, f in (("XN3", "XN4", 1), ("XNA", "XNB", None))))
-    core_p = [Tap("VDD", True)] + [p[0] for p in p_left] + [p[0] for p in p_right][::-1] + [Tap("VDD", True)]
-    core_n = [Tap("VSS")] + [n[0] for n in n_left] + [n[0] for n in n_right][::-1] + [Tap("VSS")]
+    p_left, p_right = zip(*(pair(*names) for names in (("XP7", "XP8"), ("XP5", "XP6"), ("XP3", "XP4", 2), ("XPA", "XPB"))))
+    n_left, n_right = zip(*(pair(a, b, f) for a, b, f in (("XN3", "XN4", 2), ("XNA", "XNB", None))))
+    core_p = [p[0] for p in p_left] + [Tap("VDD", True)] + [p[0] for p in p_right][::-1]
+    core_n = [n[0] for n in n_left] + [Tap("VSS")] + [n[0] for n in n_right][::-1]
     clock_p = [mos(dev[name]) for name in ("XPE", "XPK1", "XPK2", "XPD1", "XPD2")]
     clock_n = [mos(dev[name]) for name in ("XNE", "XNK1", "XNK2", "XND1", "XND2")]
     output_p = [mos(dev[name]) for name in ("XPS1", "XPS2", "XPR1", "XPR2", "XPR3")]
     output_n = [mos(dev[name]) for name in ("XNS1", "XNS2", "XNR1", "XNR2", "XNR3")]
-    inputs = [Tap("VSS"), mos(dev["XN1"], 4), mos(dev["XN0"]), mos(dev["XN2"], 4, flip=True), Tap("VSS")]
+    inputs = [Tap("VSS"), mos(dev["XN1"], 6), mos(dev["XN0"]), mos(dev["XN2"], 6, flip=True), Tap("VSS")]
 
     def core_row(left, core, right):
         return Row(left + core + right, (len(left), len(left) + len(core) - 1))
@@ -416,7 +416,7 @@ def draw_latch():
 
 # Calibration load
 MIM_ENCLOSURE = 600
-MIM_GAP = 1720
+MIM_GAP = 1100
 TAB_GAP = 3500
 ISLAND = 620
 TAB = 1750
