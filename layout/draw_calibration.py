@@ -29,6 +29,7 @@ GATE_BAR = (100, 400)
 GATE_PAD_TOP = 500
 LEG = 360
 RES_PITCH = 680
+PAIR_SPINE = 3000
 
 
 def nm(value):
@@ -245,6 +246,7 @@ class Resistors:
 class Row:
     parts: list
     centre: tuple = None
+    balance: tuple = ()
     x: list = field(default_factory=list)
 
 
@@ -255,10 +257,17 @@ class Sketch:
         return lambda *args, **kwargs: None
 
 
-def arrange(drawing, rows, ports, spines=None):
+def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
     """Place the rows from the top down, each above its own channel, and route every
-    net on one Metal3 track a channel, with Metal4 spines between channels."""
+    net on one Metal3 track a channel, with Metal4 spines between channels.
+
+    A row's balance lists nets, or pairs of mirror nets, that are routed first and
+    symmetrically about the row's centre: a pair whose spans overlap takes two neighbouring
+    tracks of equal span, and a single net a span symmetric about the centre. Other nets
+    keep out of the centre on those tracks and take the tracks below."""
     spines = dict(spines or {})
+    mirror = dict(mirrors)
+    mirror.update({b: a for a, b in mirrors})
     for row in rows:
         for part in row.parts:
             part.build(drawing)
@@ -273,24 +282,55 @@ def arrange(drawing, rows, ports, spines=None):
         first, last = row.centre or (0, len(row.parts) - 1)
         middle = (row.x[first] + row.parts[first].left + row.x[last] + row.parts[last].right) // 2
         row.x = [(value - middle) // 10 * 10 for value in row.x]
+        row.core = (row.x[first] + row.parts[first].left, row.x[last] + row.parts[last].right)
         row.terminals = [t for part, x in zip(row.parts, row.x) for t in part.draw(Sketch(), x, 0)]
 
-    # spines for nets in more than one channel
+    # spines for nets in more than one channel, mirror nets at mirrored places
     presence = {}
     for index, row in enumerate(rows):
         for terminal in row.terminals:
             presence.setdefault(terminal.net, set()).add(index)
     taken = [x for x, _ in spines.values()]
-    for net, where in sorted(presence.items()):
-        if len(where) > 1 and net not in spines:
-            xs = sorted(t.x for row in rows for t in row.terminals if t.net == net)
-            spot, step = xs[len(xs) // 2], 0
-            while any(abs(spot + step - other) < TRACK for other in taken):
-                step = -step if step > 0 else -step + TRACK // 2
-            spines[net] = (spot + step, None)
-            taken.append(spot + step)
 
-    # tracks of each channel by the left-edge rule
+    # Rows that hold mirror nets at mirrored places, on one track or twisted, keep every
+    # other spine out of their centre, where it would pass one net of a pair only.
+    def twist(row, pair):
+        inner = min(abs(t.x) for t in row.terminals if t.net in pair)
+        outer = (inner - 200) // 10 * 10
+        return twisting and outer - 610 >= 310 and outer + 605 <= PAIR_SPINE, outer - 610, outer
+
+    core = 0
+    for row in rows:
+        nets = {t.net for t in row.terminals}
+        for level in row.balance:
+            if len(level) == 2 and set(level) <= nets and level[0] in mirror:
+                xs = {net: [t.x for t in row.terminals if t.net == net] for net in level}
+                apart = max(xs[level[0]]) < min(xs[level[1]]) or max(xs[level[1]]) < min(xs[level[0]])
+                if (apart and twisting) or twist(row, level)[0]:
+                    core = max(core, abs(row.core[0]), abs(row.core[1]))
+
+    def free(spot):
+        return all(abs(spot - other) >= TRACK for other in taken)
+
+    for net, where in sorted(presence.items()):
+        if len(where) < 2 or net in spines:
+            continue
+        xs = sorted(t.x for row in rows for t in row.terminals if t.net == net)
+        spot, step = xs[len(xs) // 2], 0
+        if net in mirror:
+            while not (free(spot + step) and free(-spot - step) and abs(spot + step) >= PAIR_SPINE):
+                step = -step if step > 0 else -step + TRACK // 2
+            spines[net], spines[mirror[net]] = (spot + step, None), (-spot - step, None)
+            taken += [spot + step, -spot - step]
+            continue
+        if abs(spot) < core:
+            spot = (core + TRACK) * (1 if spot > 0 else -1) // 10 * 10
+        while not free(spot + step):
+            step = -step if step > 0 else -step + TRACK // 2
+        spines[net] = (spot + step, None)
+        taken.append(spot + step)
+
+    # tracks of each channel: the balanced nets first, then the rest by the left-edge rule
     for row in rows:
         spans = {}
         for terminal in row.terminals:
@@ -298,19 +338,67 @@ def arrange(drawing, rows, ports, spines=None):
         for net in spans:
             if net in spines:
                 spans[net].append(spines[net][0])
-        ends, row.tracks = [], {}
-        for net, xs in sorted(spans.items(), key=lambda item: min(item[1])):
-            lo, hi = min(xs), max(xs)
-            if hi - lo < TRACK:
-                centre = (lo + hi) // 20 * 10
-                lo, hi = centre - TRACK // 2, centre + TRACK // 2
-            slot = next((k for k, end in enumerate(ends) if end + WIRE + 210 <= lo), None)
-            if slot is None:
-                slot = len(ends)
-                ends.append(0)
-            ends[slot] = hi
-            row.tracks[net] = (slot, lo, hi)
-        row.slots = len(ends)
+        spans = {net: [min(xs), max(xs)] for net, xs in spans.items()}
+        for net, span in spans.items():
+            if span[1] - span[0] < TRACK:
+                centre = (span[0] + span[1]) // 20 * 10
+                spans[net] = [centre - TRACK // 2, centre + TRACK // 2]
+        slots, row.tracks, row.crossings = [], {}, []
+        sides = {}
+        for terminal in row.terminals:
+            sides.setdefault(terminal.net, []).append(terminal.x)
+
+        def take(net, slot, lo, hi):
+            while len(slots) <= slot:
+                slots.append([])
+            slots[slot].append((lo, hi))
+            row.tracks.setdefault(net, []).append((slot, lo, hi))
+
+        for level in row.balance:
+            present = [net for net in level if net in spans]
+            if not present:
+                continue
+            slot = len(slots)
+            if len(present) == 1:
+                # symmetric within the centre, as drawn outside it
+                lo, hi = spans[present[0]]
+                inside = [abs(x) for x in sides[present[0]] if row.core[0] <= x <= row.core[1]] or [0]
+                take(present[0], slot, min(lo, -max(inside)), max(hi, max(inside)))
+                continue
+            (alo, ahi), (blo, bhi) = spans[present[0]], spans[present[1]]
+            if ahi + WIRE + 210 <= blo or bhi + WIRE + 210 <= alo:
+                take(present[0], slot, alo, ahi)
+                take(present[1], slot, blo, bhi)
+                continue
+            # Twist an overlapping pair at the centre, so that each net runs on the upper
+            # track on its own side and on the lower one on the other: both then see the
+            # same neighbours. The left net crosses on Metal4, the right one on Metal5.
+            left, right = sorted(present, key=lambda net: sum(sides[net]) / len(sides[net]))
+            reach = max(abs(value) for value in (alo, ahi, blo, bhi))
+            fits, near, outer = twist(row, present)
+            if fits and present[0] in mirror:
+                take(left, slot, -reach, -near)
+                take(left, slot + 1, outer, reach)
+                take(right, slot, near, reach)
+                take(right, slot + 1, -reach, -outer)
+                row.crossings.append((left, right, slot, near, outer))
+            else:
+                take(present[0], slot, -reach, reach)
+                take(present[1], slot + 1, -reach, reach)
+        balanced = len(slots)
+        centre = (row.core[0] - TRACK, row.core[1] + TRACK)
+        for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
+            if net in row.tracks:
+                continue
+            for slot in range(len(slots) + 1):
+                used = slots[slot] if slot < len(slots) else []
+                clear = all(hi + WIRE + 210 <= a or b + WIRE + 210 <= lo for a, b in used)
+                if slot < balanced and not (hi < centre[0] or lo > centre[1]):
+                    clear = False
+                if clear:
+                    take(net, slot, lo, hi)
+                    break
+        row.slots = len(slots)
 
     # rows, channels and their wires, top down
     track_y, y = {}, 0
@@ -322,26 +410,49 @@ def arrange(drawing, rows, ports, spines=None):
             top = base + max(w[2] for w in wells) - GATE_PAD_TOP + 310
             drawing.box(NWELL, min(w[0] for w in wells) - 200, base - 310, max(w[1] for w in wells) + 200, top)
         first = base + min(part.bottom for part in row.parts) - WIRE // 2
-        for net, (slot, lo, hi) in row.tracks.items():
-            track_y[index, net] = first - slot * TRACK
-            drawing.box(METAL3, lo - WIRE // 2, track_y[index, net] - WIRE // 2, hi + WIRE // 2, track_y[index, net] + WIRE // 2)
+        for net, pieces in row.tracks.items():
+            track_y[index, net] = [(first - slot * TRACK, lo, hi) for slot, lo, hi in pieces]
+            for ty, lo, hi in track_y[index, net]:
+                drawing.box(METAL3, lo - WIRE // 2, ty - WIRE // 2, hi + WIRE // 2, ty + WIRE // 2)
         for terminal in terminals:
-            ty = track_y[index, terminal.net]
+            ty = piece(track_y[index, terminal.net], terminal.x)
             drawing.box(METAL2, terminal.x - WIRE // 2, ty - WIRE // 2, terminal.x + WIRE // 2, terminal.y)
             drawing.box(VIA2, terminal.x - VIA // 2, ty - VIA // 2, terminal.x + VIA // 2, ty + VIA // 2)
+        for left, right, slot, near, outer in row.crossings:
+            upper, lower = first - slot * TRACK, first - (slot + 1) * TRACK
+            drawing.box(VIA3, -near - VIA // 2, upper - VIA // 2, -near + VIA // 2, upper + VIA // 2)
+            drawing.box(METAL4, -near - WIRE // 2, lower - WIRE // 2, -near + WIRE // 2, upper + WIRE // 2)
+            drawing.box(METAL4, -near - WIRE // 2, lower - WIRE // 2, outer + WIRE // 2, lower + WIRE // 2)
+            drawing.box(VIA3, outer - VIA // 2, lower - VIA // 2, outer + VIA // 2, lower + VIA // 2)
+            for x, level in ((near, upper), (-outer, lower)):
+                drawing.box(VIA3, x - VIA // 2, level - VIA // 2, x + VIA // 2, level + VIA // 2)
+                drawing.box(METAL4, x - 250, level - WIRE // 2, x + 250, level + WIRE // 2)
+                drawing.box(VIA4, x - VIA // 2, level - VIA // 2, x + VIA // 2, level + VIA // 2)
+            drawing.box(METAL5, near - WIRE // 2, lower - WIRE // 2, near + WIRE // 2, upper + WIRE // 2)
+            drawing.box(METAL5, -outer - WIRE // 2, lower - WIRE // 2, near + WIRE // 2, lower + WIRE // 2)
         y = first - (row.slots - 1) * TRACK - WIRE // 2 - 250
 
     for net, (sx, _) in spines.items():
-        levels = [track_y[index, net] for index in range(len(rows)) if (index, net) in track_y]
+        levels = [piece(track_y[index, net], sx) for index in range(len(rows)) if (index, net) in track_y]
         drawing.box(METAL4, sx - WIRE // 2, min(levels) - 250, sx + WIRE // 2, max(levels) + 250)
         for level in levels:
             drawing.box(VIA3, sx - VIA // 2, level - VIA // 2, sx + VIA // 2, level + VIA // 2)
 
-    for port in ports:
-        index = min(index for index in range(len(rows)) if (index, port) in track_y)
-        _, lo, hi = rows[index].tracks[port]
-        drawing.label(METAL3, port, (lo + hi) // 20 * 10, track_y[index, port])
+    # every net is named on its first track, the ports as the schematic has them
+    named = {net for (_, net) in track_y}
+    for net in sorted(named):
+        index = min(index for index in range(len(rows)) if (index, net) in track_y)
+        ty, lo, hi = track_y[index, net][0]
+        drawing.label(METAL3, net, (lo + hi) // 20 * 10, ty)
     return track_y, spines
+
+
+def piece(pieces, x):
+    """The track under x, of a net's pieces in one channel."""
+    for ty, lo, hi in pieces:
+        if lo <= x <= hi:
+            return ty
+    raise ValueError(f"no track piece under x = {x}")
 
 
 def mos(device, fingers=None, width=None, flip=False, swap=False):
@@ -371,7 +482,8 @@ def draw_preamp():
              mos(dev["XM4"], 1, half2), mos(dev["XM3"], 1, half2),
              mos(dev["XM3"], 1, half2, flip=True), mos(dev["XM4"], 1, half2, flip=True),
              dummy(dev["XM3"], "VSS", half2, 1, flip=True), Tap("VSS")]
-    tails = [Tap("VSS"), mos(dev["XE1"]), mos(dev["XT1"]), mos(dev["XT2"], flip=True), mos(dev["XE2"], flip=True), Tap("VSS")]
+    tails1 = [Tap("VSS"), mos(dev["XE1"]), mos(dev["XT1"])]
+    tails2 = [mos(dev["XT2"], flip=True), mos(dev["XE2"], flip=True), Tap("VSS")]
 
     # loads: each stage's pair interdigitated, split into stripes of about equal length
     first, second = dev["XR1"].size("l"), dev["XR3"].size("l")
@@ -382,8 +494,10 @@ def draw_preamp():
     loads1 = Resistors(first / pieces1, pattern1, {"A": ("VDD", dev["XR1"].nodes[1]), "B": ("VDD", dev["XR2"].nodes[1])})
     loads2 = Resistors(second / pieces2, pattern2, {"C": ("VDD", dev["XR3"].nodes[1]), "D": ("VDD", dev["XR4"].nodes[1])})
 
-    rows = [Row(pair1), Row(pair2 + [Space(500)] + tails), Row([Tap("VSS"), loads1, Space(400), loads2, Tap("VSS")])]
-    arrange(drawing, rows, ports)
+    rows = [Row(pair1, balance=[("t1",), ("o1n", "o1p"), ("INP", "INN"), ("VSS",)]),
+            Row(tails1 + pair2 + tails2, (len(tails1), len(tails1) + len(pair2) - 1), [("t2",), ("OUTP", "OUTN"), ("VSS",), ("o1n", "o1p")]),
+            Row([Tap("VSS"), loads1, Space(400), loads2, Tap("VSS")], balance=[("VDD",), ("OUTP", "OUTN"), ("VSS",), ("o1n", "o1p")])]
+    arrange(drawing, rows, ports, mirrors=[("o1n", "o1p"), ("OUTP", "OUTN")], twisting=False)
     return drawing.write()
 
 
@@ -398,8 +512,8 @@ def draw_latch():
     # mirror-symmetric core between the clock logic on the left and the output latch on the right
     p_left, p_right = zip(*(pair(*names) for names in (("XP7", "XP8"), ("XP5", "XP6"), ("XP3", "XP4", 2), ("XPA", "XPB"))))
     n_left, n_right = zip(*(pair(a, b, f) for a, b, f in (("XN3", "XN4", 2), ("XNA", "XNB", None))))
-    core_p = [p[0] for p in p_left] + [Tap("VDD", True)] + [p[0] for p in p_right][::-1]
-    core_n = [n[0] for n in n_left] + [Tap("VSS")] + [n[0] for n in n_right][::-1]
+    core_p = [p[0] for p in p_left] + [Space(200), Tap("VDD", True), Space(200)] + [p[0] for p in p_right][::-1]
+    core_n = [n[0] for n in n_left] + [Space(300), Tap("VSS"), Space(300)] + [n[0] for n in n_right][::-1]
     clock_p = [mos(dev[name]) for name in ("XPE", "XPK1", "XPK2", "XPD1", "XPD2")]
     clock_n = [mos(dev[name]) for name in ("XNE", "XNK1", "XNK2", "XND1", "XND2")]
     output_p = [mos(dev[name]) for name in ("XPS1", "XPS2", "XPR1", "XPR2", "XPR3")]
@@ -410,7 +524,10 @@ def draw_latch():
         return Row(left + core + right, (len(left), len(left) + len(core) - 1))
 
     rows = [core_row(clock_p, core_p, output_p), core_row(clock_n, core_n, output_n), Row(inputs)]
-    arrange(drawing, rows, ports)
+    rows[0].balance = [("x1", "x2"), ("clki",), ("outa", "outb"), ("VDD",)]
+    rows[1].balance = [("x1", "x2"), ("outa", "outb"), ("VSS",)]
+    rows[2].balance = [("x1", "x2"), ("tail",), ("INP", "INN"), ("clkt",), ("VSS",)]
+    arrange(drawing, rows, ports, mirrors=[("x1", "x2"), ("outa", "outb")])
     return drawing.write()
 
 
@@ -489,13 +606,13 @@ def draw_cal_load():
         drawing.box(METAL5, ix - ISLAND // 2, iy - ISLAND // 2, ix + ISLAND // 2, iy + ISLAND // 2)
         drawing.box(VIA4, ix - VIA // 2, iy - VIA // 2, ix + VIA // 2, iy + VIA // 2)
         plate -= pya.Region(pya.Box(ix - ISLAND // 2 - 210, iy - ISLAND // 2 - 210, ix + ISLAND // 2 + 210, iy + ISLAND // 2 + 210))
-        levels = [y for (row, net), y in track_y.items() if net == node]
+        levels = [piece(pieces, ix) for (row, net), pieces in track_y.items() if net == node]
         drawing.box(METAL4, ix - WIRE // 2, min(levels + [iy]) - WIRE // 2, ix + WIRE // 2, max(levels + [iy]) + WIRE // 2)
     drawing.top.shapes(drawing.layout.layer(*METAL5)).insert(plate)
 
     # bottom plates down to the VSS spine
     vss_x, _ = spines["VSS"]
-    vss_y = track_y[1, "VSS"]
+    vss_y = piece(track_y[1, "VSS"], vss_x)
     drawing.box(VIA4, vss_x - VIA // 2, vss_y - VIA // 2, vss_x + VIA // 2, vss_y + VIA // 2)
     return drawing.write()
 
