@@ -21,8 +21,9 @@ LABEL = 25
 
 # drawing grid in nm
 WIRE = 290
+LINE = 200
 VIA = 190
-TRACK = 500
+TRACK = 420
 SPACE = 220
 PAD_DROP = 500
 GATE_BAR = (100, 400)
@@ -214,7 +215,7 @@ class Resistors:
         self.cell = drawing.pcell("rppd", w="0.5u", l=f"{self.length:g}u", b=0, ps="0.18u")
         self.span = nm(self.length)
         self.left, self.right = -200, (len(self.stripes) - 1) * RES_PITCH + 700
-        self.bottom, self.top = -430, self.span + 430
+        self.bottom, self.top = -630, self.span + 430
         self.pmos = None
 
     def draw(self, drawing, x, y):
@@ -236,8 +237,8 @@ class Resistors:
             for index, net in ((places[0], start), (places[-1], end)):
                 cx = x + index * RES_PITCH + 250
                 drawing.box(VIA1, cx - VIA // 2, y - 375, cx + VIA // 2, y - 185)
-                drawing.box(METAL2, cx - WIRE // 2, y - 430, cx + WIRE // 2, y - 130)
-                terminals.append(Terminal(cx, y - 430, net))
+                drawing.box(METAL2, cx - WIRE // 2, y - 630, cx + WIRE // 2, y - 130)
+                terminals.append(Terminal(cx, y - 630, net))
         return terminals
 
 
@@ -292,22 +293,29 @@ def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
             presence.setdefault(terminal.net, set()).add(index)
     taken = [x for x, _ in spines.values()]
 
-    # Rows that hold mirror nets at mirrored places, on one track or twisted, keep every
-    # other spine out of their centre, where it would pass one net of a pair only.
     def twist(row, pair):
         inner = min(abs(t.x) for t in row.terminals if t.net in pair)
-        outer = (inner - 200) // 10 * 10
-        return twisting and outer - 610 >= 310 and outer + 605 <= PAIR_SPINE, outer - 610, outer
+        outer = min(inner - 410, PAIR_SPINE - 410) // 10 * 10
+        return twisting and outer >= 600, 400, outer
 
-    core = 0
-    for row in rows:
-        nets = {t.net for t in row.terminals}
-        for level in row.balance:
-            if len(level) == 2 and set(level) <= nets and level[0] in mirror:
-                xs = {net: [t.x for t in row.terminals if t.net == net] for net in level}
-                apart = max(xs[level[0]]) < min(xs[level[1]]) or max(xs[level[1]]) < min(xs[level[0]])
-                if (apart and twisting) or twist(row, level)[0]:
-                    core = max(core, abs(row.core[0]), abs(row.core[1]))
+    # A spine of any other net must pass both nets of each mirror pair or neither, and
+    # keep clear of the twists.
+    def safe(spot, where):
+        for index in range(min(where), max(where) + 1):
+            row = rows[index]
+            if any(t.net in mirror and abs(t.x - spot) < 700 for t in row.terminals):
+                return False
+            for level in row.balance:
+                xs = {net: [t.x for t in row.terminals if t.net == net] for net in level if net in mirror}
+                if len(xs) != 2 or not all(xs.values()):
+                    continue
+                (alo, ahi), (blo, bhi) = ((min(v), max(v)) for v in xs.values())
+                if ahi + 500 <= blo or bhi + 500 <= alo:
+                    if (alo - 460 <= spot <= ahi + 460) != (blo - 460 <= spot <= bhi + 460):
+                        return False
+                elif twist(row, level)[0] and abs(spot) <= twist(row, level)[2] + 460:
+                    return False
+        return True
 
     def free(spot):
         return all(abs(spot - other) >= TRACK for other in taken)
@@ -323,9 +331,7 @@ def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
             spines[net], spines[mirror[net]] = (spot + step, None), (-spot - step, None)
             taken += [spot + step, -spot - step]
             continue
-        if abs(spot) < core:
-            spot = (core + TRACK) * (1 if spot > 0 else -1) // 10 * 10
-        while not free(spot + step):
+        while not (free(spot + step) and safe(spot + step, where)):
             step = -step if step > 0 else -step + TRACK // 2
         spines[net] = (spot + step, None)
         taken.append(spot + step)
@@ -340,9 +346,9 @@ def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
                 spans[net].append(spines[net][0])
         spans = {net: [min(xs), max(xs)] for net, xs in spans.items()}
         for net, span in spans.items():
-            if span[1] - span[0] < TRACK:
+            if span[1] - span[0] < 560:
                 centre = (span[0] + span[1]) // 20 * 10
-                spans[net] = [centre - TRACK // 2, centre + TRACK // 2]
+                spans[net] = [centre - 280, centre + 280]
         slots, row.tracks, row.crossings = [], {}, []
         sides = {}
         for terminal in row.terminals:
@@ -366,13 +372,13 @@ def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
                 take(present[0], slot, min(lo, -max(inside)), max(hi, max(inside)))
                 continue
             (alo, ahi), (blo, bhi) = spans[present[0]], spans[present[1]]
-            if ahi + WIRE + 210 <= blo or bhi + WIRE + 210 <= alo:
+            if ahi + 500 <= blo or bhi + 500 <= alo:
                 take(present[0], slot, alo, ahi)
                 take(present[1], slot, blo, bhi)
                 continue
             # Twist an overlapping pair at the centre, so that each net runs on the upper
             # track on its own side and on the lower one on the other: both then see the
-            # same neighbours. The left net crosses on Metal4, the right one on Metal5.
+            # same neighbours. The left net crosses on Metal4, the right one on Metal2.
             left, right = sorted(present, key=lambda net: sum(sides[net]) / len(sides[net]))
             reach = max(abs(value) for value in (alo, ahi, blo, bhi))
             fits, near, outer = twist(row, present)
@@ -392,7 +398,7 @@ def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
                 continue
             for slot in range(len(slots) + 1):
                 used = slots[slot] if slot < len(slots) else []
-                clear = all(hi + WIRE + 210 <= a or b + WIRE + 210 <= lo for a, b in used)
+                clear = all(hi + 500 <= a or b + 500 <= lo for a, b in used)
                 if slot < balanced and not (hi < centre[0] or lo > centre[1]):
                     clear = False
                 if clear:
@@ -409,32 +415,27 @@ def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
         if wells:
             top = base + max(w[2] for w in wells) - GATE_PAD_TOP + 310
             drawing.box(NWELL, min(w[0] for w in wells) - 200, base - 310, max(w[1] for w in wells) + 200, top)
-        first = base + min(part.bottom for part in row.parts) - WIRE // 2
+        first = base + min(part.bottom for part in row.parts) - LINE // 2
         for net, pieces in row.tracks.items():
             track_y[index, net] = [(first - slot * TRACK, lo, hi) for slot, lo, hi in pieces]
             for ty, lo, hi in track_y[index, net]:
-                drawing.box(METAL3, lo - WIRE // 2, ty - WIRE // 2, hi + WIRE // 2, ty + WIRE // 2)
+                drawing.box(METAL3, lo - 145, ty - LINE // 2, hi + 145, ty + LINE // 2)
         for terminal in terminals:
             ty = piece(track_y[index, terminal.net], terminal.x)
-            drawing.box(METAL2, terminal.x - WIRE // 2, ty - WIRE // 2, terminal.x + WIRE // 2, terminal.y)
+            drawing.box(METAL2, terminal.x - LINE // 2, ty - 145, terminal.x + LINE // 2, terminal.y)
             drawing.box(VIA2, terminal.x - VIA // 2, ty - VIA // 2, terminal.x + VIA // 2, ty + VIA // 2)
         for left, right, slot, near, outer in row.crossings:
             upper, lower = first - slot * TRACK, first - (slot + 1) * TRACK
-            drawing.box(VIA3, -near - VIA // 2, upper - VIA // 2, -near + VIA // 2, upper + VIA // 2)
-            drawing.box(METAL4, -near - WIRE // 2, lower - WIRE // 2, -near + WIRE // 2, upper + WIRE // 2)
-            drawing.box(METAL4, -near - WIRE // 2, lower - WIRE // 2, outer + WIRE // 2, lower + WIRE // 2)
-            drawing.box(VIA3, outer - VIA // 2, lower - VIA // 2, outer + VIA // 2, lower + VIA // 2)
-            for x, level in ((near, upper), (-outer, lower)):
-                drawing.box(VIA3, x - VIA // 2, level - VIA // 2, x + VIA // 2, level + VIA // 2)
-                drawing.box(METAL4, x - 250, level - WIRE // 2, x + 250, level + WIRE // 2)
-                drawing.box(VIA4, x - VIA // 2, level - VIA // 2, x + VIA // 2, level + VIA // 2)
-            drawing.box(METAL5, near - WIRE // 2, lower - WIRE // 2, near + WIRE // 2, upper + WIRE // 2)
-            drawing.box(METAL5, -outer - WIRE // 2, lower - WIRE // 2, near + WIRE // 2, lower + WIRE // 2)
-        y = first - (row.slots - 1) * TRACK - WIRE // 2 - 250
+            for cut, metal, sign, end in ((VIA3, METAL4, -1, outer), (VIA2, METAL2, 1, -outer)):
+                drawing.box(cut, sign * near - VIA // 2, upper - VIA // 2, sign * near + VIA // 2, upper + VIA // 2)
+                drawing.box(metal, sign * near - LINE // 2, lower - 145, sign * near + LINE // 2, upper + 145)
+                drawing.box(metal, min(sign * near, end) - 145, lower - LINE // 2, max(sign * near, end) + 145, lower + LINE // 2)
+                drawing.box(cut, end - VIA // 2, lower - VIA // 2, end + VIA // 2, lower + VIA // 2)
+        y = first - (row.slots - 1) * TRACK - LINE // 2 - 300
 
     for net, (sx, _) in spines.items():
         levels = [piece(track_y[index, net], sx) for index in range(len(rows)) if (index, net) in track_y]
-        drawing.box(METAL4, sx - WIRE // 2, min(levels) - 250, sx + WIRE // 2, max(levels) + 250)
+        drawing.box(METAL4, sx - LINE // 2, min(levels) - 360, sx + LINE // 2, max(levels) + 360)
         for level in levels:
             drawing.box(VIA3, sx - VIA // 2, level - VIA // 2, sx + VIA // 2, level + VIA // 2)
 
@@ -512,8 +513,8 @@ def draw_latch():
     # mirror-symmetric core between the clock logic on the left and the output latch on the right
     p_left, p_right = zip(*(pair(*names) for names in (("XP7", "XP8"), ("XP5", "XP6"), ("XP3", "XP4", 2), ("XPA", "XPB"))))
     n_left, n_right = zip(*(pair(a, b, f) for a, b, f in (("XN3", "XN4", 2), ("XNA", "XNB", None))))
-    core_p = [p[0] for p in p_left] + [Space(200), Tap("VDD", True), Space(200)] + [p[0] for p in p_right][::-1]
-    core_n = [n[0] for n in n_left] + [Space(300), Tap("VSS"), Space(300)] + [n[0] for n in n_right][::-1]
+    core_p = [p[0] for p in p_left] + [Tap("VDD", True)] + [p[0] for p in p_right][::-1]
+    core_n = [n[0] for n in n_left] + [Space(200), Tap("VSS"), Space(200)] + [n[0] for n in n_right][::-1]
     clock_p = [mos(dev[name]) for name in ("XPE", "XPK1", "XPK2", "XPD1", "XPD2")]
     clock_n = [mos(dev[name]) for name in ("XNE", "XNK1", "XNK2", "XND1", "XND2")]
     output_p = [mos(dev[name]) for name in ("XPS1", "XPS2", "XPR1", "XPR2", "XPR3")]
@@ -524,8 +525,8 @@ def draw_latch():
         return Row(left + core + right, (len(left), len(left) + len(core) - 1))
 
     rows = [core_row(clock_p, core_p, output_p), core_row(clock_n, core_n, output_n), Row(inputs)]
-    rows[0].balance = [("x1", "x2"), ("clki",), ("outa", "outb"), ("VDD",)]
-    rows[1].balance = [("x1", "x2"), ("outa", "outb"), ("VSS",)]
+    rows[0].balance = [("x1", "x2"), ("VDD",), ("outa", "outb"), ("clki",)]
+    rows[1].balance = [("x1", "x2"), ("VSS",), ("outa", "outb")]
     rows[2].balance = [("x1", "x2"), ("tail",), ("INP", "INN"), ("clkt",), ("VSS",)]
     arrange(drawing, rows, ports, mirrors=[("x1", "x2"), ("outa", "outb")])
     return drawing.write()
