@@ -114,12 +114,14 @@ def switching_points(trials):
     it changes over the whole overlap."""
     points = {}
     for search, (end, side) in SEARCHES.items():
-        pre = [value for label, value, _, is_pre in trials if label == search and is_pre]
+        pre = [(value, high) for label, value, high, is_pre in trials if label == search and is_pre]
         own = [(value, high) for label, value, high, is_pre in trials if label == search and not is_pre]
         if not pre or not own:
             raise ValueError(f"search {search} ({end} end, {side}) has no trials")
-        if any((value > 0) != (side == "down") for value in pre):
+        if any((value > 0) != (side == "down") for value, _ in pre):
             raise ValueError(f"search {search}: a pre-trial lies on the wrong side")
+        if any(high != (value > 0) for value, high in pre):
+            raise ValueError(f"search {search}: a pre-trial was judged on the wrong side")
         low = [value for value, high in own if not high]
         high = [value for value, high in own if high]
         if not low or not high:

@@ -320,18 +320,24 @@ def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
     def free(spot):
         return all(abs(spot - other) >= TRACK for other in taken)
 
-    for net, where in sorted(presence.items()):
+    pair_spines = []
+    for net, where in sorted(presence.items(), key=lambda item: (item[0] not in mirror, item[0])):
         if len(where) < 2 or net in spines:
             continue
         xs = sorted(t.x for row in rows for t in row.terminals if t.net == net)
         spot, step = xs[len(xs) // 2], 0
         if net in mirror:
-            while not (free(spot + step) and free(-spot - step) and abs(spot + step) >= PAIR_SPINE):
+            # inside the centre of every row that it passes, so that no other net crosses its tracks
+            reach = min(min(-rows[i].core[0], rows[i].core[1]) for i in range(min(where), max(where) + 1)) - 600
+            spot = max(min(abs(spot), reach), PAIR_SPINE) * (1 if spot > 0 else -1)
+            while not (free(spot + step) and free(-spot - step) and PAIR_SPINE <= abs(spot + step) <= max(reach, PAIR_SPINE)):
                 step = -step if step > 0 else -step + TRACK // 2
             spines[net], spines[mirror[net]] = (spot + step, None), (-spot - step, None)
             taken += [spot + step, -spot - step]
+            pair_spines += [spot + step, -spot - step]
             continue
-        while not (free(spot + step) and safe(spot + step, where)):
+        while not (free(spot + step) and safe(spot + step, where) and
+                   all(abs(spot + step - other) >= 1500 for other in pair_spines)):
             step = -step if step > 0 else -step + TRACK // 2
         spines[net] = (spot + step, None)
         taken.append(spot + step)
@@ -368,7 +374,8 @@ def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
             if len(present) == 1:
                 # symmetric within the centre, as drawn outside it
                 lo, hi = spans[present[0]]
-                inside = [abs(x) for x in sides[present[0]] if row.core[0] <= x <= row.core[1]] or [0]
+                ends = sides[present[0]] + ([spines[present[0]][0]] if present[0] in spines else [])
+                inside = [abs(x) for x in ends if row.core[0] <= x <= row.core[1]] or [0]
                 take(present[0], slot, min(lo, -max(inside)), max(hi, max(inside)))
                 continue
             (alo, ahi), (blo, bhi) = spans[present[0]], spans[present[1]]
@@ -519,7 +526,8 @@ def draw_latch():
     clock_n = [mos(dev[name]) for name in ("XNE", "XNK1", "XNK2", "XND1", "XND2")]
     output_p = [mos(dev[name]) for name in ("XPS1", "XPS2", "XPR1", "XPR2", "XPR3")]
     output_n = [mos(dev[name]) for name in ("XNS1", "XNS2", "XNR1", "XNR2", "XNR3")]
-    inputs = [Tap("VSS"), mos(dev["XN1"], 6), mos(dev["XN0"]), mos(dev["XN2"], 6, flip=True), Tap("VSS")]
+    # input gates at the outer ends, away from the tail clock's gate at the centre
+    inputs = [Tap("VSS"), mos(dev["XN1"], 6, flip=True), mos(dev["XN0"]), mos(dev["XN2"], 6), Tap("VSS")]
 
     def core_row(left, core, right):
         return Row(left + core + right, (len(left), len(left) + len(core) - 1))
