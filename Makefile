@@ -43,6 +43,7 @@ pending:
 
 signoff: rtl layout
 	$(SIGNOFF) run signoff/array.toml
+	$(SIGNOFF) run signoff/calibration.toml
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest pending signoff

@@ -137,9 +137,10 @@ The linearity bench compares model and transistors on one seed. It takes the sou
 | Configuration | Kind | What it judges |
 |---|---|---|
 | `signoff/array.toml` | analog | the drawn array: DRC, LVS, extraction, `array_compliance` (locked in `signoff/array.limits.toml`), the layout budgets of the COM line and the buses, the area goal and the planted layout fault |
+| `signoff/calibration.toml` | analog | the drawn calibration path (`cal_load`, `preamp`, `latch`) and the drawn array: DRC, LVS, extraction, `calibration_threshold` (locked in `signoff/calibration.limits.toml`) and the area goal of the three blocks |
 | `signoff/dabim.toml` | models | every row of the specification (locked in `signoff/dabim.limits.toml`), the project's own rows `full_scale` and `compliance_high_supply`, and the planted circuit and logic faults |
 
-`signoff/dabim.toml` gives the array its layout, so every whole-circuit bench simulates the array as extracted from `build/layout/array.gds` (capacitance only), with the other blocks as schematics. The sign-off's tables still label those rows "on the schematic", because the configuration is of kind models and the other blocks are schematics. Each run's `cells.spice` holds the extracted array.
+`signoff/dabim.toml` gives the array and the calibration path their layouts, so every whole-circuit bench simulates them as extracted from `build/layout/` (capacitance only), with the other blocks as schematics. The sign-off's tables still label those rows "on the schematic", because the configuration is of kind models and the other blocks are schematics. Each run's `cells.spice` holds the extracted array.
 
 Run one bench at one corner while you work, for example:
 
@@ -159,6 +160,7 @@ signoff sim signoff/dabim.toml compliance --corner ss_cold --at full_scale_ua=40
 | `model` | command, `benches/model.py` | block runs at the run's corner and seed through `benches/model_blocks.py` (200 unit cells and 24 stacks of each height as separate instances under the bias block, the extracted array's output conductance, the calibration load and node with source 12 on, and 30 whole comparators for offset, gain and .noise at both ends of the input range), then 1000 instances of `model/dac.py` with a fixed seed, for the first measured source at 3 to 7 and for the same cells as a plain binary array |
 | `nominal` | command, `benches/linearity.py --nominal` | every code as an operating point with the nominal weights and no self-measurement, for the datasheet; run with `make nominal`, no row reads it |
 | `array_compliance`, `array_loads` | deck, `signoff/array.toml` | the extracted array under the bias block's schematic with its outputs at 0.6 V and 0.8 V, and the loads of its COM line of source 12 and its buses |
+| `calibration_threshold` | command, `benches/calibration_threshold.py`, `signoff/calibration.toml` | searches of the extracted calibration path's switching point at both ends of its input range, approached from both sides (`doc/blocks/comparator.md`) |
 
 Benches load each output with a TIA input model (0.7 V behind 1 kOhm, with 5 pF), feed IREF from a 5 uA source with 10 MOhm and 1 pF, and drive CLK and the pins with 1 ns edges through 1 kOhm. ngspice has no periodic noise analysis, so the output noise is the .noise figure of the circuit held at the all-OP word.
 
@@ -177,6 +179,7 @@ Runs of the crossed corners (slow or fast devices at the other end of the supply
 | `supply` in the CI run of record | 8.2 min wall |
 | `flow` in the CI run of record, 4 threads | 5.4 min wall, 14.6 CPU minutes |
 | `signoff run signoff/array.toml` | 20 s wall |
+| `calibration_threshold`, one corner and range | 83 s to 95 s CPU |
 | whole CI run of record | 49.2 min wall on 8 cores, 302 CPU minutes: 37.4 min for the rows and 11.4 min for the planted faults |
 
 The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. The operating points take about a minute a run, and what is left is the start-up transient, about 6 CPU minutes alone, nearly all of it in the transistor models at the clock edges. The design failures give the attempts. The sign-off runs the 24 linearity runs, the supply bench and the 12 model runs first, and the flow and the planted faults after them, among them the 12 model runs again under the faulted unit cell. The CPU time is inflated by eight runs sharing the machine (one linearity run alone takes about 7.2 CPU minutes against 8 to 9 in CI), so the same work on a machine with 2 cores comes to about 250 CPU minutes and about 125 minutes of wall time, above CI's 120-minute limit. That estimate was not run.
@@ -190,7 +193,7 @@ ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), Yosys with `read_slang`
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `array.spice` is written by `model/write_array.py` |
-| `layout/` | the array's drawing script and the script of its picture |
+| `layout/` | the drawing scripts of the array and the calibration path, and the script of the array's picture |
 | `rtl/` | controller and its co-simulation wrapper |
 | `flow/` | the controller's configuration and constraints for the stock flow, and the flow bench |
 | `benches/` | testbenches and their measurement code |

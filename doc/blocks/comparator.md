@@ -20,7 +20,7 @@ The resistance was set by the drop rather than by the LSB voltage. A current of 
 
 The segment switches are long and narrow because their leakage, once they are open, flows into OP and ON in operation and adds to the output current of every code. At W/L of 2 each leaks about 0.3 nA at ff_hot and makes about 7 kOhm of its segment at ss_cold, and the resistor is shortened to keep the segment at 59.4 kOhm.
 
-Each side carries a MIM capacitor of 0.52 pF (w=l=18.5u), which brings the node in calibration to about 1.05 pF together with the array, the isolation switch and the preamplifier (see Node time constant). In the 40 uA range a second MIM capacitor of 3.2 pF (w=l=46u), three times the node, is switched onto each side by a PMOS (w=12u l=0.3u, 1.7 kOhm at ss_cold), so that both ranges share one time constant. A thin-oxide MOS capacitor of that size would leak about 0.7 uA through its gate at ff_hot, so it is not used.
+Each side carries a MIM capacitor of 0.52 pF (w=7.44u l=46u, as tall as the range capacitor so that the four plates stand in one row), which brings the node in calibration to about 1.05 pF together with the array, the isolation switch and the preamplifier (see Node time constant). In the 40 uA range a second MIM capacitor of 3.2 pF (w=l=46u), three times the node, is switched onto each side by a PMOS (w=12u l=0.3u, 1.7 kOhm at ss_cold), so that both ranges share one time constant. A thin-oxide MOS capacitor of that size would leak about 0.7 uA through its gate at ff_hot, so it is not used.
 
 While the 3.2 pF capacitor is not in use, a small NMOS holds its plate at VSS. A floating plate stalled the operating point at ss_cold and would drift on silicon. With the plate at VSS, the capacitor switch has its gate at least 0.5 V above its source in operation and leaks nothing into the output.
 
@@ -53,10 +53,12 @@ The inputs sit anywhere from VDD - 0.4 V to VDD - 5 mV. One stage with resistor 
 
 | Stage | Pair | Loads | Tail |
 |---|---|---|---|
-| 1 | w=16u l=8u | rppd w=0.5u l=190u, about 100 kOhm | 2u/1u copy of VBN, about 2 uA |
-| 2 | w=16u l=4u | rppd w=0.5u l=250u, about 130 kOhm | 2u/1u copy of VBN, about 2 uA |
+| 1 | w=16u l=8u | rppd w=0.5u l=95u, about 50 kOhm | 4u/1u, twice the VBN diode, about 4 uA |
+| 2 | w=16u l=4u | rppd w=0.5u l=125u, about 65 kOhm | 4u/1u, twice the VBN diode, about 4 uA |
 
 The first pair is sized for offset (128 um2 per device). It also adds about 0.3 pF to OP and ON, which counts against the total node capacitance. Each tail has an NMOS switch (w=2u l=0.13u) in its source, so with EN low no tail current flows. The loads are rppd because rhigh changes by about 13 % between 25 C and 85 C and would move the operating point at ff_hot.
+
+The first drawing, with 2 uA tails and loads of 190 um and 250 um, came to 2,013 um2 for the preamplifier alone and put the calibration path over its area budget. The tails were doubled and the loads halved. The pairs work near weak inversion, where gm rises with the current, so the gain and the output levels stay as they were, the input-referred noise of the loads falls, and the latch's kickback meets half the impedance. The cost is 4 uA more supply current while EN is high, that is during the start-up only.
 
 ## Latch
 
@@ -75,6 +77,38 @@ Three details keep the latch offset at about 1 mV rms, small against the preampl
 - The tail is a weak device (w=0.5u l=8u), so the input pair (w=24u l=1.5u) works near weak inversion and integrates with high gain before the cross-coupled pair takes over. With a strong tail the cross-coupled NMOS offset reached the input doubled.
 - The tail clock is delayed by two inverters, so the reset devices are off before the pair draws current. The reset devices are w=1u l=0.5u, because their release still races the pair.
 - Both regenerative outputs drive identical inverters, and the set and reset latch is built behind them. When the latch drove the set and reset gates directly, the gate that was switching carried more Miller load, which gave a hysteresis of about 1 mV at the comparator input.
+
+## Layout
+
+`layout/draw_calibration.py` draws the three blocks from the kit's PCells, and `make layout` writes `build/layout/cal_load.gds`, `build/layout/preamp.gds` and `build/layout/latch.gds`. The script reads every w, l and ng from the schematics in `cells/`, so a new size there needs no change in the script. A new or removed device needs its place in the floorplan of its block.
+
+Each block is a stack of device rows. Every transistor brings its source and drain contacts down on Metal1 and Metal2 and its gate contact down beside it, into a channel under its row. In a channel each net has one Metal3 track (two for a twisted pair), and Metal4 spines join the tracks of a net in different channels. The nets that must match are routed first and symmetrically about the row's centre, and every other spine keeps clear of them.
+
+| Block | Size | Area | Matching |
+|---|---|---|---|
+| `cal_load` | 116.18 um x 47.20 um | 5484 um2 | OP and ON segments in one block of stripes, ABBA; the four MIM plates over the whole circuit |
+| `preamp` | 46.70 um x 35.02 um | 1635 um2 | both pairs in halves, ABBA between dummies; each stage's loads in stripes, ABBA |
+| `latch` | 35.92 um x 21.60 um | 776 um2 | mirror-symmetric core with its supply tap on the axis; cross-coupled nets twisted at the centre |
+| Total | | 7895 um2 | budget 8000 um2 (`calibration_area_um2`) |
+
+The MIM plates stand in one row, node P, range P, range N and node N, each 46 um tall, over the switches, the logic and the resistor block. Their bottom plates are one VSS plane of Metal5 that shields the circuit below. Each top plate reaches its net through a TopMetal1 tab into the 3.5 um gap between a node plate and its range plate, where TopVia1 lands on a Metal5 island cut out of the plane. The kit's PCell insets the TopMetal1 of a large plate by 0.32 um, so the tabs overlap it by 1 um.
+
+The preamplifier pairs stand in two rows of six devices: a dummy, the halves in ABBA order with the right two mirrored, and a dummy. Each load is a chain of stripes (14 stripes of 6.79 um for the first stage, 18 of 6.94 um for the second), both loads of a stage in ABBA order. Neighbouring stripes of a chain are joined on Metal1 at their ends and others on Metal2 over the stripes between them. Every contact pair between stripes adds its end resistance, so the extracted loads come out 3 % above the schematic's at tt (first-stage drop 0.142 V against 0.138 V), and the extracted calibration segments, four stripes each, 0.7 % above (59.10 kOhm against 58.67 kOhm).
+
+In the latch the core stands between the clock gating on the left and the set and reset latch on the right. x1 and x2, and INP and INN, share one track each, one net on each side of the axis. outa and outb share two tracks, each net on the upper track on its own side and on the lower one on the other, crossing at the centre on Metal4 and Metal2, so both see the same neighbours and every vertical of one crosses the other. Both input gates sit at the outer ends of their row, away from the tail clock's gate at the centre.
+
+The extraction (Magic, capacitance only) gives these totals on the matched nets:
+
+| Nets | Capacitance |
+|---|---|
+| outa, outb | 18.45 fF, 18.58 fF |
+| x1, x2 | 8.69 fF, 8.81 fF |
+| latch INP, INN | 7.90 fF, 7.93 fF |
+| OUTP, OUTN | 29.9 fF, 29.5 fF |
+| o1n, o1p | 35.8 fF, 32.6 fF |
+| OP, ON, wiring in `cal_load` | 45.3 fF, 35.8 fF |
+
+o1n and o1p settle long before the latch decides, and OP and ON differ by 1 % of the node, which changes the settling of a trial by about 0.006 LSB, so neither was balanced further.
 
 ## Testbench
 
@@ -115,6 +149,36 @@ signoff sim signoff/dabim.toml comparator --corner ff_hot --samples 10
 ```
 
 A run takes 70 s to 100 s of CPU time on one thread, depending on the load of the machine.
+
+## Threshold testbench
+
+The row `calibration_threshold` of `signoff/calibration.toml` holds the drawn path to a quarter of the spare redundancy of source 5 (at most 0.25 LSB, every corner, both ranges, no mismatch). Its bench, `benches/calibration_threshold.py`, runs the deck `benches/calibration_threshold.sp` on the extracted `cal_load`, `preamp` and `latch`, with the isolation switches (schematic) and the TIA input models on OP and ON as in the comparator testbench. CLK, EN, CALEN and RANGE come through 1 kOhm with 1 ns edges, VBN from 2 uA into a 2u/1u diode. The array currents are two sources with 100 MOhm in parallel, whose difference changes 5 ns after each rising clock edge with 2 ns edges, as the switch words do.
+
+The bench cuts the extracted array down to the part that loads OP and ON: the 26 switches on the buses and every capacitor to either bus, with the nets behind the switches held at VSS. In calibration those nets carry only static bias, and the whole array, 651 transistors with its dummies, took 80 % of the simulation time.
+
+The deck first measures the load resistance and sets the common-mode current so that OP and ON sit 5 mV below VDD, and 0.4 V below VDD after 34 cycles. At each end it runs two searches of the switching point, one approaching from below and one from above. Trials alternate with pre-trials of -2 LSB or +2 LSB, which drive the path firmly to one side before every trial, so a memory of the previous input or decision in the preamplifier or the latch moves the switching point that the search finds. After each trial the next pre-trial moves the trial value by 1/2^m LSB towards the switching point, m counting the trials of the search, and 8 trials make a search, 69 cycles in all.
+
+The measurement reads the input 5 ns before each falling clock edge and CMP 400 ns after it. It fails the run if a pre-trial was judged on the wrong side, if a search never changed its decision, or if CMP lies between logic levels. For each search the switching point lies between the highest trial judged low and the lowest judged high, and the figure is its largest possible magnitude over the four searches.
+
+| Figure | Meaning |
+|---|---|
+| switch_high_up_lsb, switch_high_down_lsb | switching point at VDD - 5 mV, approached from below and from above, LSB |
+| switch_low_up_lsb, switch_low_down_lsb | the same at VDD - 0.4 V |
+| resolution_lsb | half the interval in which a switching point is known |
+| threshold_lsb | largest magnitude at which the decision may change, over the four searches |
+
+Without mismatch, from the extracted path (`signoff sim signoff/calibration.toml calibration_threshold`):
+
+| Corner | Range | switch_high_up | switch_high_down | switch_low_up | switch_low_down | threshold_lsb |
+|---|---|---|---|---|---|---|
+| tt | 10 uA | -0.074 | 0.004 | -0.051 | -0.019 | 0.078 |
+| tt | 40 uA | -0.043 | -0.020 | -0.066 | -0.012 | 0.070 |
+| ss_cold | 10 uA | -0.035 | 0.004 | -0.035 | 0.012 | 0.039 |
+| ss_cold | 40 uA | -0.035 | 0.020 | -0.043 | 0.012 | 0.047 |
+| ff_hot | 10 uA | -0.066 | -0.074 | -0.066 | -0.059 | 0.078 |
+| ff_hot | 40 uA | -0.059 | 0.004 | -0.066 | 0.012 | 0.070 |
+
+The resolution is 0.004 LSB in every run. Approached from below, the path changes its decision up to 0.08 LSB earlier than from above, so after a low decision it leans slightly towards a high one. A run takes 83 s to 95 s of CPU time, 75 s to 87 s of it in ngspice and the rest in the extraction.
 
 ## Results
 
