@@ -112,7 +112,7 @@ o1n and o1p settle long before the latch decides, and OP and ON differ by 1 % of
 
 ## Testbench
 
-The testbench connects `cal_load`, `preamp`, `latch` and `out_switch` as in the DAC, with the outputs on the TIA input model (0.7 V behind 1 kOhm, with 5 pF). The array's side of OP and ON is the schematic estimate, 60 fF of bus wiring and the drains of the 13 switch pairs with their sources off, in the subcircuit `array_side`. Once the array is extracted, replace that subcircuit with the extracted capacitance of the OP and ON buses and run the bench again. CLK, EN, CALEN and RANGE come through 1 kOhm with 1 ns edges, VBN comes from 2 uA into a 2u/1u diode, and CMP is loaded with 5 fF. The array currents are two current sources with 100 MOhm in parallel.
+The testbench connects `cal_load`, `preamp`, `latch` and `out_switch` as in the DAC, with the outputs on the TIA input model (0.7 V behind 1 kOhm, with 5 pF). The array's side of OP and ON is the drawn array, extracted, with every source and switch off. CLK, EN, CALEN and RANGE come through 1 kOhm with 1 ns edges, VBN comes from 2 uA into a 2u/1u diode, and CMP is loaded with 5 fF. The array currents are two current sources with 100 MOhm in parallel.
 
 The testbench first measures the load resistance, then sets the common current so that OP and ON sit 0.4 V below VDD. A differential ramp of 10 mV over 100 cycles is then applied (0.1 mV a decision), the common current is moved to put the nodes 5 mV below VDD, and the ramp is repeated. The offset is the mean of V(OP) - V(ON) at the two decisions around the point where CMP changes. The testbench fails if CMP was high before a ramp, changed more than once in a ramp, or stayed high with EN low.
 
