@@ -291,7 +291,7 @@ def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
     for index, row in enumerate(rows):
         for terminal in row.terminals:
             presence.setdefault(terminal.net, set()).add(index)
-    taken = [x for x, _ in spines.values()]
+    taken = list(spines.values())
 
     def twist(row, pair):
         inner = min(abs(t.x) for t in row.terminals if t.net in pair)
@@ -332,14 +332,14 @@ def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
             spot = max(min(abs(spot), reach), PAIR_SPINE) * (1 if spot > 0 else -1)
             while not (free(spot + step) and free(-spot - step) and PAIR_SPINE <= abs(spot + step) <= max(reach, PAIR_SPINE)):
                 step = -step if step > 0 else -step + TRACK // 2
-            spines[net], spines[mirror[net]] = (spot + step, None), (-spot - step, None)
+            spines[net], spines[mirror[net]] = spot + step, -spot - step
             taken += [spot + step, -spot - step]
             pair_spines += [spot + step, -spot - step]
             continue
         while not (free(spot + step) and safe(spot + step, where) and
                    all(abs(spot + step - other) >= 1500 for other in pair_spines)):
             step = -step if step > 0 else -step + TRACK // 2
-        spines[net] = (spot + step, None)
+        spines[net] = spot + step
         taken.append(spot + step)
 
     # tracks of each channel: the balanced nets first, then the rest by the left-edge rule
@@ -349,7 +349,7 @@ def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
             spans.setdefault(terminal.net, []).append(terminal.x)
         for net in spans:
             if net in spines:
-                spans[net].append(spines[net][0])
+                spans[net].append(spines[net])
         spans = {net: [min(xs), max(xs)] for net, xs in spans.items()}
         for net, span in spans.items():
             if span[1] - span[0] < 560:
@@ -374,7 +374,7 @@ def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
             if len(present) == 1:
                 # symmetric within the centre, as drawn outside it
                 lo, hi = spans[present[0]]
-                ends = sides[present[0]] + ([spines[present[0]][0]] if present[0] in spines else [])
+                ends = sides[present[0]] + ([spines[present[0]]] if present[0] in spines else [])
                 inside = [abs(x) for x in ends if row.core[0] <= x <= row.core[1]] or [0]
                 take(present[0], slot, min(lo, -max(inside)), max(hi, max(inside)))
                 continue
@@ -440,7 +440,7 @@ def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
                 drawing.box(cut, end - VIA // 2, lower - VIA // 2, end + VIA // 2, lower + VIA // 2)
         y = first - (row.slots - 1) * TRACK - LINE // 2 - 300
 
-    for net, (sx, _) in spines.items():
+    for net, sx in spines.items():
         levels = [piece(track_y[index, net], sx) for index in range(len(rows)) if (index, net) in track_y]
         drawing.box(METAL4, sx - LINE // 2, min(levels) - 360, sx + LINE // 2, max(levels) + 360)
         for level in levels:
@@ -448,6 +448,8 @@ def arrange(drawing, rows, ports, spines=None, mirrors=(), twisting=True):
 
     # every net is named on its first track, the ports as the schematic has them
     named = {net for (_, net) in track_y}
+    if set(ports) - named:
+        raise SystemExit(f"{drawing.name}: no track for the ports {sorted(set(ports) - named)}")
     for net in sorted(named):
         index = min(index for index in range(len(rows)) if (index, net) in track_y)
         ty, lo, hi = track_y[index, net][0]
@@ -589,8 +591,8 @@ def draw_cal_load():
         ix = edge + outward * (MIM_ENCLOSURE + 210 + ISLAND // 2)
         islands[node] = (ix, index, outward, edge)
 
-    spines = {node: (ix, None) for node, (ix, *_) in islands.items()}
-    spines["VSS"] = (0, None)
+    spines = {node: ix for node, (ix, *_) in islands.items()}
+    spines["VSS"] = 0
     track_y, spines = arrange(drawing, [Row(top), Row(bottom)], ports, spines)
 
     # place the block over the circuit, centred on it
@@ -620,7 +622,7 @@ def draw_cal_load():
     drawing.top.shapes(drawing.layout.layer(*METAL5)).insert(plate)
 
     # bottom plates down to the VSS spine
-    vss_x, _ = spines["VSS"]
+    vss_x = spines["VSS"]
     vss_y = piece(track_y[1, "VSS"], vss_x)
     drawing.box(VIA4, vss_x - VIA // 2, vss_y - VIA // 2, vss_x + VIA // 2, vss_y + VIA // 2)
     return drawing.write()
