@@ -1,8 +1,9 @@
 Calibration path threshold
+* Run by benches/calibration_threshold.py, which adds the models, the extracted cells,
+* the subcircuit array_node, vdd and full_scale_ua ahead of this text.
 .param lsb = {full_scale_ua*1e-6/255}
 .param range_level = {full_scale_ua > 20 ? vdd : 0}
 .param icm_high=1u icm_low=1u
-.csparam supply = {vdd}
 
 * Search schedule in clock cycles: four searches of two cycles a trial, the first two
 * at the top of the input range, the other two 0.4 V down, with two spare cycles between
