@@ -3,6 +3,8 @@ Comparator testbench
 .param lsb = {full_scale_ua*1e-6/255}
 .param range_level = {full_scale_ua > 20 ? vdd : 0}
 .param icm_low=1u icm_high=1u id_span=0
+.param tau_only=0
+.csparam skip_ramps = {tau_only}
 .csparam supply = {vdd}
 .csparam lsb_current = {lsb}
 .csparam full_scale = {full_scale_ua*1e-6}
@@ -81,7 +83,9 @@ set ispan = "$&ispan"
 let rk = rcal/1k
 echo "load resistance $&rk kOhm"
 
-* Ramp at both ends of the input range
+* Ramp at both ends of the input range, unless only the node is asked for
+* (--at tau_only=1): the 218 cycles with the extracted path take about 35 CPU minutes.
+if skip_ramps eq 0
 alterparam icm_low = $ilow
 alterparam icm_high = $ihigh
 alterparam id_span = $ispan
@@ -161,6 +165,7 @@ end
 let supply_off = -iavg_off/1n
 echo "supply_on_ua = $&supply_on"
 echo "supply_off_na = $&supply_off"
+end
 
 * Leakage of the open load, outputs at 0.6 V and 0.8 V
 save all

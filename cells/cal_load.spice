@@ -30,8 +30,8 @@ XRN3 tn3 ON VSS rppd w=0.5u l=102u b=0 ; same as XRP1
 XRN4 tn4 ON VSS rppd w=0.5u l=102u b=0 ; same as XRP1
 
 * Node capacitance
-XCOP OP VSS cap_cmim w=7.44u l=46u ; 0.52 pF brings the node to about 1.05 pF, 62 ns with 59.5 kOhm at tt; as tall as XCP, so the four plates stand in one row
-XCON ON VSS cap_cmim w=7.44u l=46u ; same as XCOP
+XCOP OP VSS cap_cmim w=5.4u l=46u ; 0.38 pF brings the drawn node, with its wiring and the preamplifier pair at 4 uA, to about 1.03 pF, 62 ns with 59.5 kOhm at tt; as tall as XCP, so the four plates stand in one row
+XCON ON VSS cap_cmim w=5.4u l=46u ; same as XCOP
 
 * Range 1 capacitance
 XCPS OP selb cp VDD sg13_lv_pmos w=12u l=0.3u ng=2 ; 1.7 kOhm at ss_cold with the node 0.4 V down, a tenth of the capacitor's reactance at the node's corner
