@@ -179,8 +179,8 @@ Runs of the crossed corners (slow or fast devices at the other end of the supply
 | `supply` in the CI run of record | 8.2 min wall |
 | `flow` in the CI run of record, 4 threads | 5.4 min wall, 14.6 CPU minutes |
 | `signoff run signoff/array.toml` | 20 s wall |
-| `calibration_threshold`, one corner and range | 83 s to 95 s CPU |
-| `signoff run signoff/calibration.toml -j 2` | 4.3 min wall, 8.3 CPU minutes, with other runs on the machine |
+| `calibration_threshold`, one corner and range | 60 s to 95 s CPU, depending on the load of the machine |
+| `signoff run signoff/calibration.toml -j 2` | 3.2 min wall, 6.3 CPU minutes |
 | whole CI run of record | 49.2 min wall on 8 cores, 302 CPU minutes: 37.4 min for the rows and 11.4 min for the planted faults |
 
 The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. The operating points take about a minute a run, and what is left is the start-up transient, about 6 CPU minutes alone, nearly all of it in the transistor models at the clock edges. The design failures give the attempts. The sign-off runs the 24 linearity runs, the supply bench and the 12 model runs first, and the flow and the planted faults after them, among them the 12 model runs again under the faulted unit cell. The CPU time is inflated by eight runs sharing the machine (one linearity run alone takes about 7.2 CPU minutes against 8 to 9 in CI), so the same work on a machine with 2 cores comes to about 250 CPU minutes and about 125 minutes of wall time, above CI's 120-minute limit. That estimate was not run.

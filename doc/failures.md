@@ -140,13 +140,16 @@ The plan asks for CI within 30 minutes on 8 cores. Four attempts were recorded, 
 The linearity transient sets the floor. It takes about 6 CPU minutes a run alone, 57 % of it in the PSP model's evaluation, and 24 runs make up most of the rows. Every looser integration setting that shortened it moved the search decisions (see "Linearity run above 4 CPU minutes"). The 30 minutes stay missed. Every landing must stay within 80 minutes on 8 cores with no more CPU time than the run of record. On a machine with 2 cores the same work is estimated at about 125 minutes, above the 120-minute limit of CI; that was not run.
 
 ## Calibration path over its area budget
-The first drawing of the calibration path came to 8,691 um2 against the plan's 8,000 um2: 5,513 um2 for `cal_load`, 2,013 um2 for `preamp` and 1,164 um2 for `latch`. The load's MIM plates set its size, and the preamplifier's 880 um of rppd loads and the routing channels made up most of the rest. The preamplifier tails were doubled to 4 uA and the loads halved, which keeps the gain near weak inversion, and the channels were packed tighter (0.42 um tracks, no spare margins). The three blocks now take 7,895 um2 (`layout/draw_calibration.py`).
+The first drawing of the calibration path came to 8,691 um2 against the plan's 8,000 um2: 5,513 um2 for `cal_load`, 2,013 um2 for `preamp` and 1,164 um2 for `latch`. The load's MIM plates set its size, and the preamplifier's 880 um of rppd loads and the routing channels made up most of the rest. The preamplifier tails were doubled to 4 uA and the loads halved, which keeps the gain near weak inversion, and the channels were packed tighter (0.42 um tracks, no spare margins). The three blocks then took 7,895 um2, and 7,702 um2 once the node capacitors were cut for the node time constant (`layout/draw_calibration.py`).
 
 ## Range capacitor tops left open
 The first LVS of `cal_load` found the top plates of both 3.2 pF capacitors unconnected, while the 0.52 pF ones matched. The kit's cmim PCell insets its TopMetal1 by 0.32 um on a 46 um plate and not on the small ones, so the TopMetal1 tab that ended at the plate's edge missed it. The tabs now overlap the PCell's TopMetal1 by 1 um.
 
 ## Threshold of the first drawn path
-The first drawn path changed its decision 0.29 LSB to 0.37 LSB below zero difference (`calibration_threshold`, tt, 10 uA, extracted), against 0.25 LSB. Its routing channels had put outa and outb on tracks with different neighbours (15.5 fF against 17.7 fF) and the clock nets closer to one side. With the mirror nets on tracks of equal span the totals matched within 2 fF, but the threshold moved to +0.30 LSB to +0.35 LSB in both ranges (tt), since spines of the clock and logic nets still ran beside x1 and x2 on one side only (1.46 fF against 0.22 fF from clki, for one). The cross-coupled nets are now twisted at the centre, every other spine keeps 1.5 um from the mirror nets' spines and off their terminals, the supply taps stand on the axis and the input gates at the row ends. The threshold is now 0.04 LSB to 0.08 LSB at every corner in both ranges.
+The first drawn path changed its decision 0.29 LSB to 0.37 LSB below zero difference (`calibration_threshold`, tt, 10 uA, extracted), against 0.25 LSB. Its routing channels had put outa and outb on tracks with different neighbours (15.5 fF against 17.7 fF) and the clock nets closer to one side. With the mirror nets on tracks of equal span the totals matched within 2 fF, but the threshold moved to +0.30 LSB to +0.35 LSB in both ranges (tt), since spines of the clock and logic nets still ran beside x1 and x2 on one side only (1.46 fF against 0.22 fF from clki, for one). The cross-coupled nets are now twisted at the centre, every other spine keeps 1.5 um from the mirror nets' spines and off their terminals, the supply taps stand on the axis and the input gates at the row ends. The threshold is now 0.05 LSB to 0.08 LSB at every corner in both ranges (`signoff run signoff/calibration.toml`).
 
 ## Threshold bench with the whole array
-The first threshold bench was a plain deck with the whole extracted array on OP and ON, as the comparator testbench carries it, and took 7.8 CPU minutes for 78 cycles (tt, 10 uA), against 2 minutes. The array's 651 transistors, all off, took 80 % of the time (38 s with them and 7 s without for the first 8 us). The bench now cuts the extracted array down to its 26 switches on the buses and the capacitors to OP and ON, and runs 69 cycles: 75 s to 87 s of ngspice CPU time at every corner.
+The first threshold bench was a plain deck with the whole extracted array on OP and ON, as the comparator testbench carries it, and took 7.8 CPU minutes for 78 cycles (tt, 10 uA), against 2 minutes. The array's 651 transistors, all off, took 80 % of the time (38 s with them and 7 s without for the first 8 us). The bench now cuts the extracted array down to its 26 switches on the buses and the capacitors to OP and ON, and runs 69 cycles: 51 s to 87 s of ngspice CPU time at every corner, depending on the load of the machine.
+
+## Node time constant of the drawn path
+With the path drawn and extracted, the comparator bench found the node at 1.17 pF to 1.20 pF and its time constant at 70.6 ns and 72.0 ns at tt in the 10 uA range (`comparator`, tt, 10 uA, extracted), against 61.5 ns to 63.4 ns on the schematic, which would have put ss_cold near 80 ns. The drawn wiring adds about 70 fF to each side, the extracted array's bus is about 40 fF below the schematic estimate, and the first preamplifier pair at twice its old current presents more gate capacitance, 0.14 pF in all. The node capacitors were cut from 0.52 pF to 0.38 pF (w=5.4u l=46u), which gives 54 ns to 78 ns at every corner in both ranges (`comparator --at tau_only=1`, extracted).

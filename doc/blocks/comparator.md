@@ -20,7 +20,7 @@ The resistance was set by the drop rather than by the LSB voltage. A current of 
 
 The segment switches are long and narrow because their leakage, once they are open, flows into OP and ON in operation and adds to the output current of every code. At W/L of 2 each leaks about 0.3 nA at ff_hot and makes about 7 kOhm of its segment at ss_cold, and the resistor is shortened to keep the segment at 59.4 kOhm.
 
-Each side carries a MIM capacitor of 0.52 pF (w=7.44u l=46u, as tall as the range capacitor so that the four plates stand in one row), which brings the node in calibration to about 1.05 pF together with the array, the isolation switch and the preamplifier (see Node time constant). In the 40 uA range a second MIM capacitor of 3.2 pF (w=l=46u), three times the node, is switched onto each side by a PMOS (w=12u l=0.3u, 1.7 kOhm at ss_cold), so that both ranges share one time constant. A thin-oxide MOS capacitor of that size would leak about 0.7 uA through its gate at ff_hot, so it is not used.
+Each side carries a MIM capacitor of 0.38 pF (w=5.4u l=46u, as tall as the range capacitor so that the four plates stand in one row), which brings the node in calibration to about 1.03 pF together with the array, the isolation switch, the preamplifier and the drawn wiring (see Node time constant). In the 40 uA range a second MIM capacitor of 3.2 pF (w=l=46u), three times the node, is switched onto each side by a PMOS (w=12u l=0.3u, 1.7 kOhm at ss_cold), so that both ranges share one time constant. A thin-oxide MOS capacitor of that size would leak about 0.7 uA through its gate at ff_hot, so it is not used.
 
 While the 3.2 pF capacitor is not in use, a small NMOS holds its plate at VSS. A floating plate stalled the operating point at ss_cold and would drift on silicon. With the plate at VSS, the capacitor switch has its gate at least 0.5 V above its source in operation and leaks nothing into the output.
 
@@ -58,7 +58,7 @@ The inputs sit anywhere from VDD - 0.4 V to VDD - 5 mV. One stage with resistor 
 
 The first pair is sized for offset (128 um2 per device). It also adds about 0.3 pF to OP and ON, which counts against the total node capacitance. Each tail has an NMOS switch (w=2u l=0.13u) in its source, so with EN low no tail current flows. The loads are rppd because rhigh changes by about 13 % between 25 C and 85 C and would move the operating point at ff_hot.
 
-The first drawing, with 2 uA tails and loads of 190 um and 250 um, came to 2,013 um2 for the preamplifier alone and put the calibration path over its area budget. The tails were doubled and the loads halved. The pairs work near weak inversion, where gm rises with the current, so the gain and the output levels stay as they were, the input-referred noise of the loads falls, and the latch's kickback meets half the impedance. The cost is 4 uA more supply current while EN is high, that is during the start-up only.
+The first drawing, with 2 uA tails and loads of 190 um and 250 um, came to 2,013 um2 for the preamplifier alone and put the calibration path over its area budget. The tails were doubled and the loads halved. The pairs work near weak inversion, where gm rises nearly with the current, so the output levels stay as they were and the gain falls only a little, to 7.6 and 8.2 at tt from 8.6 and 9.3 (`comparator`, tt, extracted, against the schematic before), as the pairs move towards moderate inversion. The latch's kickback meets half the impedance. The cost is more supply current while EN is high, that is during the start-up only: 13.0 uA at tt against 6.4 uA.
 
 ## Latch
 
@@ -86,10 +86,10 @@ Each block is a stack of device rows. Every transistor brings its source and dra
 
 | Block | Size | Area | Matching |
 |---|---|---|---|
-| `cal_load` | 116.18 um x 47.20 um | 5484 um2 | OP and ON segments in one block of stripes, ABBA; the four MIM plates over the whole circuit |
+| `cal_load` | 112.10 um x 47.20 um | 5291 um2 | OP and ON segments in one block of stripes, ABBA; the four MIM plates over the whole circuit |
 | `preamp` | 46.70 um x 35.02 um | 1635 um2 | both pairs in halves, ABBA between dummies; each stage's loads in stripes, ABBA |
 | `latch` | 35.92 um x 21.60 um | 776 um2 | mirror-symmetric core with its supply tap on the axis; cross-coupled nets twisted at the centre |
-| Total | | 7895 um2 | budget 8000 um2 (`calibration_area_um2`) |
+| Total | | 7702 um2 | budget 8000 um2 (`calibration_area_um2`) |
 
 The MIM plates stand in one row, node P, range P, range N and node N, each 46 um tall, over the switches, the logic and the resistor block. Their bottom plates are one VSS plane of Metal5 that shields the circuit below. Each top plate reaches its net through a TopMetal1 tab into the 3.5 um gap between a node plate and its range plate, where TopVia1 lands on a Metal5 island cut out of the plane. The kit's PCell insets the TopMetal1 of a large plate by 0.32 um, so the tabs overlap it by 1 um.
 
@@ -167,18 +167,18 @@ The measurement reads the input 5 ns before each falling clock edge and CMP 400 
 | resolution_lsb | half the interval in which a switching point is known |
 | threshold_lsb | largest magnitude at which the decision may change, over the four searches |
 
-Without mismatch, from the extracted path (`signoff sim signoff/calibration.toml calibration_threshold`):
+Without mismatch, from the extracted path (`signoff run signoff/calibration.toml`, SIGNOFF PASS):
 
 | Corner | Range | switch_high_up | switch_high_down | switch_low_up | switch_low_down | threshold_lsb |
 |---|---|---|---|---|---|---|
-| tt | 10 uA | -0.074 | 0.004 | -0.051 | -0.019 | 0.078 |
-| tt | 40 uA | -0.043 | -0.020 | -0.066 | -0.012 | 0.070 |
-| ss_cold | 10 uA | -0.035 | 0.004 | -0.035 | 0.012 | 0.039 |
+| tt | 10 uA | -0.043 | -0.020 | -0.035 | -0.019 | 0.047 |
+| tt | 40 uA | -0.043 | 0.004 | -0.043 | -0.019 | 0.047 |
+| ss_cold | 10 uA | -0.035 | 0.004 | -0.043 | 0.012 | 0.047 |
 | ss_cold | 40 uA | -0.035 | 0.020 | -0.043 | 0.012 | 0.047 |
-| ff_hot | 10 uA | -0.066 | -0.074 | -0.066 | -0.059 | 0.078 |
-| ff_hot | 40 uA | -0.059 | 0.004 | -0.066 | 0.012 | 0.070 |
+| ff_hot | 10 uA | -0.066 | -0.074 | -0.066 | -0.066 | 0.078 |
+| ff_hot | 40 uA | -0.059 | 0.004 | -0.066 | -0.074 | 0.078 |
 
-The resolution is 0.004 LSB in every run. Approached from below, the path changes its decision up to 0.08 LSB earlier than from above, so after a low decision it leans slightly towards a high one. A run takes 83 s to 95 s of CPU time, 75 s to 87 s of it in ngspice and the rest in the extraction.
+The resolution is 0.004 LSB in every run. Approached from below, the path changes its decision up to 0.06 LSB earlier than from above, so after a low decision it leans slightly towards a high one. At ff_hot the switching points sit 0.06 LSB to 0.07 LSB below zero from both sides, an offset of about 0.15 mV. A run takes 51 s to 62 s of ngspice CPU time with the machine lightly loaded, and up to 87 s with every core busy, plus about 8 s for the extraction. The whole `signoff run signoff/calibration.toml -j 2` took 3.2 minutes and 6.3 CPU minutes.
 
 ## Results
 
@@ -241,17 +241,17 @@ The shot noise of the array sources is not in these figures, because the testben
 
 The node time constant sets how far each trial settles before the latch decides and how much noise the node passes. It must stay between 50 ns and 80 ns at every corner in both ranges. With the resistance fixed by the drop, this holds the node, everything on OP or ON except the 3.2 pF capacitor, between 0.95 pF and 1.15 pF, and the capacitor at about three times the node.
 
-On the schematic the array, the isolation switch, the preamplifier and the load without its capacitors make about 0.52 pF at tt. The 0.52 pF MIM capacitor of the load brings this to the window:
+With the drawn path and the drawn array, extracted, the node without the load's capacitors comes to about 0.66 pF at tt, and the 0.38 pF MIM capacitor of the load brings it to the window (`comparator --at tau_only=1`, extracted, every corner and range):
 
 | Corner | Range | node_cap_low_pf | node_cap_high_pf | range_cap_low_pf | range_cap_high_pf | rc_low_ns | rc_high_ns |
 |---|---|---|---|---|---|---|---|
-| tt | 10 uA | 1.035 | 1.071 | 1.035 | 1.071 | 61.5 | 63.4 |
-| tt | 40 uA | 1.035 | 1.071 | 4.25 | 4.29 | 64.8 | 63.9 |
-| ss_cold | 10 uA | 1.074 | 1.111 | 1.074 | 1.111 | 69.4 | 71.4 |
-| ss_cold | 40 uA | 1.074 | 1.111 | 4.60 | 4.64 | 78.2 | 75.1 |
-| ff_hot | 10 uA | 0.999 | 1.112 | 0.999 | 1.112 | 54.7 | 58.4 |
-| ff_hot | 40 uA | 0.999 | 1.112 | 3.90 | 4.02 | 54.2 | 54.7 |
+| tt | 10 uA | 1.033 | 1.062 | 1.033 | 1.062 | 62.2 | 63.8 |
+| tt | 40 uA | 1.033 | 1.062 | 4.21 | 4.25 | 64.7 | 63.7 |
+| ss_cold | 10 uA | 1.061 | 1.091 | 1.061 | 1.091 | 69.5 | 71.1 |
+| ss_cold | 40 uA | 1.061 | 1.091 | 4.55 | 4.59 | 78.0 | 74.7 |
+| ff_hot | 10 uA | 1.009 | 1.070 | 1.009 | 1.070 | 56.0 | 56.4 |
+| ff_hot | 40 uA | 1.009 | 1.070 | 3.87 | 3.94 | 54.3 | 53.8 |
 
-The array side in these runs is the schematic estimate, 60 fF of bus and the switch drains, 69 fF at tt in all, not an extraction. Run the bench again with the extracted array. The bus budget of the array is 0.3 pF, about 0.23 pF more than the estimate, so if the extracted bus comes out near its budget, shrink the load's capacitor by the difference (w=l=14u gives 0.30 pF). The corners pull both ways at once: at ff_hot rppd and MIM are both at bcs, at ss_cold both at wcs, which is why the window is used from 54 ns to 78 ns.
+The first drawn path, still with the 0.52 pF capacitor, gave 70.6 ns and 72.0 ns at tt in the 10 uA range (`comparator`, full run). Its wiring adds about 45 fF to OP in `cal_load` and 26 fF at the preamplifier's input, the extracted array's bus is about 40 fF smaller than the schematic estimate that the capacitor was sized on, and the first pair, now at twice its current and nearer moderate inversion, presents more gate capacitance. Together that was 0.14 pF, which the capacitor now gives back. The corners pull both ways at once: at ff_hot rppd and MIM are both at bcs, at ss_cold both at wcs, so the window is used from 54 ns to 78 ns.
 
 The time constant from the -3 dB frequency stays within 6 % of the product of the load resistance and the node capacitance. In the 40 uA range the capacitor switch, 0.9 kOhm at tt and 1.7 kOhm at ss_cold in series with the 3.2 pF, makes most of the difference. When a source is on, its COM line also joins the node through its switch, about 0.2 pF for source 12, which these runs leave out.
