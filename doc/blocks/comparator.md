@@ -104,9 +104,10 @@ The extraction (Magic, capacitance only) gives these totals on the matched nets:
 | outa, outb | 18.45 fF, 18.58 fF |
 | x1, x2 | 8.69 fF, 8.81 fF |
 | latch INP, INN | 7.90 fF, 7.93 fF |
-| OUTP, OUTN | 29.9 fF, 29.5 fF |
-| o1n, o1p | 35.8 fF, 32.6 fF |
-| OP, ON, wiring in `cal_load` | 45.3 fF, 35.8 fF |
+| OUTP, OUTN | 29.5 fF, 29.1 fF |
+| o1n, o1p | 35.4 fF, 32.2 fF |
+| preamplifier INP, INN | 26.5 fF, 25.6 fF |
+| OP, ON, wiring in `cal_load` | 44.5 fF, 35.0 fF |
 
 o1n and o1p settle long before the latch decides, and OP and ON differ by 1 % of the node, which changes the settling of a trial by about 0.006 LSB, so neither was balanced further.
 
