@@ -95,7 +95,7 @@ The MIM plates stand in one row, node P, range P, range N and node N, each 46 um
 
 The preamplifier pairs stand in two rows of six devices: a dummy, the halves in ABBA order with the right two mirrored, and a dummy. Each load is a chain of stripes (14 stripes of 6.79 um for the first stage, 18 of 6.94 um for the second), both loads of a stage in ABBA order. Neighbouring stripes of a chain are joined on Metal1 at their ends and others on Metal2 over the stripes between them. Every contact pair between stripes adds its end resistance, so the extracted loads come out 3 % above the schematic's at tt (first-stage drop 0.142 V against 0.138 V), and the extracted calibration segments, four stripes each, 0.7 % above (59.10 kOhm against 58.67 kOhm).
 
-In the latch the core stands between the clock gating on the left and the set and reset latch on the right. x1 and x2, and INP and INN, share one track each, one net on each side of the axis. outa and outb share two tracks, each net on the upper track on its own side and on the lower one on the other, crossing at the centre on Metal4 and Metal2, so both see the same neighbours and every vertical of one crosses the other. Both input gates sit at the outer ends of their row, away from the tail clock's gate at the centre.
+In the latch the core stands between the clock gating on the left and the set and reset latch on the right. x1 and x2, and INP and INN, share one track each, one net on each side of the axis. outa and outb share two tracks, each net on the upper track on its own side and on the lower one on the other, crossing at the centre on Metal4 and Metal2, so both see the same neighbours and each crosses the other's track as often. Both input gates sit at the outer ends of their row, away from the tail clock's gate at the centre.
 
 The extraction (Magic, capacitance only) gives these totals on the matched nets:
 
