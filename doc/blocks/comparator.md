@@ -149,7 +149,7 @@ signoff sim signoff/dabim.toml comparator --corner ss_cold --at full_scale_ua=40
 signoff sim signoff/dabim.toml comparator --corner ff_hot --samples 10
 ```
 
-A run takes 70 s to 100 s of CPU time on one thread, depending on the load of the machine.
+With the drawn path and array extracted, a run takes about 30 CPU minutes, nearly all of it in the 218 cycles with every array transistor. `--at tau_only=1` leaves out the ramps and prints the leakage, drop, node and noise figures in about 36 s.
 
 ## Threshold testbench
 
@@ -183,7 +183,14 @@ The resolution is 0.004 LSB in every run. Approached from below, the path change
 
 ## Results
 
-Without mismatch, from the schematic, with the array side of the node from the schematic estimate:
+Without mismatch, from the drawn path and the drawn array, extracted (`comparator`, full runs):
+
+| Corner | Range | offset_low_mv | offset_high_mv | gain_low | gain_high | supply_on_ua | supply_off_na | drop_v |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10 uA | -0.107 | -0.107 | 7.62 | 8.21 | 12.98 | 1.41 | 0.320 |
+| tt | 40 uA | -0.106 | -0.105 | 7.63 | 8.21 | 12.98 | 1.41 | 0.319 |
+
+The offset of -0.11 mV, 0.05 LSB, is that of the threshold runs (section Threshold testbench). Before the drawing, without mismatch, from the schematic with the 2 uA tails and the array side of the node from the schematic estimate:
 
 | Corner | Range | offset_low_mv | offset_high_mv | gain_low | gain_high | supply_on_ua | supply_off_na | drop_v |
 |---|---|---|---|---|---|---|---|---|
@@ -206,7 +213,7 @@ Leakage, same runs:
 
 Before the repairs of the load and the isolation switches, the same bench gave 4.5 nA for leak_na and 101 nA for iso_leak_high_na at ff_hot.
 
-With mismatch, samples 1 to 10, rms over the samples (mean in brackets), from the schematic. These runs were made before the calibration load and the isolation switches took their present sizes and have not been repeated. The preamplifier and the latch, which set the offset, have not changed.
+With mismatch, samples 1 to 10, rms over the samples (mean in brackets), from the schematic. These runs were made before the calibration load and the isolation switches took their present sizes and before the preamplifier's tails were doubled, and have not been repeated.
 
 | Corner | Range | offset_low_mv | offset_high_mv | Budget, mV rms |
 |---|---|---|---|---|
