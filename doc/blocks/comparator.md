@@ -232,16 +232,18 @@ Sample 6 has the largest offset, 2.19 mV at ff_hot, 1.54 mV at tt and 1.31 mV at
 
 The noise figures come from `.noise` with the comparator inputs quiet. The output noise of the preamplifier is integrated from 1 kHz to 10 GHz and divided by its DC gain. This holds the resistor pair and its switches, band-limited by the node time constant, and the preamplifier, band-limited by its own poles, which are faster than the node. It is therefore larger than the preamplifier noise in the node bandwidth alone.
 
-Without mismatch:
+Without mismatch, from the drawn path and array, extracted (`comparator --at tau_only=1`, the same analyses as a full run), with the schematic figures from before the drawing in brackets:
 
 | Corner | Range | noise_low_uv | noise_high_uv |
 |---|---|---|---|
-| tt | 10 uA | 137 | 128 |
-| tt | 40 uA | 125 | 116 |
-| ss_cold | 10 uA | 116 | 107 |
-| ss_cold | 40 uA | 103 | 94 |
-| ff_hot | 10 uA | 175 | 177 |
-| ff_hot | 40 uA | 164 | 171 |
+| tt | 10 uA | 128 (137) | 120 (128) |
+| tt | 40 uA | 115 (125) | 107 (116) |
+| ss_cold | 10 uA | 106 (116) | 99 (107) |
+| ss_cold | 40 uA | 92 (103) | 85 (94) |
+| ff_hot | 10 uA | 167 (175) | 160 (177) |
+| ff_hot | 40 uA | 156 (164) | 151 (171) |
+
+The halved loads and doubled tails lower the figures by 5 % to 12 %.
 
 The shot noise of the array sources is not in these figures, because the testbench currents are ideal. If the sources are in weak inversion, it adds q I R / (2 C) per side, about 240 uV rms differential with 0.4 V across the resistors and 1.05 pF in the 10 uA range, and about 120 uV in the 40 uA range with its 3.2 pF capacitors. Added in quadrature to the figures above, this gives 280 uV at tt and 300 uV at ff_hot in the 10 uA range. With mismatch the figures rise by up to 7 %. The latch adds its own noise, divided by the preamplifier gain, which is not estimated here.
 
