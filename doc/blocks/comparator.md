@@ -243,7 +243,7 @@ Without mismatch, from the drawn path and array, extracted (`comparator --at tau
 | ff_hot | 10 uA | 167 (175) | 160 (177) |
 | ff_hot | 40 uA | 156 (164) | 151 (171) |
 
-The halved loads and doubled tails lower the figures by 5 % to 12 %.
+The figures are 5 % to 12 % lower than before the drawing, which changed the preamplifier's tails and loads and the node together.
 
 The shot noise of the array sources is not in these figures, because the testbench currents are ideal. If the sources are in weak inversion, it adds q I R / (2 C) per side, about 240 uV rms differential with 0.4 V across the resistors and 1.05 pF in the 10 uA range, and about 120 uV in the 40 uA range with its 3.2 pF capacitors. Added in quadrature to the figures above, this gives 280 uV at tt and 300 uV at ff_hot in the 10 uA range. With mismatch the figures rise by up to 7 %. The latch adds its own noise, divided by the preamplifier gain, which is not estimated here.
 
