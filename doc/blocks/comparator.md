@@ -149,7 +149,7 @@ signoff sim signoff/dabim.toml comparator --corner ss_cold --at full_scale_ua=40
 signoff sim signoff/dabim.toml comparator --corner ff_hot --samples 10
 ```
 
-With the drawn path and array extracted, a run takes about 30 CPU minutes, nearly all of it in the 218 cycles with every array transistor. `--at tau_only=1` leaves out the ramps and prints the leakage, drop, node and noise figures in about 36 s.
+With the drawn path and array extracted, a run takes 29 to 34 CPU minutes, nearly all of it in the 218 cycles with every array transistor. `--at tau_only=1` leaves out the ramps and prints the leakage, drop, node and noise figures in about 36 s.
 
 ## Threshold testbench
 
@@ -189,8 +189,10 @@ Without mismatch, from the drawn path and the drawn array, extracted (`comparato
 |---|---|---|---|---|---|---|---|---|
 | tt | 10 uA | -0.107 | -0.107 | 7.62 | 8.21 | 12.98 | 1.41 | 0.320 |
 | tt | 40 uA | -0.106 | -0.105 | 7.63 | 8.21 | 12.98 | 1.41 | 0.319 |
+| ss_cold | 10 uA | -0.009 | -0.009 | 10.68 | 11.72 | 12.06 | 0.84 | 0.347 |
+| ss_cold | 40 uA | -0.008 | -0.008 | 10.68 | 11.72 | 12.06 | 0.84 | 0.347 |
 
-The offset of -0.11 mV, 0.05 LSB, is that of the threshold runs (section Threshold testbench). Before the drawing, without mismatch, from the schematic with the 2 uA tails and the array side of the node from the schematic estimate:
+The offset at tt, -0.11 mV or 0.05 LSB, is that of the threshold runs (section Threshold testbench). Before the drawing, without mismatch, from the schematic with the 2 uA tails and the array side of the node from the schematic estimate:
 
 | Corner | Range | offset_low_mv | offset_high_mv | gain_low | gain_high | supply_on_ua | supply_off_na | drop_v |
 |---|---|---|---|---|---|---|---|---|
