@@ -140,9 +140,10 @@ The linearity bench compares model and transistors on one seed. It takes the sou
 |---|---|---|
 | `signoff/array.toml` | analog | the drawn array: DRC, LVS, extraction, `array_compliance` (locked in `signoff/array.limits.toml`), the layout budgets of the COM line and the buses, the area goal and the planted layout fault |
 | `signoff/bias.toml` | analog | the drawn bias and array: DRC, LVS, extraction, `bias_noise` (locked in `signoff/bias.limits.toml`), the full-scale error at the crossing `ff_wcs` (fast MOS, worst-case passives, 1.32 V, 85 C), the area goal |
+| `signoff/calibration.toml` | analog | the drawn calibration path (`cal_load`, `preamp`, `latch`) and the drawn array: DRC, LVS, extraction, `calibration_threshold` (locked in `signoff/calibration.limits.toml`) and the area goal of the three blocks |
 | `signoff/dabim.toml` | models | every row of the specification (locked in `signoff/dabim.limits.toml`), the project's own rows `full_scale`, `compliance_high_supply` and `function_model_agreement`, and the planted circuit and logic faults |
 
-`signoff/dabim.toml` gives the array and the bias their layouts, so every whole-circuit bench simulates both as extracted from `build/layout/array.gds` and `build/layout/bias.gds` (capacitance only), with the other blocks as schematics. The sign-off's tables still label those rows "on the schematic", because the configuration is of kind models and the other blocks are schematics. Each run's `cells.spice` holds the extracted array and bias.
+`signoff/dabim.toml` gives the array, the bias and the calibration path their layouts, so every whole-circuit bench simulates them as extracted from `build/layout/` (capacitance only), with the other blocks as schematics. The sign-off's tables still label those rows "on the schematic", because the configuration is of kind models and the drivers and output switches are schematics. Each run's `cells.spice` holds the extracted blocks.
 
 Run one bench at one corner while you work, for example:
 
@@ -163,6 +164,7 @@ signoff sim signoff/dabim.toml compliance --corner ss_cold --at full_scale_ua=40
 | `nominal` | command, `benches/linearity.py --nominal` | every code as an operating point with the nominal weights and no self-measurement, for the datasheet; run with `make nominal`, no row reads it |
 | `bias_noise` | deck, `signoff/bias.toml` | the noise bench's circuit with the extracted bias and array, one .noise point at 100 kHz |
 | `array_compliance`, `array_loads` | deck, `signoff/array.toml` | the extracted array under the bias block's schematic with its outputs at 0.6 V and 0.8 V, and the loads of its COM line of source 12 and its buses |
+| `calibration_threshold` | command, `benches/calibration_threshold.py`, `signoff/calibration.toml` | searches of the extracted calibration path's switching point at both ends of its input range, approached from both sides (`doc/blocks/comparator.md`) |
 
 Benches load each output with a TIA input model (0.7 V behind 1 kOhm, with 5 pF), feed IREF from a 5 uA source with 10 MOhm and 1 pF, and drive CLK and the pins with 1 ns edges through 1 kOhm. ngspice has no periodic noise analysis, so the output noise is the .noise figure of the circuit held at the all-OP word.
 
@@ -182,6 +184,8 @@ Runs of the crossed corners (slow or fast devices at the other end of the supply
 | `flow` in the CI run of record, 4 threads | 5.4 min wall, 14.6 CPU minutes |
 | `signoff run signoff/array.toml` | 20 s wall |
 | `signoff run signoff/bias.toml -j 2` | 72 s wall, 1.9 CPU minutes; a `bias_noise` run takes 15 s of CPU time |
+| `calibration_threshold`, one corner and range | 60 s to 95 s CPU, depending on the load of the machine |
+| `signoff run signoff/calibration.toml -j 2` | 3.2 min wall, 6.3 CPU minutes |
 | whole CI run of record | 49.2 min wall on 8 cores, 302 CPU minutes: 37.4 min for the rows and 11.4 min for the planted faults |
 
 The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. The operating points take about a minute a run, and what is left is the start-up transient, about 6 CPU minutes alone, nearly all of it in the transistor models at the clock edges. The design failures give the attempts. The sign-off runs the 24 linearity runs, the supply bench and the 12 model runs first, and the flow and the planted faults after them, among them the 12 model runs again under the faulted unit cell. The CPU time is inflated by eight runs sharing the machine (one linearity run alone takes about 7.2 CPU minutes against 8 to 9 in CI), so the same work on a machine with 2 cores comes to about 250 CPU minutes and about 125 minutes of wall time, above CI's 120-minute limit. That estimate was not run.
@@ -195,7 +199,7 @@ ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), Yosys with `read_slang`
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `array.spice` is written by `model/write_array.py` |
-| `layout/` | the drawing scripts of the array and the bias, their shared helpers, and the script of the array's picture |
+| `layout/` | the drawing scripts of the array, the bias and the calibration path, their shared helpers, and the script of the array's picture |
 | `rtl/` | controller and its co-simulation wrapper |
 | `flow/` | the controller's configuration and constraints for the stock flow, and the flow bench |
 | `benches/` | testbenches and their measurement code |

@@ -20,7 +20,7 @@ The resistance was set by the drop rather than by the LSB voltage. A current of 
 
 The segment switches are long and narrow because their leakage, once they are open, flows into OP and ON in operation and adds to the output current of every code. At W/L of 2 each leaks about 0.3 nA at ff_hot and makes about 7 kOhm of its segment at ss_cold, and the resistor is shortened to keep the segment at 59.4 kOhm.
 
-Each side carries a MIM capacitor of 0.52 pF (w=l=18.5u), which brings the node in calibration to about 1.05 pF together with the array, the isolation switch and the preamplifier (see Node time constant). In the 40 uA range a second MIM capacitor of 3.2 pF (w=l=46u), three times the node, is switched onto each side by a PMOS (w=12u l=0.3u, 1.7 kOhm at ss_cold), so that both ranges share one time constant. A thin-oxide MOS capacitor of that size would leak about 0.7 uA through its gate at ff_hot, so it is not used.
+Each side carries a MIM capacitor of 0.38 pF (w=5.4u l=46u, as tall as the range capacitor so that the four plates stand in one row), which brings the node in calibration to about 1.03 pF together with the array, the isolation switch, the preamplifier and the drawn wiring (see Node time constant). In the 40 uA range a second MIM capacitor of 3.2 pF (w=l=46u), three times the node, is switched onto each side by a PMOS (w=12u l=0.3u, 1.7 kOhm at ss_cold), so that both ranges share one time constant. A thin-oxide MOS capacitor of that size would leak about 0.7 uA through its gate at ff_hot, so it is not used.
 
 While the 3.2 pF capacitor is not in use, a small NMOS holds its plate at VSS. A floating plate stalled the operating point at ss_cold and would drift on silicon. With the plate at VSS, the capacitor switch has its gate at least 0.5 V above its source in operation and leaks nothing into the output.
 
@@ -53,10 +53,12 @@ The inputs sit anywhere from VDD - 0.4 V to VDD - 5 mV. One stage with resistor 
 
 | Stage | Pair | Loads | Tail |
 |---|---|---|---|
-| 1 | w=16u l=8u | rppd w=0.5u l=190u, about 100 kOhm | 2u/1u copy of VBN, about 2 uA |
-| 2 | w=16u l=4u | rppd w=0.5u l=250u, about 130 kOhm | 2u/1u copy of VBN, about 2 uA |
+| 1 | w=16u l=8u | rppd w=0.5u l=95u, about 50 kOhm | 4u/1u, twice the VBN diode, about 4 uA |
+| 2 | w=16u l=4u | rppd w=0.5u l=125u, about 65 kOhm | 4u/1u, twice the VBN diode, about 4 uA |
 
 The first pair is sized for offset (128 um2 per device). It also adds about 0.3 pF to OP and ON, which counts against the total node capacitance. Each tail has an NMOS switch (w=2u l=0.13u) in its source, so with EN low no tail current flows. The loads are rppd because rhigh changes by about 13 % between 25 C and 85 C and would move the operating point at ff_hot.
+
+The first drawing, with 2 uA tails and loads of 190 um and 250 um, came to 2,013 um2 for the preamplifier alone and put the calibration path over its area budget. The tails were doubled and the loads halved. The pairs work near weak inversion, where gm rises nearly with the current, so the output levels stay as they were and the gain falls only a little, to 7.6 and 8.2 at tt from 8.6 and 9.3 (`comparator`, tt, extracted, against the schematic before), as the pairs move towards moderate inversion. The latch's kickback meets half the impedance. The cost is more supply current while EN is high, that is during the start-up only: 13.0 uA at tt against 6.4 uA.
 
 ## Latch
 
@@ -76,9 +78,42 @@ Three details keep the latch offset at about 1 mV rms, small against the preampl
 - The tail clock is delayed by two inverters, so the reset devices are off before the pair draws current. The reset devices are w=1u l=0.5u, because their release still races the pair.
 - Both regenerative outputs drive identical inverters, and the set and reset latch is built behind them. When the latch drove the set and reset gates directly, the gate that was switching carried more Miller load, which gave a hysteresis of about 1 mV at the comparator input.
 
+## Layout
+
+`layout/draw_calibration.py` draws the three blocks from the kit's PCells, and `make layout` writes `build/layout/cal_load.gds`, `build/layout/preamp.gds` and `build/layout/latch.gds`. The script reads every w, l and ng from the schematics in `cells/`, so a new size there needs no change in the script. A new or removed device needs its place in the floorplan of its block.
+
+Each block is a stack of device rows. Every transistor brings its source and drain contacts down on Metal1 and Metal2 and its gate contact down beside it, into a channel under its row. In a channel each net has one Metal3 track (two for a twisted pair), and Metal4 spines join the tracks of a net in different channels. The nets that must match are routed first and symmetrically about the row's centre, and every other spine keeps clear of them.
+
+| Block | Size | Area | Matching |
+|---|---|---|---|
+| `cal_load` | 112.10 um x 47.20 um | 5291 um2 | OP and ON segments in one block of stripes, ABBA; the four MIM plates over the whole circuit |
+| `preamp` | 46.70 um x 35.02 um | 1635 um2 | both pairs in halves, ABBA between dummies; each stage's loads in stripes, ABBA |
+| `latch` | 35.92 um x 21.60 um | 776 um2 | mirror-symmetric core with its supply tap on the axis; cross-coupled nets twisted at the centre |
+| Total | | 7702 um2 | budget 8000 um2 (`calibration_area_um2`) |
+
+The MIM plates stand in one row, node P, range P, range N and node N, each 46 um tall, over the switches, the logic and the resistor block. Their bottom plates are one VSS plane of Metal5 that shields the circuit below. Each top plate reaches its net through a TopMetal1 tab into the 3.5 um gap between a node plate and its range plate, where TopVia1 lands on a Metal5 island cut out of the plane. The kit's PCell insets the TopMetal1 of a large plate by 0.32 um, so the tabs overlap it by 1 um.
+
+The preamplifier pairs stand in two rows of six devices: a dummy, the halves in ABBA order with the right two mirrored, and a dummy. Each load is a chain of stripes (14 stripes of 6.79 um for the first stage, 18 of 6.94 um for the second), both loads of a stage in ABBA order. Neighbouring stripes of a chain are joined on Metal1 at their ends and others on Metal2 over the stripes between them. Every contact pair between stripes adds its end resistance, so the extracted loads come out 3 % above the schematic's at tt (first-stage drop 0.142 V against 0.138 V), and the extracted calibration segments, four stripes each, 0.7 % above (59.10 kOhm against 58.67 kOhm).
+
+In the latch the core stands between the clock gating on the left and the set and reset latch on the right. x1 and x2, and INP and INN, share one track each, one net on each side of the axis. outa and outb share two tracks, each net on the upper track on its own side and on the lower one on the other, crossing at the centre on Metal4 and Metal2, so both see the same neighbours and each crosses the other's track as often. Both input gates sit at the outer ends of their row, away from the tail clock's gate at the centre.
+
+The extraction (Magic, capacitance only) gives these totals on the matched nets:
+
+| Nets | Capacitance |
+|---|---|
+| outa, outb | 18.45 fF, 18.58 fF |
+| x1, x2 | 8.69 fF, 8.81 fF |
+| latch INP, INN | 7.90 fF, 7.93 fF |
+| OUTP, OUTN | 29.5 fF, 29.1 fF |
+| o1n, o1p | 35.4 fF, 32.2 fF |
+| preamplifier INP, INN | 26.5 fF, 25.6 fF |
+| OP, ON, wiring in `cal_load` | 44.5 fF, 35.0 fF |
+
+o1n and o1p settle long before the latch decides, and OP and ON differ by 1 % of the node, which changes the settling of a trial by about 0.006 LSB, so neither was balanced further.
+
 ## Testbench
 
-The testbench connects `cal_load`, `preamp`, `latch` and `out_switch` as in the DAC, with the outputs on the TIA input model (0.7 V behind 1 kOhm, with 5 pF). The array's side of OP and ON is the schematic estimate, 60 fF of bus wiring and the drains of the 13 switch pairs with their sources off, in the subcircuit `array_side`. Once the array is extracted, replace that subcircuit with the extracted capacitance of the OP and ON buses and run the bench again. CLK, EN, CALEN and RANGE come through 1 kOhm with 1 ns edges, VBN comes from 2 uA into a 2u/1u diode, and CMP is loaded with 5 fF. The array currents are two current sources with 100 MOhm in parallel.
+The testbench connects `cal_load`, `preamp`, `latch` and `out_switch` as in the DAC, with the outputs on the TIA input model (0.7 V behind 1 kOhm, with 5 pF). The array's side of OP and ON is the drawn array, extracted, with every source and switch off. CLK, EN, CALEN and RANGE come through 1 kOhm with 1 ns edges, VBN comes from 2 uA into a 2u/1u diode, and CMP is loaded with 5 fF. The array currents are two current sources with 100 MOhm in parallel.
 
 The testbench first measures the load resistance, then sets the common current so that OP and ON sit 0.4 V below VDD. A differential ramp of 10 mV over 100 cycles is then applied (0.1 mV a decision), the common current is moved to put the nodes 5 mV below VDD, and the ramp is repeated. The offset is the mean of V(OP) - V(ON) at the two decisions around the point where CMP changes. The testbench fails if CMP was high before a ramp, changed more than once in a ramp, or stayed high with EN low.
 
@@ -114,11 +149,50 @@ signoff sim signoff/dabim.toml comparator --corner ss_cold --at full_scale_ua=40
 signoff sim signoff/dabim.toml comparator --corner ff_hot --samples 10
 ```
 
-A run takes 70 s to 100 s of CPU time on one thread, depending on the load of the machine.
+With the drawn path and array extracted, a run takes 29 to 34 CPU minutes, nearly all of it in the 218 cycles with every array transistor. `--at tau_only=1` leaves out the ramps and prints the leakage, drop, node and noise figures in about 36 s.
+
+## Threshold testbench
+
+The row `calibration_threshold` of `signoff/calibration.toml` holds the drawn path to a quarter of the spare redundancy of source 5 (at most 0.25 LSB, every corner, both ranges, no mismatch). Its bench, `benches/calibration_threshold.py`, runs the deck `benches/calibration_threshold.sp` on the extracted `cal_load`, `preamp` and `latch`, with the isolation switches (schematic) and the TIA input models on OP and ON as in the comparator testbench. CLK, EN, CALEN and RANGE come through 1 kOhm with 1 ns edges, VBN from 2 uA into a 2u/1u diode. The array currents are two sources with 100 MOhm in parallel, whose difference changes 5 ns after each rising clock edge with 2 ns edges, as the switch words do.
+
+The bench cuts the extracted array down to the part that loads OP and ON: the 26 switches on the buses and every capacitor to either bus, with the nets behind the switches held at VSS. In calibration those nets carry only static bias, and the whole array, 651 transistors with its dummies, took 80 % of the simulation time.
+
+The deck first measures the load resistance and sets the common-mode current so that OP and ON sit 5 mV below VDD, and 0.4 V below VDD after 34 cycles. At each end it runs two searches of the switching point, one approaching from below and one from above. Trials alternate with pre-trials of -2 LSB or +2 LSB, which drive the path firmly to one side before every trial, so a memory of the previous input or decision in the preamplifier or the latch moves the switching point that the search finds. After each trial the next pre-trial moves the trial value by 1/2^m LSB towards the switching point, m counting the trials of the search, and 8 trials make a search, 69 cycles in all.
+
+The measurement reads the input 5 ns before each falling clock edge and CMP 400 ns after it. It fails the run if a pre-trial was judged on the wrong side, if a search never changed its decision, or if CMP lies between logic levels. For each search the switching point lies between the highest trial judged low and the lowest judged high, and the figure is its largest possible magnitude over the four searches.
+
+| Figure | Meaning |
+|---|---|
+| switch_high_up_lsb, switch_high_down_lsb | switching point at VDD - 5 mV, approached from below and from above, LSB |
+| switch_low_up_lsb, switch_low_down_lsb | the same at VDD - 0.4 V |
+| resolution_lsb | half the interval in which a switching point is known |
+| threshold_lsb | largest magnitude at which the decision may change, over the four searches |
+
+Without mismatch, from the extracted path (`signoff run signoff/calibration.toml`, SIGNOFF PASS):
+
+| Corner | Range | switch_high_up | switch_high_down | switch_low_up | switch_low_down | threshold_lsb |
+|---|---|---|---|---|---|---|
+| tt | 10 uA | -0.043 | -0.020 | -0.035 | -0.019 | 0.047 |
+| tt | 40 uA | -0.043 | 0.004 | -0.043 | -0.019 | 0.047 |
+| ss_cold | 10 uA | -0.035 | 0.004 | -0.043 | 0.012 | 0.047 |
+| ss_cold | 40 uA | -0.035 | 0.020 | -0.043 | 0.012 | 0.047 |
+| ff_hot | 10 uA | -0.066 | -0.074 | -0.066 | -0.066 | 0.078 |
+| ff_hot | 40 uA | -0.059 | 0.004 | -0.066 | -0.074 | 0.078 |
+
+The resolution is 0.004 LSB in every run. Approached from below, the path changes its decision up to 0.06 LSB earlier than from above, so after a low decision it leans slightly towards a high one. At ff_hot the switching points sit 0.06 LSB to 0.07 LSB below zero from both sides, an offset of about 0.15 mV. A run takes 51 s to 62 s of ngspice CPU time with the machine lightly loaded, and up to 87 s with every core busy, plus about 8 s for the extraction. The whole `signoff run signoff/calibration.toml -j 2` took 3.2 minutes and 6.3 CPU minutes.
 
 ## Results
 
-Without mismatch, from the schematic, with the array side of the node from the schematic estimate:
+Without mismatch, from the drawn path and the drawn array, extracted (`comparator`, full runs):
+
+| Corner | Range | offset_low_mv | offset_high_mv | gain_low | gain_high | supply_on_ua | supply_off_na | drop_v |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10 uA | -0.107 | -0.107 | 7.62 | 8.21 | 12.98 | 1.41 | 0.320 |
+| tt | 40 uA | -0.106 | -0.105 | 7.63 | 8.21 | 12.98 | 1.41 | 0.319 |
+| ss_cold | 10 uA | -0.009 | -0.009 | 10.68 | 11.72 | 12.06 | 0.84 | 0.347 |
+| ss_cold | 40 uA | -0.008 | -0.008 | 10.68 | 11.72 | 12.06 | 0.84 | 0.347 |
+
+The offset at tt, -0.11 mV or 0.05 LSB, is that of the threshold runs (section Threshold testbench). Before the drawing, without mismatch, from the schematic with the 2 uA tails and the array side of the node from the schematic estimate:
 
 | Corner | Range | offset_low_mv | offset_high_mv | gain_low | gain_high | supply_on_ua | supply_off_na | drop_v |
 |---|---|---|---|---|---|---|---|---|
@@ -141,7 +215,7 @@ Leakage, same runs:
 
 Before the repairs of the load and the isolation switches, the same bench gave 4.5 nA for leak_na and 101 nA for iso_leak_high_na at ff_hot.
 
-With mismatch, samples 1 to 10, rms over the samples (mean in brackets), from the schematic. These runs were made before the calibration load and the isolation switches took their present sizes and have not been repeated. The preamplifier and the latch, which set the offset, have not changed.
+With mismatch, samples 1 to 10, rms over the samples (mean in brackets), from the schematic. These runs were made before the calibration load and the isolation switches took their present sizes and before the preamplifier's tails were doubled, and have not been repeated.
 
 | Corner | Range | offset_low_mv | offset_high_mv | Budget, mV rms |
 |---|---|---|---|---|
@@ -160,16 +234,18 @@ Sample 6 has the largest offset, 2.19 mV at ff_hot, 1.54 mV at tt and 1.31 mV at
 
 The noise figures come from `.noise` with the comparator inputs quiet. The output noise of the preamplifier is integrated from 1 kHz to 10 GHz and divided by its DC gain. This holds the resistor pair and its switches, band-limited by the node time constant, and the preamplifier, band-limited by its own poles, which are faster than the node. It is therefore larger than the preamplifier noise in the node bandwidth alone.
 
-Without mismatch:
+Without mismatch, from the drawn path and array, extracted (`comparator --at tau_only=1`, the same analyses as a full run), with the schematic figures from before the drawing in brackets:
 
 | Corner | Range | noise_low_uv | noise_high_uv |
 |---|---|---|---|
-| tt | 10 uA | 137 | 128 |
-| tt | 40 uA | 125 | 116 |
-| ss_cold | 10 uA | 116 | 107 |
-| ss_cold | 40 uA | 103 | 94 |
-| ff_hot | 10 uA | 175 | 177 |
-| ff_hot | 40 uA | 164 | 171 |
+| tt | 10 uA | 128 (137) | 120 (128) |
+| tt | 40 uA | 115 (125) | 107 (116) |
+| ss_cold | 10 uA | 106 (116) | 99 (107) |
+| ss_cold | 40 uA | 92 (103) | 85 (94) |
+| ff_hot | 10 uA | 167 (175) | 160 (177) |
+| ff_hot | 40 uA | 156 (164) | 151 (171) |
+
+The figures are 5 % to 12 % lower than before the drawing, which changed the preamplifier's tails and loads and the node together.
 
 The shot noise of the array sources is not in these figures, because the testbench currents are ideal. If the sources are in weak inversion, it adds q I R / (2 C) per side, about 240 uV rms differential with 0.4 V across the resistors and 1.05 pF in the 10 uA range, and about 120 uV in the 40 uA range with its 3.2 pF capacitors. Added in quadrature to the figures above, this gives 280 uV at tt and 300 uV at ff_hot in the 10 uA range. With mismatch the figures rise by up to 7 %. The latch adds its own noise, divided by the preamplifier gain, which is not estimated here.
 
@@ -177,17 +253,17 @@ The shot noise of the array sources is not in these figures, because the testben
 
 The node time constant sets how far each trial settles before the latch decides and how much noise the node passes. It must stay between 50 ns and 80 ns at every corner in both ranges. With the resistance fixed by the drop, this holds the node, everything on OP or ON except the 3.2 pF capacitor, between 0.95 pF and 1.15 pF, and the capacitor at about three times the node.
 
-On the schematic the array, the isolation switch, the preamplifier and the load without its capacitors make about 0.52 pF at tt. The 0.52 pF MIM capacitor of the load brings this to the window:
+With the drawn path and the drawn array, extracted, the node without the load's capacitors comes to about 0.66 pF at tt, and the 0.38 pF MIM capacitor of the load brings it to the window (`comparator --at tau_only=1`, extracted, every corner and range):
 
 | Corner | Range | node_cap_low_pf | node_cap_high_pf | range_cap_low_pf | range_cap_high_pf | rc_low_ns | rc_high_ns |
 |---|---|---|---|---|---|---|---|
-| tt | 10 uA | 1.035 | 1.071 | 1.035 | 1.071 | 61.5 | 63.4 |
-| tt | 40 uA | 1.035 | 1.071 | 4.25 | 4.29 | 64.8 | 63.9 |
-| ss_cold | 10 uA | 1.074 | 1.111 | 1.074 | 1.111 | 69.4 | 71.4 |
-| ss_cold | 40 uA | 1.074 | 1.111 | 4.60 | 4.64 | 78.2 | 75.1 |
-| ff_hot | 10 uA | 0.999 | 1.112 | 0.999 | 1.112 | 54.7 | 58.4 |
-| ff_hot | 40 uA | 0.999 | 1.112 | 3.90 | 4.02 | 54.2 | 54.7 |
+| tt | 10 uA | 1.033 | 1.062 | 1.033 | 1.062 | 62.2 | 63.8 |
+| tt | 40 uA | 1.033 | 1.062 | 4.21 | 4.25 | 64.7 | 63.7 |
+| ss_cold | 10 uA | 1.061 | 1.091 | 1.061 | 1.091 | 69.5 | 71.1 |
+| ss_cold | 40 uA | 1.061 | 1.091 | 4.55 | 4.59 | 78.0 | 74.7 |
+| ff_hot | 10 uA | 1.009 | 1.070 | 1.009 | 1.070 | 56.0 | 56.4 |
+| ff_hot | 40 uA | 1.009 | 1.070 | 3.87 | 3.94 | 54.3 | 53.8 |
 
-The array side in these runs is the schematic estimate, 60 fF of bus and the switch drains, 69 fF at tt in all, not an extraction. Run the bench again with the extracted array. The bus budget of the array is 0.3 pF, about 0.23 pF more than the estimate, so if the extracted bus comes out near its budget, shrink the load's capacitor by the difference (w=l=14u gives 0.30 pF). The corners pull both ways at once: at ff_hot rppd and MIM are both at bcs, at ss_cold both at wcs, which is why the window is used from 54 ns to 78 ns.
+The first drawn path, still with the 0.52 pF capacitor, gave 70.6 ns and 72.0 ns at tt in the 10 uA range (`comparator`, full run). Its wiring adds about 45 fF to OP in `cal_load` and 26 fF at the preamplifier's input, the extracted array's bus is about 40 fF smaller than the schematic estimate that the capacitor was sized on, and the first pair, now at twice its current and nearer moderate inversion, presents more gate capacitance. Together that was 0.14 pF, which the capacitor now gives back. The corners pull both ways at once: at ff_hot rppd and MIM are both at bcs, at ss_cold both at wcs, so the window is used from 54 ns to 78 ns.
 
 The time constant from the -3 dB frequency stays within 6 % of the product of the load resistance and the node capacitance. In the 40 uA range the capacitor switch, 0.9 kOhm at tt and 1.7 kOhm at ss_cold in series with the 3.2 pF, makes most of the difference. When a source is on, its COM line also joins the node through its switch, about 0.2 pF for source 12, which these runs leave out.
