@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.cosim import ROOT, corner_from_env, fail, run_ngspice  # noqa: E402
+from benches.cosim import ROOT, StepTooSmall, corner_from_env, fail, run_ngspice  # noqa: E402
 from benches.model_blocks import cpu_seconds  # noqa: E402
 
 TEMPLATE = ROOT / "benches/calibration_threshold.sp"
@@ -160,7 +160,16 @@ def main():
         fail(f"calibration_threshold: {error}")
     (corner.folder / RECORD).unlink(missing_ok=True)
     before = cpu_seconds()
-    log = run_ngspice(corner.folder, text, "threshold")
+    try:
+        log = run_ngspice(corner.folder, text, "threshold")
+
+    # Run again at reltol 1e-4 where the kit's MOS models stop the step, the setting
+    # that the comparator testbench uses throughout.
+    except StepTooSmall:
+        print("calibration_threshold: time step too small, running again at reltol 1e-4", file=sys.stderr)
+        (corner.folder / RECORD).unlink(missing_ok=True)
+        text = text.replace("\ntran ", "\noption reltol=1e-4\ntran ", 1)
+        log = run_ngspice(corner.folder, text, "threshold_fine")
     print(f"calibration_threshold: ngspice took {cpu_seconds() - before:.1f} CPU s", file=sys.stderr)
     if "transient op" in log.lower():
         fail("calibration_threshold: the operating point did not converge; see threshold.log")

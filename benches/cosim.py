@@ -295,6 +295,8 @@ def run_ngspice(folder, deck_text, name):
                                 stderr=subprocess.STDOUT, check=False)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
+        if "Timestep too small" in text:
+            raise StepTooSmall(f"ngspice stopped with a time step too small in {log}")
         raise SystemExit(f"ngspice failed on {path} (exit {result.returncode}); see {log}")
 
     # A rejected analog step after a clock event reaches Icarus, which cannot step back, as a
