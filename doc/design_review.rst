@@ -4,8 +4,8 @@ Design review
 The plan was reviewed against the specification before any circuit was built, by reading it and
 recomputing its budgets with small arithmetic models. No circuit was simulated in the review. Each
 finding below was then fixed in the plan; the last column names the test or run that covers it in
-this repository, or says plainly that it is not covered yet. B5 comes from the third round, on the IP
-around the array, and S1 from the plan's section "Self-measurement at 10 uA".
+this repository, or says plainly that it is not covered yet. B1 to B5 come from the third round, on
+the IP around the array, and S1 from the plan's section "Self-measurement at 10 uA".
 
 .. list-table::
    :header-rows: 1
@@ -194,6 +194,37 @@ around the array, and S1 from the plan's section "Self-measurement at 10 uA".
      - None in the bench, which cannot read the flow's result. The datasheet gives both figures
        and the supply current with the flow's.
      - The ``flow`` bench prints ``current_ua`` beside ``logic_estimate_ua``.
+   * - B1
+     - Once the bias has its layout, every bench simulates its extraction, so a planted fault that
+       patches only ``cells/bias.spice`` reaches no row. ``short_cascode`` was lost that way when
+       the array was drawn.
+     - serious
+     - ``long_ladder_resistor`` patches the schematic and ``layout/draw_bias.py`` together and
+       rebuilds the layout, so LVS still matches and the extraction carries the 335 um resistor.
+       ``short_cascode`` stays a listed miss.
+     - The planted faults of ``signoff/dabim.toml`` in the CI run of record.
+   * - B2
+     - A threshold bench that carries every array device through 218 cycles, or a supply bench
+       that reruns the flow, would add tens of CPU minutes to a CI run that already takes 65 to 77
+       minutes.
+     - serious
+     - ``calibration_threshold`` carries only the array's switches and node capacitance through 69
+       cycles, and ``bias_noise`` solves one .noise point.
+     - The README's run-time table from the CI run of record.
+   * - B3
+     - 32 pF of MIM cannot fit in 15,000 um2, and the full-scale error at fast MOS with worst-case
+       passives, 1.32 V and 85 C was judged only outside CI.
+     - serious
+     - A filter of 21.2 pF over the bias's own devices with 4.9 MOhm. The crossing is the corner
+       ``ff_wcs`` of ``signoff/bias.toml`` with the project's row ``full_scale`` there.
+     - ``bias_noise`` at every corner, the row ``full_scale`` at ``ff_wcs`` and the goal on
+       ``bias.area_um2`` in ``signoff/bias.toml``.
+   * - B4
+     - Normalising the weights with a divider of one quotient bit a cycle would take about 100
+       cycles and lose the 200-cycle start-up.
+     - minor
+     - No normalisation. The start-up stays at 178 cycles, and the residue correction adds no cycle.
+     - The row ``calibration_cycles``; the logic bench compares every start-up cycle with the model.
    * - B5
      - The 10 uA self-measurement error (INL 0.26 and 0.30 LSB at tt and ff_hot, against 0.11 LSB
        from the model on the same currents) passed every locked row, so a fix that a later drawing
