@@ -191,8 +191,10 @@ Without mismatch, from the drawn path and the drawn array, extracted (`comparato
 | tt | 40 uA | -0.106 | -0.105 | 7.63 | 8.21 | 12.98 | 1.41 | 0.319 |
 | ss_cold | 10 uA | -0.009 | -0.009 | 10.68 | 11.72 | 12.06 | 0.84 | 0.347 |
 | ss_cold | 40 uA | -0.008 | -0.008 | 10.68 | 11.72 | 12.06 | 0.84 | 0.347 |
+| ff_hot | 10 uA | -0.104 | -0.098 | 4.92 | 5.01 | 14.15 | 17.1 | 0.295 |
+| ff_hot | 40 uA | -0.100 | -0.098 | 4.93 | 4.98 | 14.16 | 17.1 | 0.295 |
 
-The offset at tt, -0.11 mV or 0.05 LSB, is that of the threshold runs (section Threshold testbench). Before the drawing, without mismatch, from the schematic with the 2 uA tails and the array side of the node from the schematic estimate:
+The offsets, up to -0.11 mV or 0.05 LSB, agree with the threshold runs (section Threshold testbench). The node figures of these runs equal those of the `tau_only` runs in section Node time constant. Before the drawing, without mismatch, from the schematic with the 2 uA tails and the array side of the node from the schematic estimate:
 
 | Corner | Range | offset_low_mv | offset_high_mv | gain_low | gain_high | supply_on_ua | supply_off_na | drop_v |
 |---|---|---|---|---|---|---|---|---|
