@@ -201,10 +201,19 @@ def netlist_without_dummies(source, target):
 # Nodes that follow the switch word: the driver chains and the switch gates. The source drains
 # (COM) move by a few mV from word to word, since OP and ON both sit at the TIA input.
 WORD_NODES = re.compile(r"^xdut\.(xd\d+\..*|g[pn]\d+|xarray\.g[pn]\d+)$")
+# nets that the extractor named by position (net_X_Y) and the thermal nodes of the kit's
+# resistors: each follows its named neighbours within a Newton step or two
+FOLLOWER_NODES = re.compile(r"\.(net_[^.]*|dt)$")
 
 
 def read_nodeset(path):
-    """Node voltages of the DUT from an operating point printed with 'print all', less the word's own nodes."""
+    """Node voltages of the DUT from an operating point printed with 'print all'.
+
+    Left out: the word's own nodes, and the follower nodes (positional nets of the drawn
+    blocks and resistor thermal nodes). With the drawn bias and calibration path, pinning all
+    697 nodes cost 55 ms an iteration at 19 iterations a point; pinning the 122 named ones
+    costs about 20 ms at 24 iterations (tt, 10 uA, 8 words, no gmin stepping either way).
+    """
     if not path.exists():
         raise SystemExit(f"{path} is missing: the operating point after the transient did not print its nodes")
     voltages = {}
@@ -213,14 +222,15 @@ def read_nodeset(path):
         name = name.strip()
         if not equals:
             continue
-        if not (name.startswith("xdut.") or name == "iref") or "#" in name or WORD_NODES.match(name):
+        if not (name.startswith("xdut.") or name == "iref") or "#" in name or WORD_NODES.match(name) \
+                or FOLLOWER_NODES.search(name):
             continue
         try:
             voltages[name] = float(value)
         except ValueError:
             raise SystemExit(f"{path}: garbled line '{line}'") from None
     if "iref" not in voltages or len(voltages) < 100:
-        raise SystemExit(f"{path}: only {len(voltages)} DUT nodes found")
+        raise SystemExit(f"{path}: only {len(voltages)} named DUT nodes found")
     return voltages
 
 

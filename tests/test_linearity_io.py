@@ -95,13 +95,16 @@ def test_nodeset_keeps_solved_nodes_and_frees_the_word(tmp_path):
     path = tmp_path / "nodes.txt"
     rows = [f"xdut.xbias.n{k} = {0.01 * k:.3e}" for k in range(120)]
     rows += ["iref = 5.9e-01", "xdut.xd3.dpb = 1.2e+00", "xdut.gp3 = 0.0e+00", "xdut.xarray.com12 = 4.5e-01",
-             "vsensep#branch = -1e-05", "op_dp3 = 1.2e+00"]
+             "vsensep#branch = -1e-05", "op_dp3 = 1.2e+00",
+             "xdut.xpre.net_4_02_n24_89 = 1.1e+00", "xdut.xpre.x25.dt = 0.0e+00", "xdut.xload.tp1 = 1.1e+00"]
     path.write_text("\n".join(rows) + "\n")
     voltages = cosim.read_nodeset(path)
     assert voltages["iref"] == pytest.approx(0.59)
     assert voltages["xdut.xbias.n7"] == pytest.approx(0.07)
     assert voltages["xdut.xarray.com12"] == pytest.approx(0.45)
-    for free in ("xdut.xd3.dpb", "xdut.gp3", "vsensep#branch", "op_dp3"):
+    assert voltages["xdut.xload.tp1"] == pytest.approx(1.1)
+    for free in ("xdut.xd3.dpb", "xdut.gp3", "vsensep#branch", "op_dp3", "xdut.xpre.net_4_02_n24_89",
+                 "xdut.xpre.x25.dt"):
         assert free not in voltages
 
 
