@@ -495,9 +495,11 @@ def draw_preamp():
     tails1 = [Tap("VSS"), mos(dev["XE1"]), mos(dev["XT1"])]
     tails2 = [mos(dev["XT2"], flip=True), mos(dev["XE2"], flip=True), Tap("VSS")]
 
-    # loads: each stage's pair interdigitated, split into stripes of about equal length
+    # loads: each stage's pair interdigitated, in stripes of about 12 um. Every stripe is a
+    # resistor with its own nets in the extraction, and stripes of 7 um made the model bench's
+    # comparators 2.6 times slower; stripes of 16 um would take the path past 8000 um2
     first, second = dev["XR1"].size("l"), dev["XR3"].size("l")
-    pieces1 = 14
+    pieces1 = 8
     pieces2 = 2 * round(second / first * pieces1 / 2)
     pattern1 = "ABBA" * (pieces1 // 2)
     pattern2 = "CDDC" * (pieces2 // 2)
