@@ -17,6 +17,10 @@ CELLS = 200
 STACK_HEIGHTS = (2, 3, 6, 7, 8)
 STACKS_EACH = 24
 COMPARATORS = 30
+# Thirty comparators in one deck took 11 s each with the drawn path and six took 4.4 s each:
+# the deck's time grows faster than its size. They run as five decks of six, each deck after
+# the first with a mismatch seed of its own derived from the run's.
+GROUP = 6
 LOW_DROP = 0.4
 HIGH_DROP = 0.005
 
@@ -25,7 +29,7 @@ HIGH_DROP = 0.005
 # which at the array's few hundred ppm/V moves a cell's current by less than 0.003 %.
 COM_VOLTS = TIA_VOLTS
 
-# Offsets come from 30 whole comparators in one deck. Two operating points at each end give
+# Offsets come from 30 whole comparators in five decks. Two operating points at each end give
 # every preamplifier's gain and offset. One transient at the high end, clocked at 1 MHz, then
 # runs a binary search of each comparator's flip point from its preamplifier's offset, and the
 # latch's share found there, kickback included, is referred to the low end through each
@@ -181,9 +185,9 @@ def run_deck(corner, text, name, results):
     return log
 
 
-def preamble(corner, title, netlist):
+def preamble(corner, title, netlist, header=None):
     return [title,
-            f".include {corner.header}",
+            f".include {header or corner.header}",
             f".include {netlist}",
             ""]
 
@@ -363,7 +367,27 @@ def search_schedule():
             "read": n + 0.15, "end": n + 0.2}
 
 
-def comparator_deck(corner, netlist, vbn):
+def comparator_groups():
+    """Comparator numbers of each deck."""
+    return [list(range(first, min(first + GROUP, COMPARATORS + 1))) for first in range(1, COMPARATORS + 1, GROUP)]
+
+
+def group_header(corner, index):
+    """Header of comparator deck index (from 0): the run's own for the first, else the run's
+    with seed S replaced by 100 S + index, so that no two decks or samples below 100 share draws."""
+    if index == 0:
+        return corner.header
+    text = corner.header.read_text()
+    seeded = re.sub(r"\bseed=(\d+)", lambda match: f"seed={100 * int(match.group(1)) + index}", text)
+    if corner.seed and seeded == text:
+        raise SystemExit(f"{corner.header} holds no seed for the comparator decks")
+    path = corner.folder / f"header{index + 1}.spice"
+    path.write_text(seeded)
+    return path
+
+
+def comparator_deck(corner, netlist, vbn, members=None, tag="", header=None):
+    members = list(range(1, COMPARATORS + 1)) if members is None else members
     vdd = corner.vdd
     schedule = search_schedule()
 
@@ -374,7 +398,7 @@ def comparator_deck(corner, netlist, vbn):
         scale_points += [f"{m - 0.3:.3f}u {previous}", f"{m - 0.299:.3f}u {scale:.9g}"]
     drive = SEARCH_CAPACITANCE * SEARCH_FIRST_STEP / (SEARCH_WINDOW_NS * 1e-9)
 
-    lines = preamble(corner, "Model bench block runs: comparator offset and preamplifier gain", netlist)
+    lines = preamble(corner, "Model bench block runs: comparator offset and preamplifier gain", netlist, header)
     lines += ["* supply, tail bias from the bias block in calibration, static enable",
               f"VDD vdd 0 {vdd}",
               f"VVBN vbn 0 {vbn:.9g}",
@@ -395,7 +419,7 @@ def comparator_deck(corner, netlist, vbn):
               f"VWINDOW window 0 pulse(0 1 {PERIOD_US + 0.01}u 1n 1n {SEARCH_WINDOW_NS - 1}n {PERIOD_US}u)",
               f"VSCALE scale 0 pwl({' '.join(scale_points)})",
               ""]
-    for i in range(1, COMPARATORS + 1):
+    for i in members:
         lines += ["", f"* comparator {i}",
                   f"CD{i} d{i} 0 {SEARCH_CAPACITANCE:g} ; {drive * 1e9:g} nA for {SEARCH_WINDOW_NS} ns "
                   "make the first step",
@@ -412,15 +436,15 @@ def comparator_deck(corner, netlist, vbn):
                   f"CWPREN{i} pren{i} 0 5f ; wire load as in dabim"]
 
     # start each search at the preamplifier's zero crossing
-    outputs = [f"v(prep{i},pren{i})[{point}]" for point in range(4) for i in range(1, COMPARATORS + 1)]
+    outputs = [f"v(prep{i},pren{i})[{point}]" for point in range(4) for i in members]
     below, above = (0, 1) if SEARCH_END == "low" else (2, 3)
     starts = []
-    for i in range(1, COMPARATORS + 1):
+    for i in members:
         out = f"v(prep{i},pren{i})"
         span = f"({out}[{above}] - {out}[{below}])"
         starts += [f"let centre{i} = {-GAIN_PROBE:g} - {out}[{below}]*{2 * GAIN_PROBE:g}/{span}",
                    f"alter vstart{i} dc=$&centre{i}"]
-    record = [f"v(cmp{i})" for i in range(1, COMPARATORS + 1)] + [f"v(d{i})" for i in range(1, COMPARATORS + 1)]
+    record = [f"v(cmp{i})" for i in members] + [f"v(d{i})" for i in members]
     lines += ["",
               ".control",
               "set num_threads=1",
@@ -428,35 +452,36 @@ def comparator_deck(corner, netlist, vbn):
               "* take the preamplifier outputs at -1 mV and +1 mV at both ends, latch in reset",
               f"dc vprobe {-GAIN_PROBE:g} {GAIN_PROBE:g} {2 * GAIN_PROBE:g} vend 0 1 1",
               "let points = length(v(probe))",
-              "print points > preamp.txt",
-              *printed(outputs, "preamp.txt"),
+              f"print points > preamp{tag}.txt",
+              *printed(outputs, f"preamp{tag}.txt"),
               "",
               f"* search the {SEARCH_END} end from each preamplifier's offset",
               f"alter vend dc={1 if SEARCH_END == 'high' else 0}",
               *starts,
-              *printed([f"centre{i}" for i in range(1, COMPARATORS + 1)], "start.txt"),
+              *printed([f"centre{i}" for i in members], f"start{tag}.txt"),
               f"save {' '.join(record)}",
               f"tran 1n {schedule['end']:.3f}u 0 40n",
-              f"wrdata search.txt {' '.join(record)}",
+              f"wrdata search{tag}.txt {' '.join(record)}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n", record
 
 
-def preamp_figures(folder):
+def preamp_figures(folder, members=None, tag=""):
     """Each preamplifier's gain and offset at both ends, from its outputs at -1 mV and +1 mV.
 
     The sweep runs the probe inside the end, so points 0 and 1 are the low end and 2 and 3
     the high end.
     """
-    names = [f"v(prep{i},pren{i})[{point}]" for point in range(4) for i in range(1, COMPARATORS + 1)]
-    found = read_figures(folder / "preamp.txt", ["points"] + names)
+    members = list(range(1, COMPARATORS + 1)) if members is None else members
+    names = [f"v(prep{i},pren{i})[{point}]" for point in range(4) for i in members]
+    found = read_figures(folder / f"preamp{tag}.txt", ["points"] + names)
     if found["points"] != 4:
         raise SystemExit(f"comparators: the preamplifier sweep made {found['points']:g} points, not 4")
     figures = {}
     for end, first in (("low", 0), ("high", 2)):
-        below = np.array([found[f"v(prep{i},pren{i})[{first}]"] for i in range(1, COMPARATORS + 1)])
-        above = np.array([found[f"v(prep{i},pren{i})[{first + 1}]"] for i in range(1, COMPARATORS + 1)])
+        below = np.array([found[f"v(prep{i},pren{i})[{first}]"] for i in members])
+        above = np.array([found[f"v(prep{i},pren{i})[{first + 1}]"] for i in members])
         figures[end] = preamp_offsets(-GAIN_PROBE, below, GAIN_PROBE, above)
     return figures
 
@@ -473,17 +498,18 @@ def preamp_offsets(v_below, out_below, v_above, out_above):
     return gain, v_below - out_below / gain
 
 
-def search_offsets(folder, record, vhigh):
+def search_offsets(folder, record, vhigh, members=None, tag=""):
     """Each comparator's flip point from its start and decisions, checked against its integrator."""
     schedule = search_schedule()
-    starts = read_figures(folder / "start.txt", [f"centre{i}" for i in range(1, COMPARATORS + 1)])
-    time, values = read_record(folder / "search.txt", record)
+    members = list(range(1, COMPARATORS + 1)) if members is None else members
+    starts = read_figures(folder / f"start{tag}.txt", [f"centre{i}" for i in members])
+    time, values = read_record(folder / f"search{tag}.txt", record)
     if time[-1] < schedule["read"] * 1e-6:
         raise SystemExit(f"comparators: the transient stopped at {time[-1] * 1e6:.3f} us, "
                          f"before the search ended at {schedule['read']:g} us")
     last_step = SEARCH_FIRST_STEP / 2 ** (SEARCH_DECISIONS - 1)
     found = []
-    for i in range(1, COMPARATORS + 1):
+    for i in members:
         samples = np.array(schedule["samples"]) * 1e-6
         decisions = logic_levels(time, values[f"v(cmp{i})"], samples, vhigh, f"comparator {i}")
         start = starts[f"centre{i}"]
@@ -577,23 +603,37 @@ def node_figures(corner, netlist):
 def comparator_figures(corner, netlist, vbn):
     """Mean and spread of the comparator offset and the preamplifier gain at both ends."""
     folder = corner.folder
-    text, record = comparator_deck(corner, netlist, vbn)
-    results = ["preamp.txt", "start.txt", "search.txt"]
-    try:
-        run_deck(corner, text, "comparators", results)
-    except (StepTooSmall, SystemExit) as stop:
-        if "Timestep too small" not in (folder / "comparators.log").read_text(errors="replace"):
-            raise
-
-        # Rerun at the comparator bench's tolerance, which takes about 1.7 times as long. At the
-        # default tolerance the flip points came out the same to the last step.
-        print(f"model_blocks: {stop}; running again at reltol 1e-4", file=sys.stderr)
+    gains = {"low": [], "high": []}
+    offsets = {"low": [], "high": []}
+    searched = []
+    for index, members in enumerate(comparator_groups()):
+        tag = str(index + 1)
+        name = f"comparators{tag}"
+        text, record = comparator_deck(corner, netlist, vbn, members, tag, group_header(corner, index))
+        results = [f"preamp{tag}.txt", f"start{tag}.txt", f"search{tag}.txt"]
         try:
-            run_deck(corner, text.replace(".control", ".options reltol=1e-4\n.control", 1), "comparators_fine",
-                     results)
-        except StepTooSmall as again:
-            raise SystemExit(str(again)) from None
-    return offset_results(preamp_figures(folder), search_offsets(folder, record, corner.vdd))
+            run_deck(corner, text, name, results)
+        except (StepTooSmall, SystemExit) as stop:
+            if "Timestep too small" not in (folder / f"{name}.log").read_text(errors="replace"):
+                raise
+
+            # Rerun at the comparator bench's tolerance, which takes about 1.7 times as long. At the
+            # default tolerance the flip points came out the same to the last step.
+            print(f"model_blocks: {stop}; running again at reltol 1e-4", file=sys.stderr)
+            try:
+                run_deck(corner, text.replace(".control", ".options reltol=1e-4\n.control", 1), f"{name}_fine",
+                         results)
+            except StepTooSmall as again:
+                raise SystemExit(str(again)) from None
+
+        # gather each deck's comparators in order
+        preamp = preamp_figures(folder, members, tag)
+        for end in ("low", "high"):
+            gains[end].append(preamp[end][0])
+            offsets[end].append(preamp[end][1])
+        searched.append(search_offsets(folder, record, corner.vdd, members, tag))
+    preamp = {end: (np.concatenate(gains[end]), np.concatenate(offsets[end])) for end in ("low", "high")}
+    return offset_results(preamp, np.concatenate(searched))
 
 
 def offset_results(preamp, searched):

@@ -261,6 +261,31 @@ def test_decks_hold_separate_instances(corner):
     assert not any(" m=" in line for text in (currents, node, comparators) for line in text.splitlines())
 
 
+def test_comparator_groups_cover_every_comparator_once():
+    groups = blocks.comparator_groups()
+    assert [i for group in groups for i in group] == list(range(1, blocks.COMPARATORS + 1))
+    assert max(len(group) for group in groups) == blocks.GROUP
+
+
+def test_each_comparator_deck_has_its_own_seed(corner):
+    corner.header.write_text("* tt sample 3\n.option seed=3 method=gear rshunt=1e12\n.temp 25\n")
+    corner.seed = "3"
+    assert blocks.group_header(corner, 0) == corner.header
+    second, fifth = blocks.group_header(corner, 1), blocks.group_header(corner, 4)
+    assert ".option seed=301 method=gear rshunt=1e12" in second.read_text()
+    assert ".option seed=304 " in fifth.read_text()
+    text = blocks.comparator_deck(corner, corner.folder / "netlist.spice", 0.4, [7, 8], "2", second)[0]
+    assert f".include {second}" in text
+    assert text.count(" preamp\n") == 2 and "XPRE7 " in text and "XPRE1 " not in text
+    assert "wrdata search2.txt v(cmp7) v(cmp8) v(d7) v(d8)" in text
+
+
+def test_comparator_deck_without_a_seed_in_a_mismatch_run_fails(corner):
+    corner.header.write_text("* tt sample 1\n.option method=gear\n")
+    with pytest.raises(SystemExit):
+        blocks.group_header(corner, 1)
+
+
 def test_range_pin_follows_the_full_scale(corner):
     assert "VRANGE range_s 0 1.2\n" in blocks.node_deck(corner, corner.folder / "netlist.spice")
     corner.full_scale_ua = 10.0
