@@ -13,8 +13,10 @@ from benches.cosim import (ROOT, SOURCES, DRIVEN, PERIOD_US, SAMPLE_BEFORE_EDGE_
 from benches.measure import inl_dnl, weight_error_rms  # noqa: E402
 from model import algorithm, dac  # noqa: E402
 
-READ_START = 184          # first cycle of the weight readout; READY rises at cycle 181
-CYCLES = READ_START + SOURCES + 1
+# The weights are final when the last search ends (cycle 157), so they are read out while
+# the path connects and the filter settles, and the transient ends two cycles after READY (181)
+READ_START = 167
+CYCLES = 183
 LOGIC_NODES = ["rst_n", "range", "cmp", "c_ready", "c_calen"] + \
     [f"code{b}" for b in range(7, -1, -1)] + [f"wsel{b}" for b in range(3, -1, -1)] + \
     [f"c_weight{b}" for b in range(12, -1, -1)]
@@ -191,7 +193,7 @@ def main():
         (folder / stale).unlink(missing_ok=True)
 
     codes = [128] * CYCLES
-    wsel = [0] * READ_START + list(range(SOURCES)) + [0]
+    wsel = [0] * READ_START + list(range(SOURCES)) + [0] * (CYCLES - READ_START - SOURCES)
     full = (1 << SOURCES) - 1
     check_word = [(full, 0)]
     check = ["alter vsel dc=1"] + \
