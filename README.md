@@ -64,7 +64,7 @@ make setup typical
 make test
 ```
 
-The first command installs the Python packages, builds the controller for the co-simulation, draws the array and runs the whole circuit, with the extracted array, at the typical corner in both ranges. The second runs the project's tests and the whole sign-off, and prints the open items. Both need the tools listed below on the PATH, the IHP SG13G2 kit under `PDK_ROOT` and KLayout's Python module in `PYTHON_EXE`.
+The first command installs the Python packages, builds the controller for the co-simulation, draws the array, the bias and the calibration path, and runs the whole circuit, with those blocks extracted, at the typical corner in both ranges. The second runs the project's tests and the whole sign-off, and prints the open items. Both need the tools listed below on the PATH, the IHP SG13G2 kit under `PDK_ROOT` and KLayout's Python module in `PYTHON_EXE`.
 
 ## Pins
 
@@ -160,7 +160,7 @@ signoff sim signoff/dabim.toml compliance --corner ss_cold --at full_scale_ua=40
 | `logic` | command, `tests/logic/logic_bench.py` | Icarus self-checking bench of the controller against `model/algorithm.py`, which compares every cycle of the start-ups from reset, after a reset in the middle of a search and after RANGE changes in the search and in operation, also with CODE and WSEL changing on every edge, reads WSEL 13 to 15 as 0 and maps all 256 codes after each start-up, with weights up to the 13-bit limit. The reset test fails on any unknown output after reset. |
 | `flow` | command, `flow/run_flow.py` | the controller through the stock OpenROAD flow, timed at the kit's slow and fast Liberty corners one at a time, with routing and antenna violations and the power at typical from a gate-level run of the logic bench |
 | `bias`, `comparator`, `unit_spread` | deck | block benches, run with `signoff sim` while designing; no row reads them |
-| `model` | command, `benches/model.py` | block runs at the run's corner and seed through `benches/model_blocks.py` (200 unit cells and 24 stacks of each height as separate instances under the bias block, the extracted array's output conductance, the calibration load and node with source 12 on, and 30 whole comparators for offset, gain and .noise at both ends of the input range), then 1000 instances of `model/dac.py` with a fixed seed, for the first measured source at 3 to 7 and for the same cells as a plain binary array |
+| `model` | command, `benches/model.py` | block runs at the run's corner and seed through `benches/model_blocks.py` (200 unit cells and 24 stacks of each height as separate instances under the bias block, the extracted array's output conductance, the calibration load and node with source 12 on, and 30 whole comparators in five decks of six, each deck with its own mismatch seed, for offset, gain and .noise at both ends of the input range), then 1000 instances of `model/dac.py` with a fixed seed, for the first measured source at 3 to 7 and for the same cells as a plain binary array |
 | `nominal` | command, `benches/linearity.py --nominal` | every code as an operating point with the nominal weights and no self-measurement, for the datasheet; run with `make nominal`, no row reads it |
 | `bias_noise` | deck, `signoff/bias.toml` | the noise bench's circuit with the extracted bias and array, one .noise point at 100 kHz |
 | `array_compliance`, `array_loads` | deck, `signoff/array.toml` | the extracted array under the bias block's schematic with its outputs at 0.6 V and 0.8 V, and the loads of its COM line of source 12 and its buses |
@@ -168,9 +168,9 @@ signoff sim signoff/dabim.toml compliance --corner ss_cold --at full_scale_ua=40
 
 Benches load each output with a TIA input model (0.7 V behind 1 kOhm, with 5 pF), feed IREF from a 5 uA source with 10 MOhm and 1 pF, and drive CLK and the pins with 1 ns edges through 1 kOhm. ngspice has no periodic noise analysis, so the output noise is the .noise figure of the circuit held at the all-OP word.
 
-The linearity bench starts every operating point from the solved all-OP point of the transient deck, with nodesets on every node but the switch drivers and the switch gates. The kit's MOS models have no voltage limiting, and from the default start every point fell back to gmin stepping. The drivers' inner nodes and the switch gates get keepers instead: each pulls its node toward the rail that the word gives it through 100 Ohm, and carries no current within 10 mV of that rail. The bench fails any point whose kept nodes end outside that band, so every point is an operating point of the circuit alone. The operating-point deck uses KLU, and the bench checks that its all-OP current equals the transient deck's within 2e-4, which another mismatch draw misses by about 5e-3.
+The linearity bench starts every operating point from the solved all-OP point of the transient deck, with nodesets on the named nodes of the circuit but the switch drivers and the switch gates. The nets that the extraction names by position and the thermal nodes of the kit's resistors are left free, since they follow their neighbours in a step or two and each pinned node makes every iteration of a point dearer (design failures, "Operating points slowed by the drawn blocks' nets"). The kit's MOS models have no voltage limiting, and from the default start every point fell back to gmin stepping. The drivers' inner nodes and the switch gates get keepers instead: each pulls its node toward the rail that the word gives it through 100 Ohm, and carries no current within 10 mV of that rail. The bench fails any point whose kept nodes end outside that band, so every point is an operating point of the circuit alone. The operating-point deck uses KLU, and the bench checks that its all-OP current equals the transient deck's within 2e-4, which another mismatch draw misses by about 5e-3.
 
-Runs of the crossed corners (slow or fast devices at the other end of the supply and temperature ranges, and with the passives of the other side) are made outside CI with `make crossed` and `make crossed-linearity`, and recorded in `doc/crossed.md`. Every specification row is met at the six crossings, and the linearity run at the hardest of them (ss, 1.08 V, 85 C, 40 uA) gives INL 0.118 LSB. Those runs found the project's own row `full_scale` missed at fast devices with worst-case passives, 1.32 V and 85 C, in the 40 uA range (5.90 % against 5 %). With the drawn bias and its filter resistor of 4.9 MOhm the compliance bench gives 3.7 % there, and `signoff/bias.toml` holds that crossing.
+Runs of the crossed corners (slow or fast devices at the other end of the supply and temperature ranges, and with the passives of the other side) are made outside CI with `make crossed` and `make crossed-linearity`, and recorded in `doc/crossed.md`. With the drawn bias and calibration path every specification row and the project's own rows are met at the six crossings, and the linearity run at the hardest of them (ss, 1.08 V, 85 C, 40 uA) gives INL 0.131 LSB. The first crossed runs, with the schematic bias, found the row `full_scale` missed at fast devices with worst-case passives, 1.32 V and 85 C, in the 40 uA range (5.90 % against 5 %). With the drawn bias and its filter resistor of 4.9 MOhm the compliance bench gives 3.74 % there, and `signoff/bias.toml` holds that crossing. The calibration node's time constant reaches 82.0 ns at ss, 1.08 V, 85 C in the 40 uA range, outside the plan's 50 ns to 80 ns, while that crossing's linearity run meets every row it reads.
 
 ## Run times
 
