@@ -41,10 +41,15 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 
+# the drawn blocks' sign-offs side by side, each printed whole when it ends, then the whole circuit
+BLOCK_CONFIGS := array bias calibration
+.PHONY: $(BLOCK_CONFIGS:%=signoff-%)
+
+$(BLOCK_CONFIGS:%=signoff-%): signoff-%: rtl layout
+	$(SIGNOFF) run signoff/$*.toml
+
 signoff: rtl layout
-	$(SIGNOFF) run signoff/array.toml
-	$(SIGNOFF) run signoff/bias.toml
-	$(SIGNOFF) run signoff/calibration.toml
+	$(MAKE) --no-print-directory -j 3 --output-sync=target $(BLOCK_CONFIGS:%=signoff-%)
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest pending signoff
