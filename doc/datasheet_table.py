@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import re
 import sys
 from pathlib import Path
@@ -27,8 +28,10 @@ ROWS = [
 RANGES = (10.0, 40.0)
 WHERE = re.compile(r"^(\w+)(?: full_scale_ua=([0-9.]+))?(?: vdd=[0-9.]+)?(?: sample \d+)?$")
 
-# Blocks outside the drawn array, with their count in the circuit
-BLOCKS = {"bias": 1, "driver": 13, "cal_load": 1, "preamp": 1, "latch": 1, "out_switch": 1}
+# Drawn blocks: sign-off configuration and its area figures
+DRAWN = {"array": ["array"], "bias": ["bias"], "calibration": ["cal_load", "preamp", "latch"]}
+# Blocks not drawn, with their count in the circuit
+BLOCKS = {"driver": 13, "out_switch": 1}
 DEVICE = re.compile(r"^X\S+\s.*?\b(sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|cap_cmim)\b(.*?)(;|$)", re.M)
 
 
@@ -92,6 +95,25 @@ def device_area_um2(text):
     return total
 
 
+def drawn_areas(reports):
+    """Drawn area of each block from the area figures of the block sign-off reports."""
+    lines = ["| Block | Drawn area | Sign-off |", "|---|---|---|"]
+    total = 0.0
+    for config, blocks in DRAWN.items():
+        path = reports / config / "report.json"
+        if not path.exists():
+            raise SystemExit(f"{path} is missing: run signoff run signoff/{config}.toml first")
+        figures = json.loads(path.read_text()).get("figures", {})
+        for block in blocks:
+            area = figures.get(f"{block}.area_um2")
+            if not isinstance(area, (int, float)) or not area > 0:
+                raise SystemExit(f"{path}: no area figure for {block}")
+            total += area
+            lines.append(f"| `{block}` | {area:.0f} um2 | `signoff/{config}.toml` |")
+    lines.append(f"| all drawn | {total:.0f} um2 | |")
+    return "\n".join(lines)
+
+
 def areas():
     lines = ["| Block | Count | Device area |", "|---|---|---|"]
     total = 0.0
@@ -110,6 +132,8 @@ def main():
     if not args.values.exists():
         raise SystemExit(f"{args.values} is missing: run the sign-off first")
     print(table(read_values(args.values)))
+    print()
+    print(drawn_areas(args.values.parent.parent.parent))
     print()
     print(areas())
     return 0

@@ -49,3 +49,29 @@ def test_device_area_counts_gates_resistors_and_capacitors():
     assert datasheet_table.device_area_um2(text) == pytest.approx(2 + 6 + 50 + 100)
     with pytest.raises(ValueError):
         datasheet_table.device_area_um2("XM1 a b c d sg13_lv_nmos l=1u\n")
+
+
+def write_reports(folder, figures):
+    for config, values in figures.items():
+        (folder / config).mkdir(parents=True)
+        (folder / config / "report.json").write_text('{"figures": %s}' % values)
+
+
+def test_drawn_areas_from_the_block_reports(tmp_path):
+    write_reports(tmp_path, {"array": '{"array.area_um2": 8430.9}',
+                             "bias": '{"bias.area_um2": 14720.0, "array.area_um2": 8430.9}',
+                             "calibration": '{"cal_load.area_um2": 5291.1, "preamp.area_um2": 1790.0, '
+                                            '"latch.area_um2": 775.9, "array.area_um2": 8430.9}'})
+    text = datasheet_table.drawn_areas(tmp_path)
+    assert "| `bias` | 14720 um2 | `signoff/bias.toml` |" in text
+    assert "| `preamp` | 1790 um2 | `signoff/calibration.toml` |" in text
+    assert "| all drawn | 31008 um2 | |" in text
+
+
+def test_drawn_areas_with_a_missing_report_or_figure_fail(tmp_path):
+    write_reports(tmp_path, {"array": '{"array.area_um2": 8430.9}', "bias": '{"bias.area_um2": 14720.0}'})
+    with pytest.raises(SystemExit):
+        datasheet_table.drawn_areas(tmp_path)
+    write_reports(tmp_path, {"calibration": '{"cal_load.area_um2": 5291.1, "latch.area_um2": 775.9}'})
+    with pytest.raises(SystemExit):
+        datasheet_table.drawn_areas(tmp_path)
