@@ -160,7 +160,7 @@ signoff sim signoff/dabim.toml compliance --corner ss_cold --at full_scale_ua=40
 | `logic` | command, `tests/logic/logic_bench.py` | Icarus self-checking bench of the controller against `model/algorithm.py`, which compares every cycle of the start-ups from reset, after a reset in the middle of a search and after RANGE changes in the search and in operation, also with CODE and WSEL changing on every edge, reads WSEL 13 to 15 as 0 and maps all 256 codes after each start-up, with weights up to the 13-bit limit. The reset test fails on any unknown output after reset. |
 | `flow` | command, `flow/run_flow.py` | the controller through the stock OpenROAD flow, timed at the kit's slow and fast Liberty corners one at a time, with routing and antenna violations and the power at typical from a gate-level run of the logic bench |
 | `bias`, `comparator`, `unit_spread` | deck | block benches, run with `signoff sim` while designing; no row reads them |
-| `model` | command, `benches/model.py` | block runs at the run's corner and seed through `benches/model_blocks.py` (200 unit cells and 24 stacks of each height as separate instances under the bias block, the extracted array's output conductance, the calibration load and node with source 12 on, and 30 whole comparators in five decks of six, each deck with its own mismatch seed, for offset, gain and .noise at both ends of the input range), then 1000 instances of `model/dac.py` with a fixed seed, for the first measured source at 3 to 7 and for the same cells as a plain binary array |
+| `model` | command, `benches/model.py` | block runs at the run's corner and seed through `benches/model_blocks.py` (200 unit cells and 24 stacks of each height as separate instances under the bias block, the extracted array's output conductance, the calibration load and node with source 12 on, and 30 whole comparators in ten decks of three, each deck with its own mismatch seed, for offset, gain and .noise at both ends of the input range), then 1000 instances of `model/dac.py` with a fixed seed, for the first measured source at 3 to 7 and for the same cells as a plain binary array |
 | `nominal` | command, `benches/linearity.py --nominal` | every code as an operating point with the nominal weights and no self-measurement, for the datasheet; run with `make nominal`, no row reads it |
 | `bias_noise` | deck, `signoff/bias.toml` | the noise bench's circuit with the extracted bias and array, one .noise point at 100 kHz |
 | `array_compliance`, `array_loads` | deck, `signoff/array.toml` | the extracted array under the bias block's schematic with its outputs at 0.6 V and 0.8 V, and the loads of its COM line of source 12 and its buses |
