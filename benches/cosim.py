@@ -326,26 +326,25 @@ def run_ngspice(folder, deck_text, name):
 
 
 def run_transient(folder, make_deck, name):
-    """Run a co-simulated transient at a 40 ns step limit; after a time step too small, at 20 ns,
-    and after a second one at 40 ns with reltol 1e-4.
+    """Run a co-simulated transient at a 40 ns step limit; after a time step too small, at 40 ns
+    with reltol 1e-4, and after a second one at 20 ns.
 
     make_deck(step, reltol) gives the deck for a step limit in ns and a relative tolerance
     (None for the default). At a 100 ns limit about one start-up in three stopped at a rising
     clock edge: Newton failed at every step size from the edge, with no node or device named or
-    with the first node, iref, at NaN. At 40 ns about one in 24 still does, and the transient
+    with the first node, iref, at NaN. At 40 ns one to three in 24 still do, and the transient
     takes fewer iterations than at 100 ns, because fewer steps are rejected for truncation
-    error. One start-up (ss_cold, 10 uA, no mismatch) stopped at 40 ns and at 20 ns, a few ns
-    after a falling edge, and ran through at reltol 1e-4, for about twice the CPU time.
+    error. Of the stopped runs, reltol 1e-4 ran every one through, for about twice the CPU time,
+    while a 20 ns limit ran one of three through and stopped the others up to 110 us later.
     """
-    attempts = [(40, None), (20, None), (40, 1e-4)]
-    for number, (step, reltol) in enumerate(attempts):
-        suffix = ["", "_fine", "_tight"][number]
+    attempts = [(40, None, ""), (40, 1e-4, "_tight"), (20, None, "_fine")]
+    for number, (step, reltol, suffix) in enumerate(attempts):
         try:
             return run_ngspice(folder, make_deck(step, reltol), f"{name}{suffix}")
         except StepTooSmall as stop:
             if number == len(attempts) - 1:
                 raise SystemExit(str(stop)) from None
-            following, tolerance = attempts[number + 1]
+            following, tolerance, _ = attempts[number + 1]
             print(f"{name}: {stop}; running again with a {following} ns step limit"
                   + (f" and reltol {tolerance:g}" if tolerance else ""), file=sys.stderr)
 

@@ -181,7 +181,7 @@ def test_transient_attempts_in_order(tmp_path, monkeypatch):
 
     monkeypatch.setattr(cosim, "run_ngspice", fake_run)
     assert cosim.run_transient(tmp_path, lambda step, reltol: f"{step} {reltol}", "run") == "done"
-    assert tried == [("40 None", "run"), ("20 None", "run_fine"), ("40 0.0001", "run_tight")]
+    assert tried == [("40 None", "run"), ("40 0.0001", "run_tight"), ("20 None", "run_fine")]
 
     # a third stop fails the bench
     tried.clear()

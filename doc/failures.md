@@ -94,7 +94,7 @@ Every operating point of the linearity bench needed gmin stepping, 260 to 700 Ne
 A DC sweep of a word index was tried next, because each `op` command sets the circuit up again and a point still cost about 0.7 s. Between two words each changed driver input stepped through fractions of the supply. At ss_cold steps of a tenth of the supply passed, with one point of 2160 falling back to gmin stepping and the currents within 7e-6 of full scale of the separate operating points. At tt and ff_hot, where the drivers switch at another input level, 47 to 81 points of a run fell back, each for about 700 iterations: Newton fails wherever an input crosses the drivers' switching region in one step, even a step of 60 mV, and that region moves with the corner. The sweep was dropped for the separate operating points.
 
 ## Time step too small at a rising clock edge
-About one start-up transient in three at a 100 ns step limit stopped at a rising clock edge, at 36.5 us to 77.5 us, with Newton failing at every step size from the edge down to 1e-19 s and the cause unrecorded or the first node, `iref`, at NaN. Changing the d_cosim output delay to 10 ns, the bridge edges to 2 ns, the bridge delay to 0.1 ns or reltol to 5e-4 each moved or removed the stop in a 42 us piece, so no one element was found to cause it. Separately, ngspice calls the co-simulated controller before it checks the truncation error of a step, so a step rejected afterwards leaves Icarus ahead of the analog time ("time reversal" in the Icarus shim, "XSPICE time is behind vtime" in d_cosim); the replay check of the linearity bench guards the decisions against this. At a 40 ns step limit the transient took 79 000 Newton iterations for 214 cycles against about 90 000 at 100 ns, because fewer steps are rejected for truncation error, and it ran through in three runs at ss_cold, 10 uA. In the CI run of record one of the 24 start-up transients (ss_cold, 10 uA, sample 2) still stopped this way and ran through again at 20 ns, so the cause is not removed and the bench keeps its second run. After the bias block's reference stack became separate instances, the start-up at ss_cold, 10 uA, without mismatch stopped at 78.0 us with a 40 ns limit and at 76.0 us with 20 ns, each a few ns after a falling clock edge with the cause unrecorded, and that sign-off run failed the row `function_corners` for it. The same deck ran through with reltol 1e-4 at both step limits, in about twice the CPU time, so the bench now makes a third attempt at 40 ns with reltol 1e-4. The cause is still not found.
+About one start-up transient in three at a 100 ns step limit stopped at a rising clock edge, at 36.5 us to 77.5 us, with Newton failing at every step size from the edge down to 1e-19 s and the cause unrecorded or the first node, `iref`, at NaN. Changing the d_cosim output delay to 10 ns, the bridge edges to 2 ns, the bridge delay to 0.1 ns or reltol to 5e-4 each moved or removed the stop in a 42 us piece, so no one element was found to cause it. Separately, ngspice calls the co-simulated controller before it checks the truncation error of a step, so a step rejected afterwards leaves Icarus ahead of the analog time ("time reversal" in the Icarus shim, "XSPICE time is behind vtime" in d_cosim); the replay check of the linearity bench guards the decisions against this. At a 40 ns step limit the transient took 79 000 Newton iterations for 214 cycles against about 90 000 at 100 ns, because fewer steps are rejected for truncation error, and it ran through in three runs at ss_cold, 10 uA. In the CI run of record one of the 24 start-up transients (ss_cold, 10 uA, sample 2) still stopped this way and ran through again at 20 ns, so the cause is not removed and the bench keeps its second run. After the bias block's reference stack became separate instances, the start-up at ss_cold, 10 uA, without mismatch stopped at 78.0 us with a 40 ns limit and at 76.0 us with 20 ns, each a few ns after a falling clock edge with the cause unrecorded, and that sign-off run failed the row `function_corners` for it. The same deck ran through with reltol 1e-4 at both step limits, in about twice the CPU time, so the bench now makes a third attempt at 40 ns with reltol 1e-4. The cause is still not found. In the CI run of record with the drawn bias and calibration path three of the 24 start-ups stopped this way (tt, 40 uA, sample 3 at 33 us; ff_hot, 40 uA, sample 2 at 35 us; ff_hot, 10 uA, sample 2 at 48 us). The 20 ns attempt ran one of them through and stopped the other two at 110 us and 55 us, and reltol 1e-4 then ran both through in about 32 minutes each. The run that needed all three attempts took 52 minutes and ended the rows' part of the sign-off. The bench now makes its second attempt at reltol 1e-4 and its third at 20 ns. That order was made after the run of record and has not been through a whole CI run.
 
 ## Linearity run above 4 CPU minutes
 The plan allows one linearity run 4 CPU minutes alone at ss_cold with the extracted array. It took about 10 minutes at tt before this work. These attempts were made, each measured at ss_cold, 10 uA:
@@ -176,6 +176,8 @@ The plan asks for CI within 30 minutes on 8 cores. Four attempts were recorded, 
 2. The shorted dummies of the extracted array left out of the simulated netlist, and the operating points given keepers, KLU and nodesets on the COM lines: 34.3 minutes and 238 CPU minutes.
 3. The same with the model bench, its planted fault and the controller's flow added: 49.2 minutes and 302 CPU minutes, the rows 37.4 minutes and the planted faults 11.4.
 4. The same code on a 2.0 GHz machine of the same kind: 76.5 minutes, 58 for the rows and 18 for the planted faults.
+5. The bias and the calibration path drawn and extracted into every bench, with the dump devices, the residue correction and the two block sign-offs: CI did not finish within its 120 minutes. The operating points of a linearity run took 3.4 times as long as before and a model run 2.4 times (see "Operating points slowed by the drawn blocks' nets" and "Model bench slowed by the preamplifier's resistor stripes"), and a linearity transient with the drawn blocks took about 20 % more per cycle, of which the extraction of the calibration path is about 9 % and of the bias about 3 % (40 us of the start-up, tt, 10 uA).
+6. Fewer pinned nodes in the operating points, the preamplifier's loads in longer stripes, the model bench's comparators in ten decks of three, the weights read out before READY so that the transient ends at cycle 183 instead of 198, and the three block sign-offs side by side: CI_RESULT
 
 The linearity transient sets the floor. It takes about 6 CPU minutes a run alone, 57 % of it in the PSP model's evaluation, and 24 runs make up most of the rows. Every looser integration setting that shortened it moved the search decisions (see "Linearity run above 4 CPU minutes"). The 30 minutes stay missed. Every landing must stay within 80 minutes on 8 cores with no more CPU time than the run of record. On a machine with 2 cores the same work is estimated at about 125 minutes, above the 120-minute limit of CI; that was not run.
 
@@ -210,7 +212,7 @@ The first threshold bench was a plain deck with the whole extracted array on OP 
 With the path drawn and extracted, the comparator bench found the node at 1.17 pF to 1.20 pF and its time constant at 70.6 ns and 72.0 ns at tt in the 10 uA range (`comparator`, tt, 10 uA, extracted), against 61.5 ns to 63.4 ns on the schematic, which would have put ss_cold near 80 ns. The drawn wiring adds about 70 fF to each side, the extracted array's bus is about 40 fF below the schematic estimate, and the first preamplifier pair at twice its old current presents more gate capacitance, 0.14 pF in all. The node capacitors were cut from 0.52 pF to 0.38 pF (w=5.4u l=46u), which gives 54 ns to 78 ns at every corner in both ranges (`comparator --at tau_only=1`, extracted).
 
 ## Operating points slowed by the drawn blocks' nets
-With the bias and the calibration path drawn and extracted, the 270 operating points of a linearity run took 7.1 minutes against 2.1 minutes before (tt, 10 uA, on the same machine under the same load). The points still converged in about 19 Newton iterations each with no gmin stepping, but an iteration cost 55 ms against 26 ms with the blocks' schematics. ngspice pins every nodeset node during the first iterations of a point, and for each pinned node it searches the matrix for every other node's entry in that row, so the cost grows with the pinned nodes times all nodes. A profile put 45 % of the time in that search. The extraction had raised both counts: of the 697 pinned nodes, 466 were nets that the extractor named by position (the drawn resistor chains among them) and 109 were the thermal nodes of the kit's resistors. These nodes follow their named neighbours within a Newton step or two. The deck now pins only the 122 named nodes, and a point converges in 24 iterations at about 20 ms each, still with no gmin stepping (8 words at tt, 10 uA). Pinning fewer still (only the bias, only the bias and the array, or only the calibration path) sent every point back to gmin stepping at about 410 iterations. The points of a run took 3.5 minutes on a machine with seven other runs, and INL, DNL, the weight error and the model agreement came out as before to the fourth decimal (`linearity`, tt, 10 uA, extracted blocks: 0.1436, 0.1618, 0.0393 and 0.0007 LSB).
+With the bias and the calibration path drawn and extracted, the 270 operating points of a linearity run took 7.1 minutes against 2.1 minutes before (tt, 10 uA, on the same machine under the same load). The points still converged in about 19 Newton iterations each with no gmin stepping, but an iteration cost 55 ms against 26 ms with the blocks' schematics. ngspice pins every nodeset node during the first iterations of a point, and for each pinned node it searches the matrix for every other node's entry in that row, so the cost grows with the pinned nodes times all nodes. A profile put 45 % of the time in that search. The extraction had raised both counts: of the 697 pinned nodes, 466 were nets that the extractor named by position (the drawn resistor chains among them) and 109 were the thermal nodes of the kit's resistors. These nodes follow their named neighbours within a Newton step or two. The deck now pins only the 122 named nodes, and a point converges in 24 iterations at about 20 ms each, still with no gmin stepping (8 words at tt, 10 uA). Pinning fewer still (only the bias, only the bias and the array, or only the calibration path) sent every point back to gmin stepping at about 410 iterations. The points of a run took 3.5 minutes with five other simulations on the machine, and INL, DNL, the weight error and the model agreement came out as before to the fourth decimal (`linearity`, tt, 10 uA, extracted blocks: 0.1436, 0.1618, 0.0393 and 0.0007 LSB).
 
 ## Model bench slowed by the preamplifier's resistor stripes
-The model bench's 30 comparators in one deck took 6.0 minutes with the drawn calibration path against 2.1 minutes with its schematics, and a model run took 8.3 CPU minutes against 3.5 (tt, 10 uA, two samples side by side). The latch's extraction cost nothing measurable. The first drawn preamplifier split each load into 14 or 18 stripes of 7 um, 64 resistor instances in all, and each stripe brought its own nets, a floating piece of poly between its contact head and its body, and about 15 coupling capacitors to its neighbours. In the comparator deck, ideal resistors in place of the 64 stripes cut the time by 25 %, and leaving out the capacitors below 0.1 fF cut it by 33 %, most of that in the matrix factorisation. The loads are now drawn as 8 and 10 stripes of 12 um (36 instances), which keeps the path at 7857 um2 against its 8000 um2. Six stripes would have taken it to 8004 um2. With the new stripes the threshold of the drawn path is 0.039 LSB to 0.078 LSB at every corner in both ranges (`signoff run signoff/calibration.toml`), and a model run takes 7.0 CPU minutes (tt, 10 uA, two samples side by side). KLU for the comparator deck stopped its transient with a time step too small at the first latch's enable node. The deck's time also grew faster than its size: with the new stripes, 30 comparators in one deck took 329 s of CPU time, 15 took 83 s, 6 took 26 s and 3 took 11 s (tt, 10 uA), from more Newton iterations a time point (5.1 against 3.7) and a larger share in the matrix factorisation. The bench now runs the 30 comparators as ten decks of three, the first with the run's seed and each other with a seed of its own derived from it, and a model run takes 3.9 CPU minutes (`model`, ss_cold, 40 uA, two samples side by side).
+The model bench's 30 comparators in one deck took 6.0 minutes with the drawn calibration path against 2.1 minutes with its schematics, and a model run took 8.3 CPU minutes against 3.5 (tt, 10 uA, two samples side by side). The latch's extraction cost nothing measurable. The first drawn preamplifier split each load into 14 or 18 stripes of 7 um, 64 resistor instances in all, and each stripe brought its own nets, a floating piece of poly between its contact head and its body, and about 15 coupling capacitors to its neighbours. In the comparator deck, ideal resistors in place of the 64 stripes cut the time by 25 %, and leaving out the capacitors below 0.1 fF cut it by 33 %, the larger part of that in the matrix factorisation. The loads are now drawn as 8 and 10 stripes of 12 um (36 instances), which keeps the path at 7857 um2 against its 8000 um2. Six stripes would have taken it to 8004 um2. With the new stripes the threshold of the drawn path is 0.039 LSB to 0.078 LSB at every corner in both ranges (`signoff run signoff/calibration.toml`), and a model run takes 7.0 CPU minutes (tt, 10 uA, two samples side by side). KLU for the comparator deck stopped its transient with a time step too small at the first latch's enable node. The deck's time also grew faster than its size: with the new stripes, 30 comparators in one deck took 329 s of CPU time, 15 took 83 s, 6 took 26 s and 3 took 11 s (tt, 10 uA), from more Newton iterations a time point (5.1 against 3.7) and a larger share in the matrix factorisation. The bench now runs the 30 comparators as ten decks of three, the first with the run's seed and each other with a seed of its own derived from it, and a model run takes 3.9 CPU minutes (`model`, ss_cold, 40 uA, two samples side by side).
