@@ -17,10 +17,10 @@ CELLS = 200
 STACK_HEIGHTS = (2, 3, 6, 7, 8)
 STACKS_EACH = 24
 COMPARATORS = 30
-# Thirty comparators in one deck took 11 s each with the drawn path, six took 4.4 s each and
-# three 3.6 s: the deck's time grows faster than its size. They run as ten decks of three,
-# each deck after the first with a mismatch seed of its own derived from the run's.
-GROUP = 3
+# Thirty comparators in one deck took 11 s each with the drawn path, decks of three 5 s each
+# and decks of one 4.1 s: the deck's time grows faster than its size. Each comparator runs in a
+# deck of its own, each deck after the first with a mismatch seed of its own derived from the run's.
+GROUP = 1
 LOW_DROP = 0.4
 HIGH_DROP = 0.005
 
@@ -29,7 +29,7 @@ HIGH_DROP = 0.005
 # which at the array's few hundred ppm/V moves a cell's current by less than 0.003 %.
 COM_VOLTS = TIA_VOLTS
 
-# Offsets come from 30 whole comparators in ten decks. Two operating points at each end give
+# Offsets come from 30 whole comparators, a deck each. Two operating points at each end give
 # every preamplifier's gain and offset. One transient at the high end, clocked at 1 MHz, then
 # runs a binary search of each comparator's flip point from its preamplifier's offset, and the
 # latch's share found there, kickback included, is referred to the low end through each

@@ -209,8 +209,13 @@ the IP around the array, and S1 from the plan's section "Self-measurement at 10 
        minutes.
      - serious
      - ``calibration_threshold`` carries only the array's switches and node capacitance through 69
-       cycles, and ``bias_noise`` solves one .noise point.
-     - The README's run-time table from the CI run of record.
+       cycles, and ``bias_noise`` solves one .noise point. The three block sign-offs run side by
+       side in 1.8 minutes. The drawn blocks still made the whole-circuit benches dearer: the
+       operating points pinned fewer nodes, the preamplifier's loads were redrawn in fewer stripes
+       and the model bench's comparators split into small decks to win most of it back, but the
+       CI run of record took longer than the 80 minutes that a landing may take.
+     - The README's run-time table from the CI run of record, and the design failures, "CI above
+       its 30 minutes (missed)".
    * - B3
      - 32 pF of MIM cannot fit in 15,000 um2, and the full-scale error at fast MOS with worst-case
        passives, 1.32 V and 85 C was judged only outside CI.
@@ -234,9 +239,10 @@ the IP around the array, and S1 from the plan's section "Self-measurement at 10 
        had drained their COM lines, which coupled into the lines of active neighbours. The
        project's row ``function_model_agreement`` holds
        ``linearity.model_inl_difference_lsb`` without mismatch at 10 uA to 0.1 LSB at every corner.
-     - That row, from the runs of ``function_corners``: 0.040, 0.025 and 0.023 LSB at tt, ss_cold and
-       ff_hot (``linearity``, 10 uA, no mismatch, extracted array, single runs). LVS of
-       ``signoff/array.toml`` holds the dump devices in the drawing.
+     - That row, from the runs of ``function_corners`` in the CI run of record: 0.0003, 0.0001 and
+       0.0009 LSB at tt, ss_cold and ff_hot (``linearity``, 10 uA, no mismatch, every drawn block
+       extracted), with INL of 0.134, 0.131 and 0.121 LSB. LVS of ``signoff/array.toml`` holds the
+       dump devices in the drawing.
    * - S1
      - The search keeps the largest sum below each source, so every measured weight is low by the
        residue of its last trial, and the nominal weights of sources 0 to 4 weigh high against them

@@ -25,37 +25,51 @@ DABIM is an 8-bit differential current-steering DAC for IHP SG13G2 that cancels 
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` in a clean clone with an empty HOME on 8 cores, with no other work on the machine (the run of record). Every whole-circuit bench simulated the array extracted from its drawing (capacitance only) with the other blocks as schematics, and the model figures come from `model/dac.py` with parameters from the model bench's block runs at the same corner and seed. Each row gives the worst figure over the corners, ranges and mismatch samples that it names. That run ended in SIGNOFF PASS for the array and SIGNOFF OPEN for the whole circuit, with only the listed miss of the planted fault `short_cascode` open. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest figure of each row in both ranges.
+The figures below come from the sign-off run of `.ci/run` in a clean clone with an empty HOME on 8 cores, with no other work on the machine (the run of record). Every whole-circuit bench simulated the array, the bias, the calibration load, the preamplifier and the latch as extracted from their drawings (capacitance only), with the drivers and the isolation switches as schematics, and the model figures come from `model/dac.py` with parameters from the model bench's block runs at the same corner and seed. Each row gives the worst figure over the corners, ranges and mismatch samples that it names. That run ended in SIGNOFF PASS for the array, the bias and the calibration path, and SIGNOFF OPEN for the whole circuit, with only the listed miss of the planted fault `short_cascode` open. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest figure of each row in both ranges.
 
 | Row | Worst | Where | Limit | Margin |
 |---|---|---|---|---|
-| INL, no mismatch, typical (`function_typical`) | 0.259 LSB | tt, 10 uA | 1 | 0.741 |
-| INL, no mismatch, every corner (`function_corners`) | 0.297 LSB | ff_hot, 10 uA | 1 | 0.703 |
-| INL with mismatch (`inl`, 18 runs) | 0.306 LSB | ff_hot, 10 uA, sample 3 | 1 | 0.694 |
-| DNL with mismatch (`dnl`, 18 runs) | 0.314 LSB | ss_cold, 10 uA, sample 1 | 0.75 | 0.436 |
-| Weight error (`weight_error`, 9 runs) | 0.083 LSB rms | ff_hot, 10 uA, sample 2 | 0.4 | 0.317 |
-| Full-scale change, 0.6 V to 0.8 V (`compliance`) | 0.022 LSB | ss_cold, 40 uA | 0.5 | 0.478 |
-| Output noise at 100 kHz (`noise`) | 2.86 pA/rtHz | ff_hot, 40 uA | 6 | 3.14 |
-| Supply current (`supply`) | 74.1 uA | tt, 40 uA | 120 | 45.9 |
+| INL, no mismatch, typical (`function_typical`) | 0.174 LSB | tt, 40 uA | 1 | 0.826 |
+| INL, no mismatch, every corner (`function_corners`) | 0.174 LSB | tt, 40 uA | 1 | 0.826 |
+| INL with mismatch (`inl`, 18 runs) | 0.191 LSB | ff_hot, 40 uA, sample 1 | 1 | 0.809 |
+| DNL with mismatch (`dnl`, 18 runs) | 0.244 LSB | tt, 40 uA, sample 2 | 0.75 | 0.506 |
+| Weight error (`weight_error`, 9 runs) | 0.038 LSB rms | ff_hot, 10 uA, sample 1 | 0.4 | 0.362 |
+| Full-scale change, 0.6 V to 0.8 V (`compliance`) | 0.027 LSB | ss_cold, 40 uA | 0.5 | 0.473 |
+| Output noise at 100 kHz (`noise`) | 3.27 pA/rtHz | ff_hot, 40 uA | 6 | 2.73 |
+| Supply current (`supply`) | 74.0 uA | tt, 40 uA | 120 | 46.0 |
 | Yield at 1 LSB, model (`yield`, 12 runs of 1000 instances) | 100.0 % | every run (12) | 99 | 1.0 |
-| Model against transistors, largest INL (`model_agreement`, 4 runs) | 0.092 LSB | tt, 40 uA, sample 1 | 0.3 | 0.208 |
+| Model against transistors, largest INL (`model_agreement`, 4 runs) | 0.050 LSB | tt, 40 uA, sample 2 | 0.3 | 0.250 |
 | Yield at 0.5 LSB, model (`yield_half_lsb`, stretch) | 100.0 % | every run (12) | 99 | 1.0 |
 | Start-up (`calibration_cycles`, stretch) | 178 cycles | every corner, both ranges | 200 | 22 |
 | Logic bench failures and unknown outputs after reset | 0 and 0 | Icarus | 0 | 0 |
-| Setup and hold slack of the routed controller (`flow_setup_slack`, `flow_hold_slack`) | 33.75 ns and 0.109 ns | slow and fast corners, 5 % derate | 0 | 0.109 ns |
+| Setup and hold slack of the routed controller (`flow_setup_slack`, `flow_hold_slack`) | 32.8 ns and 0.107 ns | slow and fast corners, 5 % derate | 0 | 0.107 ns |
 | Routing and antenna violations (`flow_violations`) | 0 | routed controller | 0 | 0 |
-| Full-scale error of the all-OP word (`full_scale`, own row) | 3.75 % | ss_cold, 40 uA | 5 | 1.25 |
-| Full-scale change at ss, 1.32 V, -20 C (`compliance_high_supply`, own row) | 0.140 LSB | ss_cold, 40 uA, 1.32 V | 0.5 | 0.360 |
-| Full-scale change of the extracted array alone (`array_compliance`) | 0.021 LSB | ss_cold, 40 uA | 0.5 | 0.479 |
-| Array area (`array.area_um2`) | 8431 um2 | drawn | 10000 um2 (plan) | 1569 um2 |
+| Full-scale error of the all-OP word (`full_scale`, own row) | 4.00 % | ff_hot, 10 uA | 5 | 1.00 |
+| Full-scale change at ss, 1.32 V, -20 C (`compliance_high_supply`, own row) | 0.153 LSB | ss_cold, 40 uA, 1.32 V | 0.5 | 0.347 |
+| Model against transistors without mismatch, 10 uA (`function_model_agreement`, own row) | 0.0009 LSB | ff_hot, 10 uA | 0.1 | 0.099 |
+| Full-scale change of the extracted array alone (`array_compliance`, `signoff/array.toml`) | 0.024 LSB | ss_cold, 40 uA | 0.5 | 0.476 |
+| Output noise with the extracted bias (`bias_noise`, `signoff/bias.toml`) | 3.27 pA/rtHz | ff_hot, 40 uA | 6 | 2.73 |
+| Full-scale error at fast MOS, worst-case passives, 1.32 V, 85 C (`full_scale`, `signoff/bias.toml`) | 3.74 % | ff_wcs, 40 uA | 5 | 1.26 |
+| Decision threshold of the drawn calibration path (`calibration_threshold`, `signoff/calibration.toml`) | 0.078 LSB | ff_hot, 10 uA | 0.25 | 0.172 |
 
-The supply row adds the controller's current estimated from the kit's Liberty energies (13.7 uA), since the co-simulated controller draws none. The routed controller with the logic bench's switching activity draws 28.6 uA (`flow` bench), the difference mostly in its clock tree, and with that figure the supply current is 89.0 uA, still inside the limit. The design failures record the difference.
+The supply row adds the controller's current estimated from the kit's Liberty energies (13.8 uA), since the co-simulated controller draws none. The routed controller with the logic bench's switching activity draws 31.8 uA (`flow` bench, 38.2 uW), the difference mostly in its clock tree, and with that figure the supply current is 92.0 uA, still inside the limit. The design failures record the difference.
 
-With the extracted array on OP and ON, the comparator bench (`comparator`, no row reads it) holds the calibration node at 0.96 pF to 1.07 pF and its time constant at 52 ns to 78 ns at every corner in both ranges.
+With the drawn path and the extracted array on OP and ON, the comparator bench (`comparator --at tau_only=1`, no row reads it) holds the calibration node's time constant at 54 ns to 78 ns at every sign-off corner in both ranges (`doc/blocks/comparator.md`, section Node time constant).
 
-In the run of record tt and ff_hot at 10 uA reached 0.26 and 0.30 LSB without mismatch with the extracted array, against 0.11 LSB from the model on each run's own source currents and comparator offset (`model_inl_lsb`). The cause was the COM lines of idle sources, which drained during the start-up and coupled into the lines of their active neighbours (design failures, "Small sources weighed high with the extracted array"). Each source now has a dump device that keeps its COM line still. With it and the residue correction (section Model), single runs after the run of record give INL without mismatch at 10 uA of 0.154, 0.151 and 0.137 LSB at tt, ss_cold and ff_hot, within 0.040, 0.025 and 0.023 LSB of the model (`linearity`, extracted array), and 0.125 LSB at tt, 40 uA, where the model gives 0.124 LSB. The project's row `function_model_agreement` holds that difference to 0.1 LSB at 10 uA and every corner. The table above comes from the run of record and predates both changes.
+Without mismatch the start-up now agrees with the model on the run's own source currents and comparator offset to 0.0009 LSB at 10 uA (`function_model_agreement`), where the run of record before the dump devices found 0.26 and 0.30 LSB of INL at tt and ff_hot against 0.11 LSB from the model. The cause was the COM lines of idle sources, which drained during the start-up and coupled into the lines of their active neighbours (design failures, "Small sources weighed high with the extracted array"). Each source now has a dump device that keeps its COM line still, and the controller adds a residue correction to every measured weight (section Model).
 
-The supply bench's output current, 40.0 uA at the 40 uA range, is taken 22 us to 84 us after the bias filter bypass opens at READY. The first cut read 41.6 uA there: while the bypass was closed the cells carried 4.6 % more than their settled current, and the gate leakage of the cells then pulled VG down through the 6 MOhm filter with a time constant of 0.22 ms, so the window still held part of that step. With the reference stack of 27 cells the same window reads 40.0 uA against 38.6 uA settled.
+The supply bench's output current, 39.9 uA at the 40 uA range in the run of record, is taken 22 us to 84 us after the bias filter bypass opens at READY. The first cut read 41.6 uA there: while the bypass was closed the cells carried 4.6 % more than their settled current, and the gate leakage of the cells then pulled VG down through the 6 MOhm filter with a time constant of 0.22 ms, so the window still held part of that step. With the reference stack of 27 cells the same window reads 40.0 uA against 38.6 uA settled.
+
+### Area
+
+| Block | Drawn area | Budget | Run |
+|---|---|---|---|
+| Array with switches, dump devices, cascodes, dummies and ring | 8431 um2 (167.2 um x 50.4 um) | 10000 um2 (plan) | `array.area_um2`, `signoff/array.toml` |
+| Bias with its 21.2 pF filter over its devices | 14720 um2 (160.0 um x 92.0 um) | 15000 um2 | `bias.area_um2`, `signoff/bias.toml` |
+| Calibration load, preamplifier and latch | 7857 um2 (5291, 1790 and 776 um2) | 8000 um2 | `calibration_area_um2`, `signoff/calibration.toml` |
+| Controller, routed | 67372 um2 of cells | | `flow` bench |
+
+The drivers and the isolation switches are not drawn (66 um2 of devices from their schematics). Every drawn block passes DRC and LVS in its own sign-off.
 
 ## Quick start
 
@@ -116,21 +130,21 @@ Sources 0 to 5 sit off the centroid by up to 18 um, which a gradient of 1 % per 
 
 `model/dac.py` is the behavioural model that the yield rows judge. An instance draws every unit cell and every stack of sources 0 to 4 on its own, from the mean current, spread and stack ratios that the block runs measured at the same corner and seed. Each source's current then follows its node's voltage through the array's output conductance. In calibration the two nodes are the resistor pair's drops, each settles from the last word for 495 ns with the node's time constant, and the comparator decides on their difference against its offset and noise, taken between the two ends of its input range. One offset is drawn for an instance and a new noise sample for every decision. The search, the average of both polarities with 3 fraction bits and the residue correction, the nominal weights below J0 and the sign, add and subtract map are those of `model/algorithm.py`, which the logic bench holds the RTL to. INL and DNL come from `benches/measure.py`, as in the linearity bench. A run of 1000 instances takes about 2 s.
 
-The `model` bench prints the yield at 1 LSB and 0.5 LSB, the 99th percentiles of INL and DNL, and the share of instances with a saturated search (one that kept every trial or none), for J0 at 3 to 7 on the same instances. Over the 12 runs of the CI run of record (three corners, two ranges, two samples) it gives:
+The `model` bench prints the yield at 1 LSB and 0.5 LSB, the 99th percentiles of INL and DNL, and the share of instances with a saturated search (one that kept every trial or none), for J0 at 3 to 7 on the same instances. Over the 12 runs of the CI run of record (three corners, two ranges, two samples, with the residue correction below) it gives:
 
 | J0 | Least yield at 1 LSB | Greatest 99th percentile of INL | Greatest share with a saturated search |
 |---|---|---|---|
-| 3 | 100 % | 0.47 LSB | 74.6 % |
-| 4 | 100 % | 0.37 LSB | 44.9 % |
-| 5 | 100 % | 0.31 LSB | 1.5 % |
-| 6 | 100 % | 0.35 LSB | 1.4 % |
+| 3 | 100 % | 0.38 LSB | 77.4 % |
+| 4 | 100 % | 0.38 LSB | 47.4 % |
+| 5 | 100 % | 0.29 LSB | 2.1 % |
+| 6 | 100 % | 0.32 LSB | 1.5 % |
 | 7 | 100 % | 0.47 LSB | 1.0 % |
 
-Every choice meets the yield row. Below 5 the searches of sources 3 and 4 saturate in a large share of the instances, since their spare redundancy is smaller than the comparator's offset spread, and their clipped weights raise the INL. Above 5 more sources keep a nominal weight whose error the redundancy no longer covers. J0 = 5 gives the lowest of these worst-case percentiles. In some runs of the 40 uA range J0 = 6 is lower by up to 0.03 LSB, while in the 10 uA range it is higher by up to 0.07 LSB, so J0 stays at 5.
+Every choice meets the yield row. Below 5 the searches of sources 3 and 4 saturate in a large share of the instances, since their spare redundancy is smaller than the comparator's offset spread, and their clipped weights raise the INL. Above 5 more sources keep a nominal weight whose error the redundancy no longer covers. J0 = 5 gives the lowest of these worst-case percentiles, so J0 stays at 5.
 
-The table above predates the residue correction. The search keeps the largest sum that stays below each source, so each result is low by what its last trial leaves, 1.7 eighths of u on average with these sources. The controller adds 1.5 eighths to every measured weight, which the model chose over 1 and 2 eighths and over none: over the same 12 runs of block figures (`model` bench with the dump devices, three corners, two ranges, samples 1 and 2) the greatest 99th percentile of INL is 0.287 LSB against 0.310 LSB without it, and 0.352 LSB of DNL against 0.381. J0 = 5 still gives the lowest worst case (0.287 LSB, against 0.336 for J0 = 6 and 0.361 for J0 = 4). The design failures give the whole comparison.
+The search keeps the largest sum that stays below each source, so each result is low by what its last trial leaves, 1.7 eighths of u on average with these sources. The controller adds 1.5 eighths to every measured weight, which the model chose over 1 and 2 eighths and over none: over 12 runs of block figures (`model` bench with the dump devices, three corners, two ranges, samples 1 and 2) the greatest 99th percentile of INL was 0.287 LSB against 0.310 LSB without it, and 0.352 LSB of DNL against 0.381. The design failures give the whole comparison.
 
-The linearity bench compares model and transistors on one seed. It takes the source currents from its own single-source operating points, less the all-ON point, and finds the comparator offset that best repeats the recorded decisions of the start-up with those currents. The model then runs the start-up and the map with these currents and this offset, and `model_inl_difference_lsb` is the difference between its largest INL and the transistors'. The offset fit leaves up to 13 of the 136 decisions unexplained in the CI run of record, because the sources run at the calibration node's voltage there and at the TIA's in the operating points.
+The linearity bench compares model and transistors on one seed. It takes the source currents from its own single-source operating points, less the all-ON point, and finds the comparator offset that best repeats the recorded decisions of the start-up with those currents. The model then runs the start-up and the map with these currents and this offset, and `model_inl_difference_lsb` is the difference between its largest INL and the transistors'. The offset fit leaves up to 17 of the 136 decisions unexplained in the CI run of record, because the sources run at the calibration node's voltage there and at the TIA's in the operating points.
 
 ## Sign-off
 
@@ -160,7 +174,7 @@ signoff sim signoff/dabim.toml compliance --corner ss_cold --at full_scale_ua=40
 | `logic` | command, `tests/logic/logic_bench.py` | Icarus self-checking bench of the controller against `model/algorithm.py`, which compares every cycle of the start-ups from reset, after a reset in the middle of a search and after RANGE changes in the search and in operation, also with CODE and WSEL changing on every edge, reads WSEL 13 to 15 as 0 and maps all 256 codes after each start-up, with weights up to the 13-bit limit. The reset test fails on any unknown output after reset. |
 | `flow` | command, `flow/run_flow.py` | the controller through the stock OpenROAD flow, timed at the kit's slow and fast Liberty corners one at a time, with routing and antenna violations and the power at typical from a gate-level run of the logic bench |
 | `bias`, `comparator`, `unit_spread` | deck | block benches, run with `signoff sim` while designing; no row reads them |
-| `model` | command, `benches/model.py` | block runs at the run's corner and seed through `benches/model_blocks.py` (200 unit cells and 24 stacks of each height as separate instances under the bias block, the extracted array's output conductance, the calibration load and node with source 12 on, and 30 whole comparators in ten decks of three, each deck with its own mismatch seed, for offset, gain and .noise at both ends of the input range), then 1000 instances of `model/dac.py` with a fixed seed, for the first measured source at 3 to 7 and for the same cells as a plain binary array |
+| `model` | command, `benches/model.py` | block runs at the run's corner and seed through `benches/model_blocks.py` (200 unit cells and 24 stacks of each height as separate instances under the bias block, the extracted array's output conductance, the calibration load and node with source 12 on, and 30 whole comparators, each in a deck of its own with its own mismatch seed, for offset, gain and .noise at both ends of the input range), then 1000 instances of `model/dac.py` with a fixed seed, for the first measured source at 3 to 7 and for the same cells as a plain binary array |
 | `nominal` | command, `benches/linearity.py --nominal` | every code as an operating point with the nominal weights and no self-measurement, for the datasheet; run with `make nominal`, no row reads it |
 | `bias_noise` | deck, `signoff/bias.toml` | the noise bench's circuit with the extracted bias and array, one .noise point at 100 kHz |
 | `array_compliance`, `array_loads` | deck, `signoff/array.toml` | the extracted array under the bias block's schematic with its outputs at 0.6 V and 0.8 V, and the loads of its COM line of source 12 and its buses |
@@ -174,21 +188,20 @@ Runs of the crossed corners (slow or fast devices at the other end of the supply
 
 ## Run times
 
+The figures come from this machine, a 2.0 GHz Xeon with 8 cores and one thread a core.
+
 | Run | Time |
 |---|---|
-| `linearity`, ss_cold, 10 uA, no mismatch, with three other runs on the machine | 7.1 CPU minutes: about 6 for the transient of 198 cycles and 65 s for the 270 operating points |
-| `linearity`, tt, 10 uA, no mismatch, with two other runs on the machine | 7.3 CPU minutes: 6.4 for the transient and 59 s for the operating points |
-| `linearity` in the CI run of record, eight runs sharing 8 cores | 8.1 to 9.5 min wall; 14.2 min for the run that ran again at a 20 ns step limit (ss_cold, 10 uA, sample 2) and 22.9 min for the one that needed its third attempt at reltol 1e-4 (ss_cold, 10 uA, no mismatch) |
-| `model` in the CI run of record | 1.5 to 4.4 min wall, about 2 CPU minutes of block runs and 10 s for the model's 1000 instances, six times over |
-| `supply` in the CI run of record | 8.2 min wall |
-| `flow` in the CI run of record, 4 threads | 5.4 min wall, 14.6 CPU minutes |
-| `signoff run signoff/array.toml` | 20 s wall |
-| `signoff run signoff/bias.toml -j 2` | 72 s wall, 1.9 CPU minutes; a `bias_noise` run takes 15 s of CPU time |
-| `calibration_threshold`, one corner and range | 60 s to 95 s CPU, depending on the load of the machine |
-| `signoff run signoff/calibration.toml -j 2` | 3.2 min wall, 6.3 CPU minutes |
-| whole CI run of record | 49.2 min wall on 8 cores, 302 CPU minutes: 37.4 min for the rows and 11.4 min for the planted faults |
+| `linearity`, ss_cold, 10 uA, no mismatch, with one other run on the machine | 20.1 CPU minutes: 16.9 for the transient of 183 cycles and 2.9 for the replay and the 270 operating points |
+| `linearity`, tt, 10 uA, no mismatch, with five other simulations on the machine | 20.1 CPU minutes: 16.9 for the transient and 3.1 for the replay and the operating points |
+| `linearity` in the CI run of record, eight runs sharing 8 cores | 18.2 to 24.8 min wall for the 21 runs that ran through at once, apart from 30.4 min for ss_cold, 40 uA, sample 1, whose operating points fell back to gmin stepping at 119 of 270 words; 25.1 min for one that ran again at a 20 ns step limit, and 46.0 and 52.0 min for two that needed the third attempt at reltol 1e-4 (design failures, "Time step too small at a rising clock edge") |
+| `model` in the CI run of record | 3.4 to 4.1 min wall: block runs, of which the comparator decks, ten of three in that run, take about 2.5 minutes, and 10 s for the model's 1000 instances, six times over |
+| `supply` in the CI run of record | 21.0 min wall |
+| `flow` in the CI run of record, 4 threads | 14.1 min wall |
+| the three block sign-offs side by side (`make signoff`, first step) | 1.8 min wall, 11.5 CPU minutes; a `calibration_threshold` run takes 62 s to 66 s of ngspice CPU time |
+| whole CI run of record | CI_WALL |
 
-The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. The operating points take about a minute a run, and what is left is the start-up transient, about 6 CPU minutes alone, nearly all of it in the transistor models at the clock edges. The design failures give the attempts. The sign-off runs the 24 linearity runs, the supply bench and the 12 model runs first, and the flow and the planted faults after them, among them the 12 model runs again under the faulted unit cell. The CPU time is inflated by eight runs sharing the machine (one linearity run alone takes about 7.2 CPU minutes against 8 to 9 in CI), so the same work on a machine with 2 cores comes to about 250 CPU minutes and about 125 minutes of wall time, above CI's 120-minute limit. That estimate was not run.
+The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. A landing may take at most 80 minutes on 8 cores, and the run of record took longer (design failures, "CI above its 30 minutes (missed)"). The start-up transient is nearly all of a linearity run. With the bias and the calibration path drawn and extracted it takes about 20 % more a cycle than with their schematics, about a third of that for the dump devices and their gates and the rest for the extracted blocks. The sign-off runs the 24 linearity runs first, in the order of the rows, then the compliance, noise, supply and model runs and the flow, and the planted faults after them, side by side. The supply bench therefore starts after the last linearity run and ends the rows' part, unless a linearity run has to start its transient again. On a machine with 2 cores the same work would take well over CI's 120-minute limit; that was not run.
 
 ## Tools
 

@@ -2,7 +2,7 @@
 
 DABIM is an 8-bit differential current-steering DAC for IHP SG13G2 that cancels the dark current of a photodiode at the input of a transimpedance amplifier (TIA). Its 13 sources are sized with sub-binary redundancy from small, poorly matched unit cells. At start-up the IP measures each source against the sum of the smaller ones with its own comparator, stores the weights, and from then on maps each code onto the sources with the successive-approximation sign, add and subtract algorithm. The full scale is 10 uA or 40 uA, chosen with a pin, and the outputs sink their current from the TIA input between 0.6 V and 0.8 V.
 
-Every figure below names the run that made it and says whether it comes from the behavioural model, from the schematic, or from the array extracted from its layout. In the whole-circuit benches the array is the extracted layout (capacitance only) and every other block is its schematic.
+Every figure below names the run that made it and says whether it comes from the behavioural model, from the schematic, or from the array extracted from its layout. In the whole-circuit benches the array, the bias, the calibration load, the preamplifier and the latch are extracted from their layouts (capacitance only), and the drivers and the isolation switches are schematics.
 
 ## Pins
 
@@ -49,29 +49,29 @@ The table gives the least, the typical and the greatest figure over the corners 
 
 | Figure | Range | Min | Typical | Max | Limit | From |
 |---|---|---|---|---|---|---|
-| INL after self-measurement, no mismatch | 10 uA | 0.117 | 0.259 | 0.297 | at most 1.0 LSB | transistors, 3 runs |
-| INL after self-measurement, no mismatch | 40 uA | 0.104 | 0.111 | 0.116 | at most 1.0 LSB | transistors, 3 runs |
-| INL after self-measurement, with mismatch | 10 uA | 0.208 | 0.235 | 0.306 | at most 1.0 LSB | transistors, 9 runs |
-| INL after self-measurement, with mismatch | 40 uA | 0.169 | 0.203 | 0.232 | at most 1.0 LSB | transistors, 9 runs |
-| DNL after self-measurement, with mismatch | 10 uA | 0.171 | 0.201 | 0.314 | at most 0.75 LSB | transistors, 9 runs |
-| DNL after self-measurement, with mismatch | 40 uA | 0.148 | 0.202 | 0.244 | at most 0.75 LSB | transistors, 9 runs |
-| Weight error, rms | 10 uA | 0.0444 | 0.0473 | 0.0833 | at most 0.4 LSB | transistors, 9 runs |
-| Full-scale error, all-OP word, output at 0.6 V | 10 uA | 1.41 | 1.41 | 3.31 | at most 5 % | transistors, 3 runs |
-| Full-scale error, all-OP word, output at 0.6 V | 40 uA | 2.75 | 3.61 | 3.75 | at most 5 % | transistors, 3 runs |
-| Full-scale change, output 0.6 V to 0.8 V | 40 uA | 0.0221 | - | 0.0221 | at most 0.5 LSB | transistors, 1 run |
-| Full-scale change at ss, 1.32 V, -20 C | 40 uA | 0.14 | - | 0.14 | at most 0.5 LSB | transistors, 1 run |
-| Output noise at 100 kHz, full scale | 40 uA | 2.67 | 2.75 | 2.86 | at most 6 pA/rtHz | transistors, .noise, 3 runs |
-| Supply current, codes at 1 MHz | 40 uA | 74.1 | 74.1 | 74.1 | at most 120 uA | transistors and logic estimate, 1 run |
+| INL after self-measurement, no mismatch | 10 uA | 0.121 | 0.134 | 0.134 | at most 1.0 LSB | transistors, 3 runs |
+| INL after self-measurement, no mismatch | 40 uA | 0.128 | 0.174 | 0.174 | at most 1.0 LSB | transistors, 3 runs |
+| INL after self-measurement, with mismatch | 10 uA | 0.0962 | 0.123 | 0.18 | at most 1.0 LSB | transistors, 9 runs |
+| INL after self-measurement, with mismatch | 40 uA | 0.115 | 0.132 | 0.191 | at most 1.0 LSB | transistors, 9 runs |
+| DNL after self-measurement, with mismatch | 10 uA | 0.143 | 0.17 | 0.219 | at most 0.75 LSB | transistors, 9 runs |
+| DNL after self-measurement, with mismatch | 40 uA | 0.141 | 0.201 | 0.243 | at most 0.75 LSB | transistors, 9 runs |
+| Weight error, rms | 10 uA | 0.0134 | 0.0221 | 0.0376 | at most 0.4 LSB | transistors, 9 runs |
+| Full-scale error, all-OP word, output at 0.6 V | 10 uA | 0.59 | 0.59 | 3.99 | at most 5 % | transistors, 3 runs |
+| Full-scale error, all-OP word, output at 0.6 V | 40 uA | 1.33 | 2.36 | 2.84 | at most 5 % | transistors, 3 runs |
+| Full-scale change, output 0.6 V to 0.8 V | 40 uA | 0.0273 | - | 0.0273 | at most 0.5 LSB | transistors, 1 run |
+| Full-scale change at ss, 1.32 V, -20 C | 40 uA | 0.153 | - | 0.153 | at most 0.5 LSB | transistors, 1 run |
+| Output noise at 100 kHz, full scale | 40 uA | 2.84 | 3.01 | 3.27 | at most 6 pA/rtHz | transistors, .noise, 3 runs |
+| Supply current, codes at 1 MHz | 40 uA | 74 | 74 | 74 | at most 120 uA | transistors and logic estimate, 1 run |
 | Start-up, reset release to READY | 10 uA | 178 | 178 | 178 | at most 200 cycles | transistors, 3 runs |
 | Start-up, reset release to READY | 40 uA | 178 | 178 | 178 | at most 200 cycles | transistors, 3 runs |
 | Instances with INL within 1 LSB | 10 uA | 100 | 100 | 100 | at least 99 % | model, 1000 instances, 6 runs |
 | Instances with INL within 1 LSB | 40 uA | 100 | 100 | 100 | at least 99 % | model, 1000 instances, 6 runs |
 | Instances with INL within 0.5 LSB | 10 uA | 100 | 100 | 100 | at least 99 % | model, 1000 instances, 6 runs |
 | Instances with INL within 0.5 LSB | 40 uA | 100 | 100 | 100 | at least 99 % | model, 1000 instances, 6 runs |
-| Model against transistors, largest INL | 10 uA | 0.0243 | 0.0258 | 0.0273 | at most 0.3 LSB | model and transistors, 2 runs |
-| Model against transistors, largest INL | 40 uA | 0.0046 | 0.0481 | 0.0917 | at most 0.3 LSB | model and transistors, 2 runs |
+| Model against transistors, largest INL | 10 uA | 0.0075 | 0.00895 | 0.0104 | at most 0.3 LSB | model and transistors, 2 runs |
+| Model against transistors, largest INL | 40 uA | 0.0056 | 0.0279 | 0.0503 | at most 0.3 LSB | model and transistors, 2 runs |
 
-The transistor figures come from the whole circuit with the extracted array. The model figures come from 1000 instances of `model/dac.py` with parameters that the model bench measured at the same corner and seed on the schematic blocks and the extracted array.
+The transistor figures come from the whole circuit with the array, the bias and the calibration path extracted from their drawings. The model figures come from 1000 instances of `model/dac.py` with parameters that the model bench measured at the same corner and seed on the same extracted blocks.
 
 ## Linearity
 
@@ -117,36 +117,30 @@ ngspice has no periodic noise analysis, so the noise is that of the circuit held
 
 ## Supply current
 
-The supply current of the IP is the current that VDD delivers, the output current that the IP sinks from the TIA inputs, and the controller's current from its own supply. The supply row (at most 120 uA, tt, 40 uA range, codes changing at 1 MHz) adds the three, with the controller's current estimated from the kit's Liberty energies, because the co-simulated controller draws no current in the transient. The routed controller with the logic bench's switching activity draws about twice that estimate, mostly in its clock tree (`flow` bench), and with that figure the total is 89.0 uA.
+The supply current of the IP is the current that VDD delivers, the output current that the IP sinks from the TIA inputs, and the controller's current from its own supply. The supply row (at most 120 uA, tt, 40 uA range, codes changing at 1 MHz) adds the three, with the controller's current estimated from the kit's Liberty energies, because the co-simulated controller draws no current in the transient. The routed controller with the logic bench's switching activity draws about twice that estimate, mostly in its clock tree (`flow` bench), and with that figure the total is 92.0 uA.
 
 | Part | Current, tt, 40 uA range |
 |---|---|
-| Output, into IOUTP and IOUTN | 40.0 uA (supply bench, extracted array) |
-| Analog, from VDD | 20.3 uA (supply bench, extracted array) |
-| Controller, Liberty-energy estimate | 13.7 uA (supply bench, from the synthesised cells) |
-| Total, as the supply row reads it | 74.1 uA |
-| Controller, routed flow with the logic bench's activity | 28.6 uA (flow bench, 34.3 uW at 1.2 V) |
-| Total with the flow's controller figure | 89.0 uA |
+| Output, into IOUTP and IOUTN | 39.9 uA (supply bench, drawn blocks extracted) |
+| Analog, from VDD | 20.3 uA (supply bench, drawn blocks extracted) |
+| Controller, Liberty-energy estimate | 13.8 uA (supply bench, from the synthesised cells) |
+| Total, as the supply row reads it | 74.0 uA |
+| Controller, routed flow with the logic bench's activity | 31.8 uA (flow bench, 38.2 uW at 1.2 V) |
+| Total with the flow's controller figure | 92.0 uA |
 
 ## Area
 
 | Part | Area | From |
 |---|---|---|
-| Source array with switches, cascodes, dummies and ring | 8431 um2 (167.2 um x 50.4 um) | drawn layout, `array.area_um2` of `signoff/array.toml` |
-| Bias, calibration load, comparator, drivers and isolation switch | 29345 um2 of devices | estimated from the schematics' device areas, below |
-| Controller | 65193 um2 of cells, in a 441.3 um x 441.3 um die at 40 % utilisation | the routed flow (`flow` bench) |
+| Source array with switches, dump devices, cascodes, dummies and ring | 8431 um2 (167.2 um x 50.4 um) | drawn layout, `array.area_um2` of `signoff/array.toml` |
+| Bias with its 21.2 pF filter over its devices | 14720 um2 (160.0 um x 92.0 um) | drawn layout, `bias.area_um2` of `signoff/bias.toml` |
+| Calibration load with its MIM over its devices | 5291 um2 (112.1 um x 47.2 um) | drawn layout, `signoff/calibration.toml` |
+| Preamplifier | 1790 um2 (44.1 um x 40.6 um) | drawn layout, `signoff/calibration.toml` |
+| Latch | 776 um2 (35.9 um x 21.6 um) | drawn layout, `signoff/calibration.toml` |
+| Drivers (13) and isolation switches | 66 um2 of devices | not drawn, device areas from the schematics |
+| Controller | 67372 um2 of cells | the routed flow (`flow` bench) |
 
-The blocks outside the array are not drawn. Their figure is the sum of their device areas (gates, resistor bodies and capacitor plates) from the schematics, without spacing or wiring, by `doc/datasheet_table.py`:
-
-| Block | Count | Device area |
-|---|---|---|
-| `bias` | 1 | 23003 um2 |
-| `driver` | 13 | 3 um2 |
-| `cal_load` | 1 | 5348 um2 |
-| `preamp` | 1 | 829 um2 |
-| `latch` | 1 | 103 um2 |
-| `out_switch` | 1 | 60 um2 |
-| all | | 29345 um2 |
+The drawn blocks come to 31008 um2, each within its budget (array 10000 um2, bias 15000 um2, calibration path 8000 um2). The drivers and the isolation switches are not drawn, and their figure is the sum of their device areas (gates only) from the schematics, by `doc/datasheet_table.py`, which prints both tables from the sign-off reports.
 
 ![Array layout](array_layout.png)
 

@@ -168,7 +168,7 @@ With CODE changing on every falling edge from reset on, the logic bench found th
 The model bench's block runs found the mean cell current moving between mismatch samples by about one cell's spread (43.7 nA against 47.2 nA at ss_cold, 10 uA). The bias block wrote its reference stack of 27 cell devices and 27 cascodes, and its pair of cascode-bias devices, as single instances with `m`, and copies made with `m` share one mismatch draw, so the simulated reference had the mismatch of one cell instead of 27. Each device is now its own instance. The model bench at ss_cold, 10 uA, samples 1 and 2, then gave 44.8 nA and 46.0 nA. The electrical circuit without mismatch is unchanged.
 
 ## Controller current from Liberty energies against the routed flow (open)
-The supply bench adds the controller's current estimated from the kit's Liberty energies at an assumed activity of 0.25 with 3 fF a net, 13.6 uA at typical. The `flow` bench of the CI run of record reports 28.6 uA (34.3 uW) for the routed controller with the switching activity of the logic bench's typical case on the routed netlist, and 11.0 uW of that is the clock tree, which the estimate leaves out. The two do not agree. The supply row still holds with the flow's figure in place of the estimate (89.0 uA against 120 uA), and the README and the datasheet give both. The supply bench cannot read the flow's result, since the sign-off runs each bench on its own.
+The supply bench adds the controller's current estimated from the kit's Liberty energies at an assumed activity of 0.25 with 3 fF a net, 13.8 uA at typical. The `flow` bench of the CI run of record reports 31.8 uA (38.2 uW) for the routed controller with the switching activity of the logic bench's typical case on the routed netlist, and 14.3 uW of that is the clock tree, which the estimate leaves out. The two do not agree. The supply row still holds with the flow's figure in place of the estimate (92.0 uA against 120 uA), and the README and the datasheet give both. The supply bench cannot read the flow's result, since the sign-off runs each bench on its own.
 
 ## CI above its 30 minutes (missed)
 The plan asks for CI within 30 minutes on 8 cores. Four attempts were recorded, each a clean-clone run of `.ci/run` after a change aimed at the run time:
@@ -212,7 +212,7 @@ The first threshold bench was a plain deck with the whole extracted array on OP 
 With the path drawn and extracted, the comparator bench found the node at 1.17 pF to 1.20 pF and its time constant at 70.6 ns and 72.0 ns at tt in the 10 uA range (`comparator`, tt, 10 uA, extracted), against 61.5 ns to 63.4 ns on the schematic, which would have put ss_cold near 80 ns. The drawn wiring adds about 70 fF to each side, the extracted array's bus is about 40 fF below the schematic estimate, and the first preamplifier pair at twice its old current presents more gate capacitance, 0.14 pF in all. The node capacitors were cut from 0.52 pF to 0.38 pF (w=5.4u l=46u), which gives 54 ns to 78 ns at every corner in both ranges (`comparator --at tau_only=1`, extracted).
 
 ## Operating points slowed by the drawn blocks' nets
-With the bias and the calibration path drawn and extracted, the 270 operating points of a linearity run took 7.1 minutes against 2.1 minutes before (tt, 10 uA, on the same machine under the same load). The points still converged in about 19 Newton iterations each with no gmin stepping, but an iteration cost 55 ms against 26 ms with the blocks' schematics. ngspice pins every nodeset node during the first iterations of a point, and for each pinned node it searches the matrix for every other node's entry in that row, so the cost grows with the pinned nodes times all nodes. A profile put 45 % of the time in that search. The extraction had raised both counts: of the 697 pinned nodes, 466 were nets that the extractor named by position (the drawn resistor chains among them) and 109 were the thermal nodes of the kit's resistors. These nodes follow their named neighbours within a Newton step or two. The deck now pins only the 122 named nodes, and a point converges in 24 iterations at about 20 ms each, still with no gmin stepping (8 words at tt, 10 uA). Pinning fewer still (only the bias, only the bias and the array, or only the calibration path) sent every point back to gmin stepping at about 410 iterations. The points of a run took 3.5 minutes with five other simulations on the machine, and INL, DNL, the weight error and the model agreement came out as before to the fourth decimal (`linearity`, tt, 10 uA, extracted blocks: 0.1436, 0.1618, 0.0393 and 0.0007 LSB).
+With the bias and the calibration path drawn and extracted, the 270 operating points of a linearity run took 7.1 minutes against 2.1 minutes before (tt, 10 uA, on the same machine under the same load). The points still converged in about 19 Newton iterations each with no gmin stepping, but an iteration cost 55 ms against 26 ms with the blocks' schematics. ngspice pins every nodeset node during the first iterations of a point, and for each pinned node it searches the matrix for every other node's entry in that row, so the cost grows with the pinned nodes times all nodes. A profile put 45 % of the time in that search. The extraction had raised both counts: of the 697 pinned nodes, 466 were nets that the extractor named by position (the drawn resistor chains among them) and 109 were the thermal nodes of the kit's resistors. These nodes follow their named neighbours within a Newton step or two. The deck now pins only the 122 named nodes, and a point converges in 24 iterations at about 20 ms each, still with no gmin stepping (8 words at tt, 10 uA). Pinning fewer still (only the bias, only the bias and the array, or only the calibration path) sent every point back to gmin stepping at about 410 iterations. The points of a run took 3.5 minutes with five other simulations on the machine, and INL, DNL, the weight error and the model agreement came out as before to the fourth decimal (`linearity`, tt, 10 uA, extracted blocks: 0.1436, 0.1618, 0.0393 and 0.0007 LSB). In the CI run of record the points of ss_cold, 40 uA, sample 1 fell back to gmin stepping at 119 of 270 words and took 13 minutes, while the other 23 runs needed none. The same points deck with every node pinned, as before, fell back at 29 of its first 60 words, so the stepping of that sample does not come from the smaller set. Its cause was not looked into.
 
 ## Model bench slowed by the preamplifier's resistor stripes
-The model bench's 30 comparators in one deck took 6.0 minutes with the drawn calibration path against 2.1 minutes with its schematics, and a model run took 8.3 CPU minutes against 3.5 (tt, 10 uA, two samples side by side). The latch's extraction cost nothing measurable. The first drawn preamplifier split each load into 14 or 18 stripes of 7 um, 64 resistor instances in all, and each stripe brought its own nets, a floating piece of poly between its contact head and its body, and about 15 coupling capacitors to its neighbours. In the comparator deck, ideal resistors in place of the 64 stripes cut the time by 25 %, and leaving out the capacitors below 0.1 fF cut it by 33 %, the larger part of that in the matrix factorisation. The loads are now drawn as 8 and 10 stripes of 12 um (36 instances), which keeps the path at 7857 um2 against its 8000 um2. Six stripes would have taken it to 8004 um2. With the new stripes the threshold of the drawn path is 0.039 LSB to 0.078 LSB at every corner in both ranges (`signoff run signoff/calibration.toml`), and a model run takes 7.0 CPU minutes (tt, 10 uA, two samples side by side). KLU for the comparator deck stopped its transient with a time step too small at the first latch's enable node. The deck's time also grew faster than its size: with the new stripes, 30 comparators in one deck took 329 s of CPU time, 15 took 83 s, 6 took 26 s and 3 took 11 s (tt, 10 uA), from more Newton iterations a time point (5.1 against 3.7) and a larger share in the matrix factorisation. The bench now runs the 30 comparators as ten decks of three, the first with the run's seed and each other with a seed of its own derived from it, and a model run takes 3.9 CPU minutes (`model`, ss_cold, 40 uA, two samples side by side).
+The model bench's 30 comparators in one deck took 6.0 minutes with the drawn calibration path against 2.1 minutes with its schematics, and a model run took 8.3 CPU minutes against 3.5 (tt, 10 uA, two samples side by side). The latch's extraction cost nothing measurable. The first drawn preamplifier split each load into 14 or 18 stripes of 7 um, 64 resistor instances in all, and each stripe brought its own nets, a floating piece of poly between its contact head and its body, and about 15 coupling capacitors to its neighbours. In the comparator deck, ideal resistors in place of the 64 stripes cut the time by 25 %, and leaving out the capacitors below 0.1 fF cut it by 33 %, the larger part of that in the matrix factorisation. The loads are now drawn as 8 and 10 stripes of 12 um (36 instances), which keeps the path at 7857 um2 against its 8000 um2. Six stripes would have taken it to 8004 um2. With the new stripes the threshold of the drawn path is 0.039 LSB to 0.078 LSB at every corner in both ranges (`signoff run signoff/calibration.toml`), and a model run takes 7.0 CPU minutes (tt, 10 uA, two samples side by side). KLU for the comparator deck stopped its transient with a time step too small at the first latch's enable node. The deck's time also grew faster than its size: with the new stripes, 30 comparators in one deck took 329 s of CPU time, 15 took 83 s, 6 took 26 s and 3 took 11 s (tt, 10 uA), from more Newton iterations a time point (5.1 against 3.7) and a larger share in the matrix factorisation. The bench now runs each of the 30 comparators in a deck of its own, the first with the run's seed and each other with a seed of its own derived from it. Ten decks of three took 3.9 CPU minutes a model run (`model`, ss_cold, 40 uA, two samples side by side), and a deck each 3.4 CPU minutes against 3.9 for decks of three side by side (tt, 10 uA, two samples each).

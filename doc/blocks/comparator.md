@@ -87,13 +87,13 @@ Each block is a stack of device rows. Every transistor brings its source and dra
 | Block | Size | Area | Matching |
 |---|---|---|---|
 | `cal_load` | 112.10 um x 47.20 um | 5291 um2 | OP and ON segments in one block of stripes, ABBA; the four MIM plates over the whole circuit |
-| `preamp` | 46.70 um x 35.02 um | 1635 um2 | both pairs in halves, ABBA between dummies; each stage's loads in stripes, ABBA |
+| `preamp` | 44.11 um x 40.58 um | 1790 um2 | both pairs in halves, ABBA between dummies; each stage's loads in stripes, ABBA |
 | `latch` | 35.92 um x 21.60 um | 776 um2 | mirror-symmetric core with its supply tap on the axis; cross-coupled nets twisted at the centre |
-| Total | | 7702 um2 | budget 8000 um2 (`calibration_area_um2`) |
+| Total | | 7857 um2 | budget 8000 um2 (`calibration_area_um2`) |
 
 The MIM plates stand in one row, node P, range P, range N and node N, each 46 um tall, over the switches, the logic and the resistor block. Their bottom plates are one VSS plane of Metal5 that shields the circuit below. Each top plate reaches its net through a TopMetal1 tab into the 3.5 um gap between a node plate and its range plate, where TopVia1 lands on a Metal5 island cut out of the plane. The kit's PCell insets the TopMetal1 of a large plate by 0.32 um, so the tabs overlap it by 1 um.
 
-The preamplifier pairs stand in two rows of six devices: a dummy, the halves in ABBA order with the right two mirrored, and a dummy. Each load is a chain of stripes (14 stripes of 6.79 um for the first stage, 18 of 6.94 um for the second), both loads of a stage in ABBA order. Neighbouring stripes of a chain are joined on Metal1 at their ends and others on Metal2 over the stripes between them. Every contact pair between stripes adds its end resistance, so the extracted loads come out 3 % above the schematic's at tt (first-stage drop 0.142 V against 0.138 V), and the extracted calibration segments, four stripes each, 0.7 % above (59.10 kOhm against 58.67 kOhm).
+The preamplifier pairs stand in two rows of six devices: a dummy, the halves in ABBA order with the right two mirrored, and a dummy. Each load is a chain of stripes (8 stripes of 11.9 um for the first stage, 10 of 12.5 um for the second), both loads of a stage in ABBA order. Neighbouring stripes of a chain are joined on Metal1 at their ends and others on Metal2 over the stripes between them. Every contact pair between stripes adds its end resistance. With the first drawing's 14 and 18 stripes of 7 um the extracted loads came out 3 % above the schematic's at tt (first-stage drop 0.142 V against 0.138 V); the longer stripes have fewer contact pairs, and that drop was not measured again. The extracted calibration segments, four stripes each, come out 0.7 % above the schematic (59.10 kOhm against 58.67 kOhm). Each stripe is a resistor with nets and coupling capacitors of its own in the extraction, and the short stripes made the model bench's 30 comparators 2.6 times slower than the schematic path (design failures, "Model bench slowed by the preamplifier's resistor stripes"). Stripes of 16 um would take the path over its 8000 um2.
 
 In the latch the core stands between the clock gating on the left and the set and reset latch on the right. x1 and x2, and INP and INN, share one track each, one net on each side of the axis. outa and outb share two tracks, each net on the upper track on its own side and on the lower one on the other, crossing at the centre on Metal4 and Metal2, so both see the same neighbours and each crosses the other's track as often. Both input gates sit at the outer ends of their row, away from the tail clock's gate at the centre.
 
@@ -172,18 +172,18 @@ Without mismatch, from the extracted path (`signoff run signoff/calibration.toml
 
 | Corner | Range | switch_high_up | switch_high_down | switch_low_up | switch_low_down | threshold_lsb |
 |---|---|---|---|---|---|---|
-| tt | 10 uA | -0.043 | -0.020 | -0.035 | -0.019 | 0.047 |
-| tt | 40 uA | -0.043 | 0.004 | -0.043 | -0.019 | 0.047 |
-| ss_cold | 10 uA | -0.035 | 0.004 | -0.043 | 0.012 | 0.047 |
-| ss_cold | 40 uA | -0.035 | 0.020 | -0.043 | 0.012 | 0.047 |
-| ff_hot | 10 uA | -0.066 | -0.074 | -0.066 | -0.066 | 0.078 |
-| ff_hot | 40 uA | -0.059 | 0.004 | -0.066 | -0.074 | 0.078 |
+| tt | 10 uA | -0.066 | -0.012 | -0.051 | -0.012 | 0.070 |
+| tt | 40 uA | -0.027 | 0.020 | -0.043 | 0.004 | 0.047 |
+| ss_cold | 10 uA | -0.035 | 0.012 | -0.043 | 0.004 | 0.047 |
+| ss_cold | 40 uA | -0.035 | 0.012 | -0.035 | 0.004 | 0.039 |
+| ff_hot | 10 uA | -0.074 | -0.066 | -0.066 | -0.051 | 0.078 |
+| ff_hot | 40 uA | -0.066 | 0.020 | -0.059 | -0.051 | 0.070 |
 
-The resolution is 0.004 LSB in every run. Approached from below, the path changes its decision up to 0.06 LSB earlier than from above, so after a low decision it leans slightly towards a high one. At ff_hot the switching points sit 0.06 LSB to 0.07 LSB below zero from both sides, an offset of about 0.15 mV. A run takes 51 s to 62 s of ngspice CPU time with the machine lightly loaded, and up to 87 s with every core busy, plus about 8 s for the extraction. The whole `signoff run signoff/calibration.toml -j 2` took 3.2 minutes and 6.3 CPU minutes.
+The table is from the path with the preamplifier's loads in 12 um stripes. The resolution is 0.004 LSB in every run. Approached from below, the path changes its decision up to 0.09 LSB earlier than from above, so after a low decision it leans slightly towards a high one. At ff_hot in the 10 uA range the switching points sit 0.05 LSB to 0.07 LSB below zero from both sides, an offset of about 0.15 mV. A run takes 62 s to 66 s of ngspice CPU time with three sign-offs on the machine, plus about 8 s for the extraction. The three block sign-offs side by side (`make signoff`) took 108 s and 11.5 CPU minutes.
 
 ## Results
 
-Without mismatch, from the drawn path and the drawn array, extracted (`comparator`, full runs):
+Without mismatch, from the drawn path and the drawn array, extracted (`comparator`, full runs, with the preamplifier's first drawing of 7 um stripes; the 218 cycles take about 35 CPU minutes a range and were not run again on the 12 um stripes):
 
 | Corner | Range | offset_low_mv | offset_high_mv | gain_low | gain_high | supply_on_ua | supply_off_na | drop_v |
 |---|---|---|---|---|---|---|---|---|
