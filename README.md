@@ -199,9 +199,9 @@ The figures come from this machine, a 2.0 GHz Xeon with 8 cores and one thread a
 | `supply` in the CI run of record | 21.0 min wall |
 | `flow` in the CI run of record, 4 threads | 14.1 min wall |
 | the three block sign-offs side by side (`make signoff`, first step) | 1.8 min wall, 11.5 CPU minutes; a `calibration_threshold` run takes 62 s to 66 s of ngspice CPU time |
-| whole CI run of record | CI_WALL |
+| whole CI run of record (commit cbc2f00) | 122.4 min wall on 8 cores and 724 CPU minutes: 98.8 min for the rows and 21.7 min for the planted faults, which ran side by side on two cores each; exit 0, but over CI's 120-minute limit |
 
-The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. A landing may take at most 80 minutes on 8 cores, and the run of record took longer (design failures, "CI above its 30 minutes (missed)"). The start-up transient is nearly all of a linearity run. With the bias and the calibration path drawn and extracted it takes about 20 % more a cycle than with their schematics, about a third of that for the dump devices and their gates and the rest for the extracted blocks. The sign-off runs the 24 linearity runs first, in the order of the rows, then the compliance, noise, supply and model runs and the flow, and the planted faults after them, side by side. The supply bench therefore starts after the last linearity run and ends the rows' part, unless a linearity run has to start its transient again. On a machine with 2 cores the same work would take well over CI's 120-minute limit; that was not run.
+The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. A landing may take at most 80 minutes on 8 cores and CI fails at 120, and the run of record took 122.4 minutes (design failures, "CI above its 30 minutes (missed)"). Two changes were made after it and have not been through a whole CI run: a transient that stops now tries reltol 1e-4 before the 20 ns step limit, and the model bench runs each comparator in a deck of its own (3.4 against 3.9 CPU minutes a run). Had they been in the run of record, the run that ended the rows would have finished about 6 minutes sooner and the planted faults about 3 minutes sooner, which still leaves the whole run above 100 minutes. The start-up transient is nearly all of a linearity run. With the bias and the calibration path drawn and extracted it takes about 20 % more a cycle than with their schematics, about a third of that for the dump devices and their gates and the rest for the extracted blocks. The sign-off runs the 24 linearity runs first, in the order of the rows, then the compliance, noise, supply and model runs and the flow, and the planted faults after them, side by side. The supply bench therefore starts after the last linearity run and ends the rows' part, unless a linearity run has to start its transient again. On a machine with 2 cores the same work would take well over CI's 120-minute limit; that was not run.
 
 ## Tools
 

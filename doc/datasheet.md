@@ -79,23 +79,23 @@ The transistor figures come from the whole circuit with the array, the bias and 
 
 *INL and DNL against code at tt in both ranges: without mismatch, mismatch sample 1, and sample 1 driven with the nominal weights and no self-measurement (linearity and nominal benches, extracted array).*
 
-The self-measurement is what makes the small cells usable. Without it the same circuit, driven with the nominal weights, gives the INL and DNL below, against those of the same mismatch samples after the start-up (nominal bench, `make nominal`, and the linearity bench of the run of record, extracted array).
+The self-measurement is what makes the small cells usable. Without it the same circuit, driven with the nominal weights, gives the INL and DNL below, against those of the same mismatch samples after the start-up (nominal bench, `make nominal`, and the linearity bench of the run of record, every drawn block extracted). A mismatch sample draws its devices in netlist order, so the samples here are other draws than in earlier versions of this table.
 
 | Run, tt | INL, nominal weights | INL, self-measured | DNL, nominal weights | DNL, self-measured |
 |---|---|---|---|---|
-| 10 uA, sample 1 | 1.41 LSB | 0.24 LSB | 1.69 LSB | 0.17 LSB |
-| 10 uA, sample 2 | 0.75 LSB | 0.21 LSB | 1.03 LSB | 0.21 LSB |
-| 40 uA, sample 1 | 0.77 LSB | 0.23 LSB | 0.92 LSB | 0.23 LSB |
-| 40 uA, sample 2 | 0.56 LSB | 0.20 LSB | 0.62 LSB | 0.19 LSB |
+| 10 uA, sample 1 | 0.65 LSB | 0.15 LSB | 0.95 LSB | 0.21 LSB |
+| 10 uA, sample 2 | 0.61 LSB | 0.10 LSB | 0.97 LSB | 0.15 LSB |
+| 40 uA, sample 1 | 0.38 LSB | 0.14 LSB | 0.48 LSB | 0.20 LSB |
+| 40 uA, sample 2 | 0.34 LSB | 0.14 LSB | 0.52 LSB | 0.24 LSB |
 
 The model gives the same comparison over many instances. The same unit cell built as a plain binary array of 1 to 128 cells has the yields below, against the self-measured and pre-corrected array (model bench, ss_cold, sample 1, 1000 instances).
 
 | Array | Instances with INL within 1 LSB | 99th percentile of INL | 99th percentile of DNL |
 |---|---|---|---|
-| self-measured and pre-corrected, 10 uA | 100 % | 0.28 LSB | 0.34 LSB |
-| plain binary, 10 uA | 56.0 % | 2.01 LSB | 3.12 LSB |
-| self-measured and pre-corrected, 40 uA | 100 % | 0.28 LSB | 0.33 LSB |
-| plain binary, 40 uA | 93.1 % | 1.30 LSB | 2.02 LSB |
+| self-measured and pre-corrected, 10 uA | 100 % | 0.24 LSB | 0.33 LSB |
+| plain binary, 10 uA | 54.9 % | 2.02 LSB | 3.14 LSB |
+| self-measured and pre-corrected, 40 uA | 100 % | 0.22 LSB | 0.29 LSB |
+| plain binary, 40 uA | 92.8 % | 1.31 LSB | 2.03 LSB |
 
 ![Yield](yield.png)
 

@@ -94,7 +94,7 @@ Every operating point of the linearity bench needed gmin stepping, 260 to 700 Ne
 A DC sweep of a word index was tried next, because each `op` command sets the circuit up again and a point still cost about 0.7 s. Between two words each changed driver input stepped through fractions of the supply. At ss_cold steps of a tenth of the supply passed, with one point of 2160 falling back to gmin stepping and the currents within 7e-6 of full scale of the separate operating points. At tt and ff_hot, where the drivers switch at another input level, 47 to 81 points of a run fell back, each for about 700 iterations: Newton fails wherever an input crosses the drivers' switching region in one step, even a step of 60 mV, and that region moves with the corner. The sweep was dropped for the separate operating points.
 
 ## Time step too small at a rising clock edge
-About one start-up transient in three at a 100 ns step limit stopped at a rising clock edge, at 36.5 us to 77.5 us, with Newton failing at every step size from the edge down to 1e-19 s and the cause unrecorded or the first node, `iref`, at NaN. Changing the d_cosim output delay to 10 ns, the bridge edges to 2 ns, the bridge delay to 0.1 ns or reltol to 5e-4 each moved or removed the stop in a 42 us piece, so no one element was found to cause it. Separately, ngspice calls the co-simulated controller before it checks the truncation error of a step, so a step rejected afterwards leaves Icarus ahead of the analog time ("time reversal" in the Icarus shim, "XSPICE time is behind vtime" in d_cosim); the replay check of the linearity bench guards the decisions against this. At a 40 ns step limit the transient took 79 000 Newton iterations for 214 cycles against about 90 000 at 100 ns, because fewer steps are rejected for truncation error, and it ran through in three runs at ss_cold, 10 uA. In the CI run of record one of the 24 start-up transients (ss_cold, 10 uA, sample 2) still stopped this way and ran through again at 20 ns, so the cause is not removed and the bench keeps its second run. After the bias block's reference stack became separate instances, the start-up at ss_cold, 10 uA, without mismatch stopped at 78.0 us with a 40 ns limit and at 76.0 us with 20 ns, each a few ns after a falling clock edge with the cause unrecorded, and that sign-off run failed the row `function_corners` for it. The same deck ran through with reltol 1e-4 at both step limits, in about twice the CPU time, so the bench now makes a third attempt at 40 ns with reltol 1e-4. The cause is still not found. In the CI run of record with the drawn bias and calibration path three of the 24 start-ups stopped this way (tt, 40 uA, sample 3 at 33 us; ff_hot, 40 uA, sample 2 at 35 us; ff_hot, 10 uA, sample 2 at 48 us). The 20 ns attempt ran one of them through and stopped the other two at 110 us and 55 us, and reltol 1e-4 then ran both through in about 32 minutes each. The run that needed all three attempts took 52 minutes and ended the rows' part of the sign-off. The bench now makes its second attempt at reltol 1e-4 and its third at 20 ns. That order was made after the run of record and has not been through a whole CI run.
+About one start-up transient in three at a 100 ns step limit stopped at a rising clock edge, at 36.5 us to 77.5 us, with Newton failing at every step size from the edge down to 1e-19 s and the cause unrecorded or the first node, `iref`, at NaN. Changing the d_cosim output delay to 10 ns, the bridge edges to 2 ns, the bridge delay to 0.1 ns or reltol to 5e-4 each moved or removed the stop in a 42 us piece, so no one element was found to cause it. Separately, ngspice calls the co-simulated controller before it checks the truncation error of a step, so a step rejected afterwards leaves Icarus ahead of the analog time ("time reversal" in the Icarus shim, "XSPICE time is behind vtime" in d_cosim); the replay check of the linearity bench guards the decisions against this. At a 40 ns step limit the transient took 79 000 Newton iterations for 214 cycles against about 90 000 at 100 ns, because fewer steps are rejected for truncation error, and it ran through in three runs at ss_cold, 10 uA. In the CI run of record one of the 24 start-up transients (ss_cold, 10 uA, sample 2) still stopped this way and ran through again at 20 ns, so the cause is not removed and the bench keeps its second run. After the bias block's reference stack became separate instances, the start-up at ss_cold, 10 uA, without mismatch stopped at 78.0 us with a 40 ns limit and at 76.0 us with 20 ns, each a few ns after a falling clock edge with the cause unrecorded, and that sign-off run failed the row `function_corners` for it. The same deck ran through with reltol 1e-4 at both step limits, in about twice the CPU time, so the bench now makes a third attempt at 40 ns with reltol 1e-4. The cause is still not found. In the CI run of record with the drawn bias and calibration path three of the 24 start-ups stopped this way (tt, 40 uA, sample 3 at 33 us; ff_hot, 40 uA, sample 2 at 35 us; ff_hot, 10 uA, sample 2 at 48 us). The 20 ns attempt ran one of them through and stopped the other two at 110 us and 55 us, and reltol 1e-4 then ran both through in about 32 minutes each. The two runs that needed all three attempts took 52 and 46 minutes, and the later of them ended the rows' part of the sign-off. The bench now makes its second attempt at reltol 1e-4 and its third at 20 ns. That order was made after the run of record and has not been through a whole CI run.
 
 ## Linearity run above 4 CPU minutes
 The plan allows one linearity run 4 CPU minutes alone at ss_cold with the extracted array. It took about 10 minutes at tt before this work. These attempts were made, each measured at ss_cold, 10 uA:
@@ -177,9 +177,11 @@ The plan asks for CI within 30 minutes on 8 cores. Four attempts were recorded, 
 3. The same with the model bench, its planted fault and the controller's flow added: 49.2 minutes and 302 CPU minutes, the rows 37.4 minutes and the planted faults 11.4.
 4. The same code on a 2.0 GHz machine of the same kind: 76.5 minutes, 58 for the rows and 18 for the planted faults.
 5. The bias and the calibration path drawn and extracted into every bench, with the dump devices, the residue correction and the two block sign-offs: CI did not finish within its 120 minutes. The operating points of a linearity run took 3.4 times as long as before and a model run 2.4 times (see "Operating points slowed by the drawn blocks' nets" and "Model bench slowed by the preamplifier's resistor stripes"), and a linearity transient with the drawn blocks took about 20 % more per cycle, of which the extraction of the calibration path is about 9 % and of the bias about 3 % (40 us of the start-up, tt, 10 uA).
-6. Fewer pinned nodes in the operating points, the preamplifier's loads in longer stripes, the model bench's comparators in ten decks of three, the weights read out before READY so that the transient ends at cycle 183 instead of 198, and the three block sign-offs side by side: CI_RESULT
+6. Fewer pinned nodes in the operating points, the preamplifier's loads in longer stripes, the model bench's comparators in ten decks of three, the weights read out before READY so that the transient ends at cycle 183 instead of 198, and the three block sign-offs side by side: 122.4 minutes and 724 CPU minutes on 8 cores (commit cbc2f00), the rows 98.8 minutes and the planted faults 21.7, so CI exceeded its 120 minutes. Every run of a row that ran through took 18 to 25 minutes of wall time, about 20 % more a cycle than with the schematic blocks, and three of the 24 start-ups stopped with a time step too small and ran again, the last of them ending the rows 16 minutes after the supply bench (see "Time step too small at a rising clock edge"). The planted faults ran side by side on two cores each, so the 12 model runs under the faulted unit cell took 20 minutes.
 
-The linearity transient sets the floor. It takes about 6 CPU minutes a run alone, 57 % of it in the PSP model's evaluation, and 24 runs make up most of the rows. Every looser integration setting that shortened it moved the search decisions (see "Linearity run above 4 CPU minutes"). The 30 minutes stay missed. Every landing must stay within 80 minutes on 8 cores with no more CPU time than the run of record. On a machine with 2 cores the same work is estimated at about 125 minutes, above the 120-minute limit of CI; that was not run.
+After that run the retries were reordered (reltol 1e-4 before the 20 ns limit) and the model bench's comparators were put in a deck each. Neither has been through a whole CI run. By the run of record's timings they would end the rows about 6 minutes and the faults about 3 minutes sooner, about 113 minutes in all, so CI stays near its 120-minute limit and well above the 80 minutes that a landing may take. What is left to try: the dump devices' gates driven by the controller in place of 13 NOR gates (52 transistors in every transient), a reduced extraction of the calibration path for the whole-circuit benches (signoff's `extracted` key, which must hold at least half of Magic's capacitance), and the cause of the stopped start-ups.
+
+The linearity transient sets the floor. With the drawn blocks it takes about 17 CPU minutes a run on this 2.0 GHz machine, 57 % of it in the PSP model's evaluation in an earlier profile, and 24 runs make up most of the rows. Every looser integration setting that shortened it moved the search decisions (see "Linearity run above 4 CPU minutes"). The 30 minutes stay missed, and so do the 80 minutes of a landing. On a machine with 2 cores the same work would take several hours; that was not run.
 
 ## Slow tail on VG after a kick with the smaller filter capacitor
 With the filter capacitor cut from 32 pF to 21.2 pF and the plate resistor kept at 34 um (about 110 kOhm), VG in the bias testbench took 1159 ns to settle within 0.1 mV after source 12 turned off at ff_hot, 10 uA, against 293 ns before (schematic). In calibration the released bottom plate and its resistor form a slow path beside VG, and a smaller capacitor let VG follow it further. A longer plate resistor shrinks that tail but damps the kick less: 60 um gave 363 ns at ff_hot, 10 uA and 426 ns at ss_cold, 40 uA, and 130 um 452 ns there (schematic). At ss_cold, 40 uA, the 1 um bypass switch was about as large as the reference stack's own resistance. With the 60 um plate resistor and a 4 um bypass switch the slowest recovery is 356 ns, at ff_hot, 10 uA (`bias`, every corner and range, extracted bias).
