@@ -21,6 +21,7 @@ COMPARATORS = 30
 # and decks of one 4.1 s: the deck's time grows faster than its size. Each comparator runs in a
 # deck of its own, each deck after the first with a mismatch seed of its own derived from the run's.
 GROUP = 1
+ALL_COMPARATORS = list(range(1, COMPARATORS + 1))
 LOW_DROP = 0.4
 HIGH_DROP = 0.005
 
@@ -369,7 +370,7 @@ def search_schedule():
 
 def comparator_groups():
     """Comparator numbers of each deck."""
-    return [list(range(first, min(first + GROUP, COMPARATORS + 1))) for first in range(1, COMPARATORS + 1, GROUP)]
+    return [ALL_COMPARATORS[first:first + GROUP] for first in range(0, COMPARATORS, GROUP)]
 
 
 def group_header(corner, index):
@@ -387,7 +388,7 @@ def group_header(corner, index):
 
 
 def comparator_deck(corner, netlist, vbn, members=None, tag="", header=None):
-    members = list(range(1, COMPARATORS + 1)) if members is None else members
+    members = ALL_COMPARATORS if members is None else members
     vdd = corner.vdd
     schedule = search_schedule()
 
@@ -473,7 +474,7 @@ def preamp_figures(folder, members=None, tag=""):
     The sweep runs the probe inside the end, so points 0 and 1 are the low end and 2 and 3
     the high end.
     """
-    members = list(range(1, COMPARATORS + 1)) if members is None else members
+    members = ALL_COMPARATORS if members is None else members
     names = [f"v(prep{i},pren{i})[{point}]" for point in range(4) for i in members]
     found = read_figures(folder / f"preamp{tag}.txt", ["points"] + names)
     if found["points"] != 4:
@@ -501,7 +502,7 @@ def preamp_offsets(v_below, out_below, v_above, out_above):
 def search_offsets(folder, record, vhigh, members=None, tag=""):
     """Each comparator's flip point from its start and decisions, checked against its integrator."""
     schedule = search_schedule()
-    members = list(range(1, COMPARATORS + 1)) if members is None else members
+    members = ALL_COMPARATORS if members is None else members
     starts = read_figures(folder / f"start{tag}.txt", [f"centre{i}" for i in members])
     time, values = read_record(folder / f"search{tag}.txt", record)
     if time[-1] < schedule["read"] * 1e-6:
