@@ -166,6 +166,7 @@ def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=Tr
               "",
               "* XSPICE drops trtol to 1 by default, which doubles the run time here",
               ".options method=gear xtrtol=7",
+              *([f"* {line}" for line in VNTOL_REASON] + [f".options vntol={VNTOL}"] if cosim else []),
               *([f".options reltol={reltol:g}"] if reltol else []),
               *(["* KLU finds the nodeset entries faster; in the transient it is slower",
                  ".options klu"] if not cosim else []),
@@ -178,6 +179,15 @@ def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=Tr
     lines += control_lines
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# Newton's absolute tolerance on node voltages in the transients
+VNTOL = "10u"
+VNTOL_REASON = [
+    "a static logic node at a rail sits where its holding device has no drain voltage; when the",
+    "latch's regeneration kicks it across 0 V, Newton can miss the 1 uV default at every step size",
+    "and the transient stops (time step too small); 10 uV bears only on nodes below 10 mV",
+]
 
 
 ARRAY_SUBCKT = re.compile(r"(?im)^\.subckt\s+array\s")
@@ -326,18 +336,19 @@ def run_ngspice(folder, deck_text, name):
 
 
 def run_transient(folder, make_deck, name):
-    """Run a co-simulated transient at a 40 ns step limit; after a time step too small, at 40 ns
-    with reltol 1e-4, and after a second one at 20 ns.
+    """Run a co-simulated transient at a 40 ns step limit; after a time step too small, at 39 ns,
+    and after a second one at 40 ns with reltol 1e-4.
 
     make_deck(step, reltol) gives the deck for a step limit in ns and a relative tolerance
-    (None for the default). At a 100 ns limit about one start-up in three stopped at a rising
-    clock edge: Newton failed at every step size from the edge, with no node or device named or
-    with the first node, iref, at NaN. At 40 ns one to three in 24 still do, and the transient
-    takes fewer iterations than at 100 ns, because fewer steps are rejected for truncation
-    error. Of the stopped runs, reltol 1e-4 ran every one through, for about twice the CPU time,
-    while a 20 ns limit ran one of three through and stopped the others up to 110 us later.
+    (None for the default). The stops seen came during the latch's regeneration, 15 ns to 26 ns
+    after a falling clock edge, with Newton failing at every step size and no node named, or in
+    a comparator deck a static logic node of the latch (see VNTOL). A step limit 1 ns shorter
+    moves every time point after the first edge at no cost in CPU time, and both stops of the
+    CI run of record that were rerun this way (ff_hot and tt, 40 uA) ran past them. reltol 1e-4
+    ran every stopped run through, for about twice the CPU time. A 20 ns limit ran one of three
+    stopped runs through, and is no longer tried.
     """
-    attempts = [(40, None, ""), (40, 1e-4, "_tight"), (20, None, "_fine")]
+    attempts = [(40, None, ""), (39, None, "_shifted"), (40, 1e-4, "_tight")]
     for number, (step, reltol, suffix) in enumerate(attempts):
         try:
             return run_ngspice(folder, make_deck(step, reltol), f"{name}{suffix}")

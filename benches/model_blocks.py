@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.cosim import (IREF_UA, TIA_VOLTS, PERIOD_US, SAMPLE_BEFORE_EDGE_US, StepTooSmall,  # noqa: E402
+from benches.cosim import (IREF_UA, TIA_VOLTS, PERIOD_US, SAMPLE_BEFORE_EDGE_US, StepTooSmall, VNTOL, VNTOL_REASON,  # noqa: E402
                            corner_from_env, netlist_without_dummies, read_record, run_ngspice)
 
 SOURCES = 13
@@ -461,6 +461,8 @@ def comparator_deck(corner, netlist, vbn, members=None, tag="", header=None):
               *starts,
               *printed([f"centre{i}" for i in members], f"start{tag}.txt"),
               f"save {' '.join(record)}",
+              *[f"* {line}" for line in VNTOL_REASON],
+              f"option vntol={VNTOL}",
               f"tran 1n {schedule['end']:.3f}u 0 40n",
               f"wrdata search{tag}.txt {' '.join(record)}",
               ".endc",

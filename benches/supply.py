@@ -10,7 +10,7 @@ from benches.cosim import PERIOD_US, controller_image, corner_from_env, deck, ru
 from benches.logic_power import controller_current_ua  # noqa: E402
 from benches.measure import window_mean  # noqa: E402
 
-CODES_START = 200         # start-up ends by cycle 180
+CODES_START = 184         # READY rises at cycle 181
 CODE_CYCLES = 64
 CYCLES = CODES_START + CODE_CYCLES
 SEED = 7

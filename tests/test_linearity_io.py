@@ -181,7 +181,7 @@ def test_transient_attempts_in_order(tmp_path, monkeypatch):
 
     monkeypatch.setattr(cosim, "run_ngspice", fake_run)
     assert cosim.run_transient(tmp_path, lambda step, reltol: f"{step} {reltol}", "run") == "done"
-    assert tried == [("40 None", "run"), ("40 0.0001", "run_tight"), ("20 None", "run_fine")]
+    assert tried == [("40 None", "run"), ("39 None", "run_shifted"), ("40 0.0001", "run_tight")]
 
     # a third stop fails the bench
     tried.clear()
@@ -196,3 +196,11 @@ def test_tight_tolerance_reaches_the_deck(tmp_path):
     plain = cosim.deck(corner, 4, [128] * 4, [0] * 4, [], [], tmp_path / "x.vvp")
     assert ".options reltol=0.0001" in tight.splitlines()
     assert not any("reltol" in line for line in plain.splitlines())
+
+
+def test_voltage_tolerance_only_in_the_transient(tmp_path):
+    corner = corner_in(tmp_path)
+    transient = cosim.deck(corner, 4, [128] * 4, [0] * 4, [], [], tmp_path / "x.vvp")
+    points = cosim.deck(corner, 4, [128] * 4, [0] * 4, [], [], tmp_path / "x.vvp", cosim=False)
+    assert ".options vntol=10u" in transient.splitlines()
+    assert not any("vntol" in line for line in points.splitlines() if not line.startswith("*"))

@@ -94,7 +94,7 @@ Every operating point of the linearity bench needed gmin stepping, 260 to 700 Ne
 A DC sweep of a word index was tried next, because each `op` command sets the circuit up again and a point still cost about 0.7 s. Between two words each changed driver input stepped through fractions of the supply. At ss_cold steps of a tenth of the supply passed, with one point of 2160 falling back to gmin stepping and the currents within 7e-6 of full scale of the separate operating points. At tt and ff_hot, where the drivers switch at another input level, 47 to 81 points of a run fell back, each for about 700 iterations: Newton fails wherever an input crosses the drivers' switching region in one step, even a step of 60 mV, and that region moves with the corner. The sweep was dropped for the separate operating points.
 
 ## Time step too small at a rising clock edge
-About one start-up transient in three at a 100 ns step limit stopped at a rising clock edge, at 36.5 us to 77.5 us, with Newton failing at every step size from the edge down to 1e-19 s and the cause unrecorded or the first node, `iref`, at NaN. Changing the d_cosim output delay to 10 ns, the bridge edges to 2 ns, the bridge delay to 0.1 ns or reltol to 5e-4 each moved or removed the stop in a 42 us piece, so no one element was found to cause it. Separately, ngspice calls the co-simulated controller before it checks the truncation error of a step, so a step rejected afterwards leaves Icarus ahead of the analog time ("time reversal" in the Icarus shim, "XSPICE time is behind vtime" in d_cosim); the replay check of the linearity bench guards the decisions against this. At a 40 ns step limit the transient took 79 000 Newton iterations for 214 cycles against about 90 000 at 100 ns, because fewer steps are rejected for truncation error, and it ran through in three runs at ss_cold, 10 uA. In the CI run of record one of the 24 start-up transients (ss_cold, 10 uA, sample 2) still stopped this way and ran through again at 20 ns, so the cause is not removed and the bench keeps its second run. After the bias block's reference stack became separate instances, the start-up at ss_cold, 10 uA, without mismatch stopped at 78.0 us with a 40 ns limit and at 76.0 us with 20 ns, each a few ns after a falling clock edge with the cause unrecorded, and that sign-off run failed the row `function_corners` for it. The same deck ran through with reltol 1e-4 at both step limits, in about twice the CPU time, so the bench now makes a third attempt at 40 ns with reltol 1e-4. The cause is still not found. In the CI run of record with the drawn bias and calibration path three of the 24 start-ups stopped this way (tt, 40 uA, sample 3 at 33 us; ff_hot, 40 uA, sample 2 at 35 us; ff_hot, 10 uA, sample 2 at 48 us). The 20 ns attempt ran one of them through and stopped the other two at 110 us and 55 us, and reltol 1e-4 then ran both through in about 32 minutes each. The two runs that needed all three attempts took 52 and 46 minutes, and the later of them ended the rows' part of the sign-off. The bench now makes its second attempt at reltol 1e-4 and its third at 20 ns. That order was made after the run of record and has not been through a whole CI run.
+About one start-up transient in three at a 100 ns step limit stopped at a rising clock edge, at 36.5 us to 77.5 us, with Newton failing at every step size from the edge down to 1e-19 s and the cause unrecorded or the first node, `iref`, at NaN. Changing the d_cosim output delay to 10 ns, the bridge edges to 2 ns, the bridge delay to 0.1 ns or reltol to 5e-4 each moved or removed the stop in a 42 us piece, so no one element was found to cause it. Separately, ngspice calls the co-simulated controller before it checks the truncation error of a step, so a step rejected afterwards leaves Icarus ahead of the analog time ("time reversal" in the Icarus shim, "XSPICE time is behind vtime" in d_cosim); the replay check of the linearity bench guards the decisions against this. At a 40 ns step limit the transient took 79 000 Newton iterations for 214 cycles against about 90 000 at 100 ns, because fewer steps are rejected for truncation error, and it ran through in three runs at ss_cold, 10 uA. In the CI run of record one of the 24 start-up transients (ss_cold, 10 uA, sample 2) still stopped this way and ran through again at 20 ns, so the cause is not removed and the bench keeps its second run. After the bias block's reference stack became separate instances, the start-up at ss_cold, 10 uA, without mismatch stopped at 78.0 us with a 40 ns limit and at 76.0 us with 20 ns, each a few ns after a falling clock edge with the cause unrecorded, and that sign-off run failed the row `function_corners` for it. The same deck ran through with reltol 1e-4 at both step limits, in about twice the CPU time, so the bench now makes a third attempt at 40 ns with reltol 1e-4. The cause is still not found. In the CI run of record with the drawn bias and calibration path three of the 24 start-ups stopped this way (tt, 40 uA, sample 3 at 33 us; ff_hot, 40 uA, sample 2 at 35 us; ff_hot, 10 uA, sample 2 at 48 us). The 20 ns attempt ran one of them through and stopped the other two at 110 us and 55 us, and reltol 1e-4 then ran both through in about 32 minutes each. The two runs that needed all three attempts took 52 and 46 minutes, and the later of them ended the rows' part of the sign-off. The bench then made its second attempt at reltol 1e-4 and its third at 20 ns. The three stops of that run came 15.7 ns to 25.8 ns after a falling clock edge, while the latch regenerated (ff_hot, 40 uA, sample 2 at 35.0157 us, with outa falling at 50 V/us and no digital event in the last 15 ns), and each comes back at the same time when its deck is run again alone (about 4 CPU minutes to 35 us). A comparator deck of the model bench that stopped the same way (tt, 10 uA, sample 1, at 5.516 us) named the latch's node enb, a static node at VSS that the regeneration kicks across 0 V, where its holding device has no drain voltage and Newton missed the 1 uV absolute tolerance at every step size. With vntol 10 uV that deck ran through with the same six decisions and the same final input as at reltol 1e-4, so every co-simulated transient and comparator deck now uses vntol 10 uV, which bears only on nodes below 10 mV. The whole-circuit stops name no node, and vntol 10 uV did not remove them: the ff_hot deck then stopped at 37.0 us. A step limit of 39 ns ran both reproduced stops (ff_hot and tt, 40 uA) past their times to 40 us at the same CPU time as 40 ns, so the bench now makes its second attempt at 39 ns and its third at reltol 1e-4; the 20 ns attempt, which stopped two of three runs again, is dropped. The cause of the whole-circuit stops is still not found.
 
 ## Linearity run above 4 CPU minutes
 The plan allows one linearity run 4 CPU minutes alone at ss_cold with the extracted array. It took about 10 minutes at tt before this work. These attempts were made, each measured at ss_cold, 10 uA:
