@@ -184,9 +184,9 @@ def deck(corner, cycles, codes, wsel, record_nodes, control_lines, vvp, cosim=Tr
 # Newton's absolute tolerance on node voltages in the transients
 VNTOL = "10u"
 VNTOL_REASON = [
-    "a static logic node at a rail sits where its holding device has no drain voltage; when the",
-    "latch's regeneration kicks it across 0 V, Newton can miss the 1 uV default at every step size",
-    "and the transient stops (time step too small); 10 uV bears only on nodes below 10 mV",
+    "a comparator deck stopped (time step too small) where the latch's regeneration kicked a static",
+    "logic node across 0 V and Newton missed the 1 uV default at every step size; 10 uV ran that deck",
+    "through and bears only on nodes below 10 mV, but other stops remain (design failures)",
 ]
 
 
@@ -342,11 +342,11 @@ def run_transient(folder, make_deck, name):
     make_deck(step, reltol) gives the deck for a step limit in ns and a relative tolerance
     (None for the default). The stops seen came during the latch's regeneration, 15 ns to 26 ns
     after a falling clock edge, with Newton failing at every step size and no node named, or in
-    a comparator deck a static logic node of the latch (see VNTOL). A step limit 1 ns shorter
-    moves every time point after the first edge at no cost in CPU time, and both stops of the
-    CI run of record that were rerun this way (ff_hot and tt, 40 uA) ran past them. reltol 1e-4
-    ran every stopped run through, for about twice the CPU time. A 20 ns limit ran one of three
-    stopped runs through, and is no longer tried.
+    a comparator deck a node of the latch (see VNTOL). A step limit 1 ns shorter moves every
+    time point after the first edge at no cost in CPU time, and each of the four stopped runs
+    tried at 39 ns so far ran past its stop. reltol 1e-4 ran every stopped run through, for
+    about twice the CPU time. A 20 ns limit ran one of three stopped runs through, and is no
+    longer tried.
     """
     attempts = [(40, None, ""), (39, None, "_shifted"), (40, 1e-4, "_tight")]
     for number, (step, reltol, suffix) in enumerate(attempts):

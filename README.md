@@ -29,16 +29,16 @@ The figures below come from the sign-off run of `.ci/run` in a clean clone with 
 
 | Row | Worst | Where | Limit | Margin |
 |---|---|---|---|---|
-| INL, no mismatch, typical (`function_typical`) | 0.174 LSB | tt, 40 uA | 1 | 0.826 |
-| INL, no mismatch, every corner (`function_corners`) | 0.174 LSB | tt, 40 uA | 1 | 0.826 |
-| INL with mismatch (`inl`, 18 runs) | 0.191 LSB | ff_hot, 40 uA, sample 1 | 1 | 0.809 |
-| DNL with mismatch (`dnl`, 18 runs) | 0.244 LSB | tt, 40 uA, sample 2 | 0.75 | 0.506 |
-| Weight error (`weight_error`, 9 runs) | 0.038 LSB rms | ff_hot, 10 uA, sample 1 | 0.4 | 0.362 |
+| INL, no mismatch, typical (`function_typical`) | 0.134 LSB | tt, 10 uA | 1 | 0.866 |
+| INL, no mismatch, every corner (`function_corners`) | 0.163 LSB | ff_hot, 40 uA | 1 | 0.837 |
+| INL with mismatch (`inl`, 18 runs) | 0.206 LSB | ff_hot, 40 uA, sample 1 | 1 | 0.794 |
+| DNL with mismatch (`dnl`, 18 runs) | 0.264 LSB | ff_hot, 40 uA, sample 1 | 0.75 | 0.486 |
+| Weight error (`weight_error`, 9 runs) | 0.025 LSB rms | tt, 10 uA, sample 1 | 0.4 | 0.375 |
 | Full-scale change, 0.6 V to 0.8 V (`compliance`) | 0.027 LSB | ss_cold, 40 uA | 0.5 | 0.473 |
 | Output noise at 100 kHz (`noise`) | 3.27 pA/rtHz | ff_hot, 40 uA | 6 | 2.73 |
-| Supply current (`supply`) | 74.0 uA | tt, 40 uA | 120 | 46.0 |
+| Supply current (`supply`) | 74.1 uA | tt, 40 uA | 120 | 45.9 |
 | Yield at 1 LSB, model (`yield`, 12 runs of 1000 instances) | 100.0 % | every run (12) | 99 | 1.0 |
-| Model against transistors, largest INL (`model_agreement`, 4 runs) | 0.050 LSB | tt, 40 uA, sample 2 | 0.3 | 0.250 |
+| Model against transistors, largest INL (`model_agreement`, 4 runs) | 0.013 LSB | tt, 10 uA, sample 2 | 0.3 | 0.287 |
 | Yield at 0.5 LSB, model (`yield_half_lsb`, stretch) | 100.0 % | every run (12) | 99 | 1.0 |
 | Start-up (`calibration_cycles`, stretch) | 178 cycles | every corner, both ranges | 200 | 22 |
 | Logic bench failures and unknown outputs after reset | 0 and 0 | Icarus | 0 | 0 |
@@ -52,13 +52,13 @@ The figures below come from the sign-off run of `.ci/run` in a clean clone with 
 | Full-scale error at fast MOS, worst-case passives, 1.32 V, 85 C (`full_scale`, `signoff/bias.toml`) | 3.74 % | ff_wcs, 40 uA | 5 | 1.26 |
 | Decision threshold of the drawn calibration path (`calibration_threshold`, `signoff/calibration.toml`) | 0.078 LSB | ff_hot, 10 uA | 0.25 | 0.172 |
 
-The supply row adds the controller's current estimated from the kit's Liberty energies (13.8 uA), since the co-simulated controller draws none. The routed controller with the logic bench's switching activity draws 31.8 uA (`flow` bench, 38.2 uW), the difference mostly in its clock tree, and with that figure the supply current is 92.0 uA, still inside the limit. The design failures record the difference.
+The supply row adds the controller's current estimated from the kit's Liberty energies (13.8 uA), since the co-simulated controller draws none. The routed controller with the logic bench's switching activity draws 31.8 uA (`flow` bench, 38.2 uW), the difference mostly in its clock tree, and with that figure the supply current is 92.2 uA, still inside the limit. The design failures record the difference.
 
 With the drawn path and the extracted array on OP and ON, the comparator bench (`comparator --at tau_only=1`, no row reads it) holds the calibration node's time constant at 54 ns to 78 ns at every sign-off corner in both ranges (`doc/blocks/comparator.md`, section Node time constant).
 
 Without mismatch the start-up now agrees with the model on the run's own source currents and comparator offset to 0.0009 LSB at 10 uA (`function_model_agreement`), where the run of record before the dump devices found 0.26 and 0.30 LSB of INL at tt and ff_hot against 0.11 LSB from the model. The cause was the COM lines of idle sources, which drained during the start-up and coupled into the lines of their active neighbours (design failures, "Small sources weighed high with the extracted array"). Each source now has a dump device that keeps its COM line still, and the controller adds a residue correction to every measured weight (section Model).
 
-The supply bench's output current, 39.9 uA at the 40 uA range in the run of record, is taken 22 us to 84 us after the bias filter bypass opens at READY. The first cut read 41.6 uA there: while the bypass was closed the cells carried 4.6 % more than their settled current, and the gate leakage of the cells then pulled VG down through the 6 MOhm filter with a time constant of 0.22 ms, so the window still held part of that step. With the reference stack of 27 cells the same window reads 40.0 uA against 38.6 uA settled.
+The supply bench's output current, 40.0 uA at the 40 uA range in the run of record, is taken 5 us to 67 us after the bias filter bypass opens at READY (22 us to 84 us in the run before, which read 39.9 uA). The first cut read 41.6 uA there: while the bypass was closed the cells carried 4.6 % more than their settled current, and the gate leakage of the cells then pulled VG down through the 6 MOhm filter with a time constant of 0.22 ms, so the window still held part of that step. With the reference stack of 27 cells the same window reads 40.0 uA against 38.6 uA settled.
 
 ### Area
 
@@ -134,11 +134,11 @@ The `model` bench prints the yield at 1 LSB and 0.5 LSB, the 99th percentiles of
 
 | J0 | Least yield at 1 LSB | Greatest 99th percentile of INL | Greatest share with a saturated search |
 |---|---|---|---|
-| 3 | 100 % | 0.38 LSB | 77.4 % |
-| 4 | 100 % | 0.38 LSB | 47.4 % |
-| 5 | 100 % | 0.29 LSB | 2.1 % |
-| 6 | 100 % | 0.32 LSB | 1.5 % |
-| 7 | 100 % | 0.47 LSB | 1.0 % |
+| 3 | 100 % | 0.41 LSB | 78.2 % |
+| 4 | 100 % | 0.38 LSB | 49.9 % |
+| 5 | 100 % | 0.29 LSB | 3.0 % |
+| 6 | 100 % | 0.33 LSB | 2.4 % |
+| 7 | 100 % | 0.47 LSB | 1.6 % |
 
 Every choice meets the yield row. Below 5 the searches of sources 3 and 4 saturate in a large share of the instances, since their spare redundancy is smaller than the comparator's offset spread, and their clipped weights raise the INL. Above 5 more sources keep a nominal weight whose error the redundancy no longer covers. J0 = 5 gives the lowest of these worst-case percentiles, so J0 stays at 5.
 
@@ -194,14 +194,15 @@ The figures come from this machine, a 2.0 GHz Xeon with 8 cores and one thread a
 |---|---|
 | `linearity`, ss_cold, 10 uA, no mismatch, with one other run on the machine | 20.1 CPU minutes: 16.9 for the transient of 183 cycles and 2.9 for the replay and the 270 operating points |
 | `linearity`, tt, 10 uA, no mismatch, with five other simulations on the machine | 20.1 CPU minutes: 16.9 for the transient and 3.1 for the replay and the operating points |
-| `linearity` in the CI run of record, eight runs sharing 8 cores | 18.2 to 24.8 min wall for the 21 runs that ran through at once, apart from 30.4 min for ss_cold, 40 uA, sample 1, whose operating points fell back to gmin stepping at 119 of 270 words; 25.1 min for one that ran again at a 20 ns step limit, and 46.0 and 52.0 min for two that needed the third attempt at reltol 1e-4 (design failures, "Time step too small at a rising clock edge") |
-| `model` in the CI run of record | 3.4 to 4.1 min wall: block runs, of which the comparator decks, ten of three in that run, take about 2.5 minutes, and 10 s for the model's 1000 instances, six times over |
-| `supply` in the CI run of record | 21.0 min wall |
-| `flow` in the CI run of record, 4 threads | 14.1 min wall |
-| the three block sign-offs side by side (`make signoff`, first step) | 1.8 min wall, 11.5 CPU minutes; a `calibration_threshold` run takes 62 s to 66 s of ngspice CPU time |
-| whole CI run of record (commit cbc2f00) | 122.4 min wall on 8 cores and 724 CPU minutes: 98.8 min for the rows and 21.7 min for the planted faults, which ran side by side on two cores each; exit 0, but over CI's 120-minute limit |
+| `linearity` in the CI run of record, eight runs sharing 8 cores | 17.2 to 22.9 min wall for the 21 runs that ran through at once; 30.0 min for ss_cold, 40 uA, sample 1, whose operating points fell back to gmin stepping at 137 of 270 words; 21.4 and 20.9 min for two that stopped with a time step too small (at 6.0 us and 37.0 us) and ran through at their second attempt, a 39 ns step limit (design failures, "Time step too small at a rising clock edge") |
+| `model` in the CI run of record | 2.6 to 3.3 min wall: block runs, of which the 30 comparator decks take about 2 minutes, and about 20 s for the model's 1000 instances, six times over |
+| `supply` in the CI run of record | 19.7 min wall for 248 cycles |
+| `flow` in the CI run of record, 4 threads | 13.9 min wall |
+| the three block sign-offs side by side (`make signoff`, first step) | ended 125 s after CI began, with the install, the build and pytest before them; a `calibration_threshold` run takes 62 s to 66 s of ngspice CPU time |
+| whole CI run of record (commit 224bc59) | 99.8 min wall on 8 cores and 636 CPU minutes: 80.0 min for the rows and 17.8 min for the planted faults, which ran side by side on two cores each; exit 0 |
+| the run before it (commit cbc2f00) | 122.4 min wall and 724 CPU minutes: 98.8 min for the rows and 21.7 min for the planted faults; exit 0, but over CI's 120-minute limit |
 
-The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. A landing may take at most 80 minutes on 8 cores and CI fails at 120, and the run of record took 122.4 minutes (design failures, "CI above its 30 minutes (missed)"). Two changes were made after it and have not been through a whole CI run: a transient that stops now tries reltol 1e-4 before the 20 ns step limit, and the model bench runs each comparator in a deck of its own (3.4 against 3.9 CPU minutes a run). Had they been in the run of record, the run that ended the rows would have finished about 6 minutes sooner and the planted faults about 3 minutes sooner, which still leaves the whole run above 100 minutes. The start-up transient is nearly all of a linearity run. With the bias and the calibration path drawn and extracted it takes about 20 % more a cycle than with their schematics, about a third of that for the dump devices and their gates and the rest for the extracted blocks. The sign-off runs the 24 linearity runs first, in the order of the rows, then the compliance, noise, supply and model runs and the flow, and the planted faults after them, side by side. The supply bench therefore starts after the last linearity run and ends the rows' part, unless a linearity run has to start its transient again. On a machine with 2 cores the same work would take well over CI's 120-minute limit; that was not run.
+The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. A landing may take at most 80 minutes on 8 cores and CI fails at 120: the run of record took 99.8 minutes, inside CI's limit and 19.8 minutes over a landing's (design failures, "CI above its 30 minutes (missed)"). The start-up transient is nearly all of a linearity run. With the bias and the calibration path drawn and extracted it takes about 20 % more a cycle than with their schematics, about a third of that for the dump devices and their gates and the rest for the extracted blocks. The sign-off runs the 24 linearity runs first, in the order of the rows, in three waves of eight that ended at 23, 43 and 75 minutes in the run of record (the last run of the third wave started at 55 minutes, when the ss_cold sample with gmin stepping ended), then the compliance, noise, supply and model runs and the flow, which ended the rows at 82 minutes, and the planted faults after them, side by side, of which the 12 model runs under the faulted unit cell took 17.8 minutes two at a time. On a machine with 2 cores the same work would take well over CI's 120-minute limit; that was not run.
 
 ## Tools
 

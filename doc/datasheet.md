@@ -50,26 +50,26 @@ The table gives the least, the typical and the greatest figure over the corners 
 | Figure | Range | Min | Typical | Max | Limit | From |
 |---|---|---|---|---|---|---|
 | INL after self-measurement, no mismatch | 10 uA | 0.121 | 0.134 | 0.134 | at most 1.0 LSB | transistors, 3 runs |
-| INL after self-measurement, no mismatch | 40 uA | 0.128 | 0.174 | 0.174 | at most 1.0 LSB | transistors, 3 runs |
-| INL after self-measurement, with mismatch | 10 uA | 0.0962 | 0.123 | 0.18 | at most 1.0 LSB | transistors, 9 runs |
-| INL after self-measurement, with mismatch | 40 uA | 0.115 | 0.132 | 0.191 | at most 1.0 LSB | transistors, 9 runs |
-| DNL after self-measurement, with mismatch | 10 uA | 0.143 | 0.17 | 0.219 | at most 0.75 LSB | transistors, 9 runs |
-| DNL after self-measurement, with mismatch | 40 uA | 0.141 | 0.201 | 0.243 | at most 0.75 LSB | transistors, 9 runs |
-| Weight error, rms | 10 uA | 0.0134 | 0.0221 | 0.0376 | at most 0.4 LSB | transistors, 9 runs |
+| INL after self-measurement, no mismatch | 40 uA | 0.128 | 0.132 | 0.163 | at most 1.0 LSB | transistors, 3 runs |
+| INL after self-measurement, with mismatch | 10 uA | 0.119 | 0.131 | 0.18 | at most 1.0 LSB | transistors, 9 runs |
+| INL after self-measurement, with mismatch | 40 uA | 0.115 | 0.126 | 0.206 | at most 1.0 LSB | transistors, 9 runs |
+| DNL after self-measurement, with mismatch | 10 uA | 0.143 | 0.176 | 0.219 | at most 0.75 LSB | transistors, 9 runs |
+| DNL after self-measurement, with mismatch | 40 uA | 0.141 | 0.174 | 0.264 | at most 0.75 LSB | transistors, 9 runs |
+| Weight error, rms | 10 uA | 0.0134 | 0.0208 | 0.0253 | at most 0.4 LSB | transistors, 9 runs |
 | Full-scale error, all-OP word, output at 0.6 V | 10 uA | 0.59 | 0.59 | 3.99 | at most 5 % | transistors, 3 runs |
 | Full-scale error, all-OP word, output at 0.6 V | 40 uA | 1.33 | 2.36 | 2.84 | at most 5 % | transistors, 3 runs |
 | Full-scale change, output 0.6 V to 0.8 V | 40 uA | 0.0273 | - | 0.0273 | at most 0.5 LSB | transistors, 1 run |
 | Full-scale change at ss, 1.32 V, -20 C | 40 uA | 0.153 | - | 0.153 | at most 0.5 LSB | transistors, 1 run |
 | Output noise at 100 kHz, full scale | 40 uA | 2.84 | 3.01 | 3.27 | at most 6 pA/rtHz | transistors, .noise, 3 runs |
-| Supply current, codes at 1 MHz | 40 uA | 74 | 74 | 74 | at most 120 uA | transistors and logic estimate, 1 run |
+| Supply current, codes at 1 MHz | 40 uA | 74.1 | 74.1 | 74.1 | at most 120 uA | transistors and logic estimate, 1 run |
 | Start-up, reset release to READY | 10 uA | 178 | 178 | 178 | at most 200 cycles | transistors, 3 runs |
 | Start-up, reset release to READY | 40 uA | 178 | 178 | 178 | at most 200 cycles | transistors, 3 runs |
 | Instances with INL within 1 LSB | 10 uA | 100 | 100 | 100 | at least 99 % | model, 1000 instances, 6 runs |
 | Instances with INL within 1 LSB | 40 uA | 100 | 100 | 100 | at least 99 % | model, 1000 instances, 6 runs |
 | Instances with INL within 0.5 LSB | 10 uA | 100 | 100 | 100 | at least 99 % | model, 1000 instances, 6 runs |
 | Instances with INL within 0.5 LSB | 40 uA | 100 | 100 | 100 | at least 99 % | model, 1000 instances, 6 runs |
-| Model against transistors, largest INL | 10 uA | 0.0075 | 0.00895 | 0.0104 | at most 0.3 LSB | model and transistors, 2 runs |
-| Model against transistors, largest INL | 40 uA | 0.0056 | 0.0279 | 0.0503 | at most 0.3 LSB | model and transistors, 2 runs |
+| Model against transistors, largest INL | 10 uA | 0.0075 | 0.01 | 0.0126 | at most 0.3 LSB | model and transistors, 2 runs |
+| Model against transistors, largest INL | 40 uA | 0.0055 | 0.00555 | 0.0056 | at most 0.3 LSB | model and transistors, 2 runs |
 
 The transistor figures come from the whole circuit with the array, the bias and the calibration path extracted from their drawings. The model figures come from 1000 instances of `model/dac.py` with parameters that the model bench measured at the same corner and seed on the same extracted blocks.
 
@@ -84,17 +84,17 @@ The self-measurement is what makes the small cells usable. Without it the same c
 | Run, tt | INL, nominal weights | INL, self-measured | DNL, nominal weights | DNL, self-measured |
 |---|---|---|---|---|
 | 10 uA, sample 1 | 0.65 LSB | 0.15 LSB | 0.95 LSB | 0.21 LSB |
-| 10 uA, sample 2 | 0.61 LSB | 0.10 LSB | 0.97 LSB | 0.15 LSB |
+| 10 uA, sample 2 | 0.61 LSB | 0.12 LSB | 0.97 LSB | 0.17 LSB |
 | 40 uA, sample 1 | 0.38 LSB | 0.14 LSB | 0.48 LSB | 0.20 LSB |
-| 40 uA, sample 2 | 0.34 LSB | 0.14 LSB | 0.52 LSB | 0.24 LSB |
+| 40 uA, sample 2 | 0.34 LSB | 0.12 LSB | 0.52 LSB | 0.18 LSB |
 
 The model gives the same comparison over many instances. The same unit cell built as a plain binary array of 1 to 128 cells has the yields below, against the self-measured and pre-corrected array (model bench, ss_cold, sample 1, 1000 instances).
 
 | Array | Instances with INL within 1 LSB | 99th percentile of INL | 99th percentile of DNL |
 |---|---|---|---|
-| self-measured and pre-corrected, 10 uA | 100 % | 0.24 LSB | 0.33 LSB |
+| self-measured and pre-corrected, 10 uA | 100 % | 0.25 LSB | 0.32 LSB |
 | plain binary, 10 uA | 54.9 % | 2.02 LSB | 3.14 LSB |
-| self-measured and pre-corrected, 40 uA | 100 % | 0.22 LSB | 0.29 LSB |
+| self-measured and pre-corrected, 40 uA | 100 % | 0.21 LSB | 0.28 LSB |
 | plain binary, 40 uA | 92.8 % | 1.31 LSB | 2.03 LSB |
 
 ![Yield](yield.png)
@@ -117,16 +117,16 @@ ngspice has no periodic noise analysis, so the noise is that of the circuit held
 
 ## Supply current
 
-The supply current of the IP is the current that VDD delivers, the output current that the IP sinks from the TIA inputs, and the controller's current from its own supply. The supply row (at most 120 uA, tt, 40 uA range, codes changing at 1 MHz) adds the three, with the controller's current estimated from the kit's Liberty energies, because the co-simulated controller draws no current in the transient. The routed controller with the logic bench's switching activity draws about twice that estimate, mostly in its clock tree (`flow` bench), and with that figure the total is 92.0 uA.
+The supply current of the IP is the current that VDD delivers, the output current that the IP sinks from the TIA inputs, and the controller's current from its own supply. The supply row (at most 120 uA, tt, 40 uA range, codes changing at 1 MHz) adds the three, with the controller's current estimated from the kit's Liberty energies, because the co-simulated controller draws no current in the transient. The routed controller with the logic bench's switching activity draws about twice that estimate, mostly in its clock tree (`flow` bench), and with that figure the total is 92.2 uA.
 
 | Part | Current, tt, 40 uA range |
 |---|---|
-| Output, into IOUTP and IOUTN | 39.9 uA (supply bench, drawn blocks extracted) |
+| Output, into IOUTP and IOUTN | 40.0 uA (supply bench, drawn blocks extracted) |
 | Analog, from VDD | 20.3 uA (supply bench, drawn blocks extracted) |
 | Controller, Liberty-energy estimate | 13.8 uA (supply bench, from the synthesised cells) |
-| Total, as the supply row reads it | 74.0 uA |
+| Total, as the supply row reads it | 74.1 uA |
 | Controller, routed flow with the logic bench's activity | 31.8 uA (flow bench, 38.2 uW at 1.2 V) |
-| Total with the flow's controller figure | 92.0 uA |
+| Total with the flow's controller figure | 92.2 uA |
 
 ## Area
 
