@@ -199,10 +199,11 @@ The figures come from this machine, a 2.0 GHz Xeon with 8 cores and one thread a
 | `supply` in the CI run of record | 19.7 min wall for 248 cycles |
 | `flow` in the CI run of record, 4 threads | 13.9 min wall |
 | the three block sign-offs side by side (`make signoff`, first step) | ended 125 s after CI began, with the install, the build and pytest before them; a `calibration_threshold` run takes 62 s to 66 s of ngspice CPU time |
-| whole CI run of record (commit 224bc59) | 99.8 min wall on 8 cores and 636 CPU minutes: 80.0 min for the rows and 17.8 min for the planted faults, which ran side by side on two cores each; exit 0 |
+| whole CI run of record (commit 6951aec) | 96.1 min wall on 8 cores and 625 CPU minutes: 79.0 min for the rows and 15.2 min for the planted faults, which ran side by side on two cores each; exit 0 |
+| the same code at commit 224bc59, whose figures the results, the datasheet and the run times above give (every figure of `values.csv` equal in both runs) | 99.8 min wall and 636 CPU minutes: 80.0 min for the rows and 17.8 min for the planted faults; exit 0 |
 | the run before it (commit cbc2f00) | 122.4 min wall and 724 CPU minutes: 98.8 min for the rows and 21.7 min for the planted faults; exit 0, but over CI's 120-minute limit |
 
-The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. A landing may take at most 80 minutes on 8 cores and CI fails at 120: the run of record took 99.8 minutes, inside CI's limit and 19.8 minutes over a landing's (design failures, "CI above its 30 minutes (missed)"). The start-up transient is nearly all of a linearity run. With the bias and the calibration path drawn and extracted it takes about 20 % more a cycle than with their schematics, about a third of that for the dump devices and their gates and the rest for the extracted blocks. The sign-off runs the 24 linearity runs first, in the order of the rows, in three waves of eight that ended at 23, 43 and 75 minutes in the run of record (the last run of the third wave started at 55 minutes, when the ss_cold sample with gmin stepping ended), then the compliance, noise, supply and model runs and the flow, which ended the rows at 82 minutes, and the planted faults after them, side by side, of which the 12 model runs under the faulted unit cell took 17.8 minutes two at a time. On a machine with 2 cores the same work would take well over CI's 120-minute limit; that was not run.
+The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. A landing may take at most 80 minutes on 8 cores and CI fails at 120: the run of record took 96.1 minutes (99.8 minutes for the same code at 224bc59), inside CI's limit and 16.1 minutes over a landing's (design failures, "CI above its 30 minutes (missed)"). The start-up transient is nearly all of a linearity run. With the bias and the calibration path drawn and extracted it takes about 20 % more a cycle than with their schematics, about a third of that for the dump devices and their gates and the rest for the extracted blocks. The sign-off runs the 24 linearity runs first, in the order of the rows, in three waves of eight that ended at 23, 43 and 75 minutes in the run of record (the last run of the third wave started at 55 minutes, when the ss_cold sample with gmin stepping ended), then the compliance, noise, supply and model runs and the flow, which ended the rows at 82 minutes, and the planted faults after them, side by side, of which the 12 model runs under the faulted unit cell took 17.8 minutes two at a time. On a machine with 2 cores the same work would take well over CI's 120-minute limit; that was not run.
 
 ## Tools
 
