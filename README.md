@@ -194,10 +194,10 @@ The figures come from this machine, a 2.0 GHz Xeon with 8 cores and one thread a
 |---|---|
 | `linearity`, ss_cold, 10 uA, no mismatch, with one other run on the machine | 20.1 CPU minutes: 16.9 for the transient of 183 cycles and 2.9 for the replay and the 270 operating points |
 | `linearity`, tt, 10 uA, no mismatch, with five other simulations on the machine | 20.1 CPU minutes: 16.9 for the transient and 3.1 for the replay and the operating points |
-| `linearity` in the CI run of record, eight runs sharing 8 cores | 17.2 to 22.9 min wall for the 21 runs that ran through at once; 30.0 min for ss_cold, 40 uA, sample 1, whose operating points fell back to gmin stepping at 137 of 270 words; 21.4 and 20.9 min for two that stopped with a time step too small (at 6.0 us and 37.0 us) and ran through at their second attempt, a 39 ns step limit (design failures, "Time step too small at a rising clock edge") |
-| `model` in the CI run of record | 2.6 to 3.3 min wall: block runs, of which the 30 comparator decks take about 2 minutes, and about 20 s for the model's 1000 instances, six times over |
-| `supply` in the CI run of record | 19.7 min wall for 248 cycles |
-| `flow` in the CI run of record, 4 threads | 13.9 min wall |
+| `linearity` in the CI run at 224bc59, eight runs sharing 8 cores | 17.2 to 22.9 min wall for the 21 runs that ran through at once; 30.0 min for ss_cold, 40 uA, sample 1, whose operating points fell back to gmin stepping at 137 of 270 words; 21.4 and 20.9 min for two that stopped with a time step too small (at 6.0 us and 37.0 us) and ran through at their second attempt, a 39 ns step limit (design failures, "Time step too small at a rising clock edge") |
+| `model` in the CI run at 224bc59 | 2.6 to 3.3 min wall: block runs, of which the 30 comparator decks take about 2 minutes, and about 20 s for the model's 1000 instances, six times over |
+| `supply` in the CI run at 224bc59 | 19.7 min wall for 248 cycles |
+| `flow` in the CI run at 224bc59, 4 threads | 13.9 min wall |
 | the three block sign-offs side by side (`make signoff`, first step) | ended 125 s after CI began, with the install, the build and pytest before them; a `calibration_threshold` run takes 62 s to 66 s of ngspice CPU time |
 | whole CI run of record (commit 6951aec) | 96.1 min wall on 8 cores and 625 CPU minutes: 79.0 min for the rows and 15.2 min for the planted faults, which ran side by side on two cores each; exit 0 |
 | the same code at commit 224bc59, whose figures the results, the datasheet and the run times above give (every figure of `values.csv` equal in both runs) | 99.8 min wall and 636 CPU minutes: 80.0 min for the rows and 17.8 min for the planted faults; exit 0 |
