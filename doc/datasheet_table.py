@@ -15,11 +15,15 @@ ROWS = [
     ("inl", "INL after self-measurement, with mismatch", "at most 1.0 LSB", "transistors"),
     ("dnl", "DNL after self-measurement, with mismatch", "at most 0.75 LSB", "transistors"),
     ("weight_error", "Weight error, rms", "at most 0.4 LSB", "transistors"),
-    ("full_scale", "Full-scale error, all-OP word, output at 0.6 V", "at most 5 %", "transistors"),
+    ("full_scale", "Full-scale error, all-OP word, output at 0.6 V, no mismatch", "at most 5 %", "transistors"),
     ("compliance", "Full-scale change, output 0.6 V to 0.8 V", "at most 0.5 LSB", "transistors"),
     ("compliance_high_supply", "Full-scale change at ss, 1.32 V, -20 C", "at most 0.5 LSB", "transistors"),
     ("noise", "Output noise at 100 kHz, full scale", "at most 6 pA/rtHz", "transistors, .noise"),
-    ("supply", "Supply current, codes at 1 MHz", "at most 120 uA", "transistors and logic estimate"),
+    # values.csv holds no current of the routed controller, so the total with the flow bench's figure
+    # (31.8 uA in place of the 13.8 uA estimate, run of record) is typed into the label
+    ("supply", "Supply current, codes at 1 MHz, controller at its Liberty estimate without clock tree "
+               "(92.2 uA with the routed controller, `flow` bench)", "at most 120 uA",
+     "`supply` bench, transistors and Liberty estimate"),
     ("calibration_cycles", "Start-up, reset release to READY", "at most 200 cycles", "transistors"),
     ("yield", "Instances with INL within 1 LSB", "at least 99 %", "model, 1000 instances"),
     ("yield_half_lsb", "Instances with INL within 0.5 LSB", "at least 99 %", "model, 1000 instances"),

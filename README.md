@@ -36,7 +36,7 @@ The figures below come from the sign-off run of `.ci/run` in a clean clone with 
 | Weight error (`weight_error`, 9 runs) | 0.025 LSB rms | tt, 10 uA, sample 1 | 0.4 | 0.375 |
 | Full-scale change, 0.6 V to 0.8 V (`compliance`) | 0.027 LSB | ss_cold, 40 uA | 0.5 | 0.473 |
 | Output noise at 100 kHz (`noise`) | 3.27 pA/rtHz | ff_hot, 40 uA | 6 | 2.73 |
-| Supply current (`supply`) | 74.1 uA | tt, 40 uA | 120 | 45.9 |
+| Supply current (`supply`) | 74.1 uA with the controller at its Liberty estimate without clock tree (`supply` bench); 92.2 uA with the routed controller (`flow` bench) | tt, 40 uA | 120 | 45.9; 27.8 |
 | Yield at 1 LSB, model (`yield`, 12 runs of 1000 instances) | 100.0 % | every run (12) | 99 | 1.0 |
 | Model against transistors, largest INL (`model_agreement`, 4 runs) | 0.013 LSB | tt, 10 uA, sample 2 | 0.3 | 0.287 |
 | Yield at 0.5 LSB, model (`yield_half_lsb`, stretch) | 100.0 % | every run (12) | 99 | 1.0 |
@@ -44,12 +44,12 @@ The figures below come from the sign-off run of `.ci/run` in a clean clone with 
 | Logic bench failures and unknown outputs after reset | 0 and 0 | Icarus | 0 | 0 |
 | Setup and hold slack of the routed controller (`flow_setup_slack`, `flow_hold_slack`) | 32.8 ns and 0.107 ns | slow and fast corners, 5 % derate | 0 | 0.107 ns |
 | Routing and antenna violations (`flow_violations`) | 0 | routed controller | 0 | 0 |
-| Full-scale error of the all-OP word (`full_scale`, own row) | 4.00 % | ff_hot, 10 uA | 5 | 1.00 |
+| Full-scale error of the all-OP word without mismatch (`full_scale`, own row) | 4.00 % | ff_hot, 10 uA | 5 | 1.00 |
 | Full-scale change at ss, 1.32 V, -20 C (`compliance_high_supply`, own row) | 0.153 LSB | ss_cold, 40 uA, 1.32 V | 0.5 | 0.347 |
 | Model against transistors without mismatch, 10 uA (`function_model_agreement`, own row) | 0.0009 LSB | ff_hot, 10 uA | 0.1 | 0.099 |
 | Full-scale change of the extracted array alone (`array_compliance`, `signoff/array.toml`) | 0.024 LSB | ss_cold, 40 uA | 0.5 | 0.476 |
 | Output noise with the extracted bias (`bias_noise`, `signoff/bias.toml`) | 3.27 pA/rtHz | ff_hot, 40 uA | 6 | 2.73 |
-| Full-scale error at fast MOS, worst-case passives, 1.32 V, 85 C (`full_scale`, `signoff/bias.toml`) | 3.74 % | ff_wcs, 40 uA | 5 | 1.26 |
+| Full-scale error at fast MOS, worst-case passives, 1.32 V, 85 C, without mismatch (`full_scale`, `signoff/bias.toml`) | 3.74 % | ff_wcs, 40 uA | 5 | 1.26 |
 | Decision threshold of the drawn calibration path (`calibration_threshold`, `signoff/calibration.toml`) | 0.078 LSB | ff_hot, 10 uA | 0.25 | 0.172 |
 
 The supply row adds the controller's current estimated from the kit's Liberty energies (13.8 uA), since the co-simulated controller draws none. The routed controller with the logic bench's switching activity draws 31.8 uA (`flow` bench, 38.2 uW), the difference mostly in its clock tree, and with that figure the supply current is 92.2 uA, still inside the limit. The design failures record the difference.

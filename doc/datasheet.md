@@ -56,12 +56,12 @@ The table gives the least, the typical and the greatest figure over the corners 
 | DNL after self-measurement, with mismatch | 10 uA | 0.143 | 0.176 | 0.219 | at most 0.75 LSB | transistors, 9 runs |
 | DNL after self-measurement, with mismatch | 40 uA | 0.141 | 0.174 | 0.264 | at most 0.75 LSB | transistors, 9 runs |
 | Weight error, rms | 10 uA | 0.0134 | 0.0208 | 0.0253 | at most 0.4 LSB | transistors, 9 runs |
-| Full-scale error, all-OP word, output at 0.6 V | 10 uA | 0.59 | 0.59 | 3.99 | at most 5 % | transistors, 3 runs |
-| Full-scale error, all-OP word, output at 0.6 V | 40 uA | 1.33 | 2.36 | 2.84 | at most 5 % | transistors, 3 runs |
+| Full-scale error, all-OP word, output at 0.6 V, no mismatch | 10 uA | 0.59 | 0.59 | 3.99 | at most 5 % | transistors, 3 runs |
+| Full-scale error, all-OP word, output at 0.6 V, no mismatch | 40 uA | 1.33 | 2.36 | 2.84 | at most 5 % | transistors, 3 runs |
 | Full-scale change, output 0.6 V to 0.8 V | 40 uA | 0.0273 | - | 0.0273 | at most 0.5 LSB | transistors, 1 run |
 | Full-scale change at ss, 1.32 V, -20 C | 40 uA | 0.153 | - | 0.153 | at most 0.5 LSB | transistors, 1 run |
 | Output noise at 100 kHz, full scale | 40 uA | 2.84 | 3.01 | 3.27 | at most 6 pA/rtHz | transistors, .noise, 3 runs |
-| Supply current, codes at 1 MHz | 40 uA | 74.1 | 74.1 | 74.1 | at most 120 uA | transistors and logic estimate, 1 run |
+| Supply current, codes at 1 MHz, controller at its Liberty estimate without clock tree (92.2 uA with the routed controller, `flow` bench) | 40 uA | 74.1 | 74.1 | 74.1 | at most 120 uA | `supply` bench, transistors and Liberty estimate, 1 run |
 | Start-up, reset release to READY | 10 uA | 178 | 178 | 178 | at most 200 cycles | transistors, 3 runs |
 | Start-up, reset release to READY | 40 uA | 178 | 178 | 178 | at most 200 cycles | transistors, 3 runs |
 | Instances with INL within 1 LSB | 10 uA | 100 | 100 | 100 | at least 99 % | model, 1000 instances, 6 runs |
@@ -108,6 +108,8 @@ The model gives the same comparison over many instances. The same unit cell buil
 *Current of the all-OP word into IOUTP against its voltage, at the three corners (compliance bench, extracted array, no mismatch). The shaded band is the specified output range.*
 
 Keep the outputs between 0.6 V and 0.8 V. Below about 0.55 V at ss_cold the isolation switch and the switch pairs leave saturation and the current falls.
+
+The full-scale errors in the table come from runs without mismatch. Mismatch in the reference stack and the mirror moves the full scale further, and with mismatch it can lie more than 5 % below its nominal value.
 
 ![Output noise](noise.png)
 

@@ -66,7 +66,7 @@ These ratios come from the bias testbench with the extracted bias. Within one ra
 
 IREF feeds four input units (w=0.5u l=8u). Four equal output units mirror it, one always and three more while RANGE is high, so the next stage carries 1.25 uA or 5 uA. Wide cascodes (w=8u l=0.5u), whose gates are tied to IREF, hold the drains of the input and output units at the same voltage, about 0.3 V, so the ratio holds within 1.5 % at every corner. A PMOS mirror with the same kind of cascodes copies this current into the reference stack and into the cascode bias branch.
 
-The reference stack is 27 unit cells, each a source device under a cascode with its own middle node, connected as a wide-swing diode, so a cell carries a 27th of the 1.25 uA or 5 uA. On the chip the reference source's own 10 MOhm runs from VDD to IREF and adds about 1.5 % to the reference. Together with the gate leakage through the filter resistor this leaves the full scale of the whole circuit between -3.7 % and +4.0 % of its nominal value at every corner and at the crossing ff_wcs (section Limits). A stack of 26 put it up to 7.1 % high, at ff_hot and 10 uA.
+The reference stack is 27 unit cells, each a source device under a cascode with its own middle node, connected as a wide-swing diode, so a cell carries a 27th of the 1.25 uA or 5 uA. On the chip the reference source's own 10 MOhm runs from VDD to IREF and adds about 1.5 % to the reference. Together with the gate leakage through the filter resistor this leaves the full scale of the whole circuit without mismatch between -3.7 % and +4.0 % of its nominal value at every corner and at the crossing ff_wcs (section Limits). A stack of 26 put it up to 7.1 % high, at ff_hot and 10 uA.
 
 ### Cascode gate
 
@@ -247,7 +247,7 @@ The ladder resistor that sets VC at the 40 uA range is about 17 kOhm. With the e
 
 The cells' gate leakage flows through the filter resistor and lowers VG by 1.3 mV to 4.9 mV in operation at the three corners (vg_offset_mv), and by 8.0 mV at ff_wcs in the 40 uA range. In calibration the bypass removes this drop, so after FAST falls every cell current falls by 1.7 % to 3.8 % (gain_step_pct), with the filter's time constant of about 0.10 ms at tt. In a transient of the bias testbench's circuit at tt, 40 uA, the drop has reached 22 % of its final value 22 us after FAST falls, 56 % after 84 us and 98 % after 400 us. The drop moves every cell together and changes gain, not linearity.
 
-The whole circuit keeps its full scale within -3.7 % and +4.0 % of its nominal value (compliance bench, `fs_error_pct`, extracted bias and array):
+Without mismatch the whole circuit keeps its full scale within -3.7 % and +4.0 % of its nominal value (compliance bench, `fs_error_pct`, extracted bias and array):
 
 | Corner | 10 uA | 40 uA |
 |---|---|---|
