@@ -109,7 +109,7 @@ The model gives the same comparison over many instances. The same unit cell buil
 
 Keep the outputs between 0.6 V and 0.8 V. Below about 0.55 V at ss_cold the isolation switch and the switch pairs leave saturation and the current falls.
 
-The full-scale errors in the table come from runs without mismatch. Mismatch in the reference stack and the mirror moves the full scale further, and with mismatch it can lie more than 5 % below its nominal value.
+Mismatch in the reference stack and the mirror, which the table's full-scale rows leave out, moves the full scale further, and with mismatch it can lie more than 5 % below its nominal value.
 
 ![Output noise](noise.png)
 
