@@ -200,11 +200,12 @@ The figures come from this machine, a 2.0 GHz Xeon with 8 cores and one thread a
 | `flow` in the CI run at 224bc59, 4 threads | 13.9 min wall |
 | the three block sign-offs side by side (`make signoff`, first step) | ended 125 s after CI began, with the install, the build and pytest before them; a `calibration_threshold` run takes 62 s to 66 s of ngspice CPU time |
 | whole CI run of record (commit 6951aec) | 96.1 min wall on 8 cores and 625 CPU minutes: 79.0 min for the rows and 15.2 min for the planted faults, which ran side by side on two cores each; exit 0 |
+| the same circuit at commit 66d6791 (documentation changes only), clean clone, empty HOME | 85.1 min wall on 8 cores and 539 CPU minutes: 67.5 min for the rows and 16.3 min for the planted faults; exit 0, every figure of `values.csv` equal to the cfa56db run, with the same two stopped start-ups and the same gmin stepping, `flow` 11.3 min wall |
 | the same circuit at commit cfa56db (documentation changes only), clean clone, empty HOME | 77.2 min wall on 8 cores: 62.5 min for the rows and 13.1 min for the planted faults; exit 0, with the same two stopped start-ups and the same gmin stepping at ss_cold, 40 uA, sample 1 (25.4 min for that run), `flow` 8.4 min wall; CPU time not measured |
 | the same code at commit 224bc59, whose figures the results, the datasheet and the run times above give (every figure of `values.csv` equal in both runs) | 99.8 min wall and 636 CPU minutes: 80.0 min for the rows and 17.8 min for the planted faults; exit 0 |
 | the run before it (commit cbc2f00) | 122.4 min wall and 724 CPU minutes: 98.8 min for the rows and 21.7 min for the planted faults; exit 0, but over CI's 120-minute limit |
 
-The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. A landing may take at most 80 minutes on 8 cores and CI fails at 120: the run of record took 96.1 minutes (99.8 minutes for the same code at 224bc59), inside CI's limit and 16.1 minutes over a landing's, and a later run of the same circuit took 77.2 minutes, with the same stops and the same gmin stepping, so the time swings by about 20 minutes between runs and the 80 minutes are not held with margin (design failures, "CI above its 30 minutes (missed)"). The start-up transient is nearly all of a linearity run. With the bias and the calibration path drawn and extracted it takes about 20 % more a cycle than with their schematics, about a third of that for the dump devices and their gates and the rest for the extracted blocks. The sign-off runs the 24 linearity runs first, in the order of the rows, in three waves of eight that ended at 23, 43 and 75 minutes in the run of record (the last run of the third wave started at 55 minutes, when the ss_cold sample with gmin stepping ended), then the compliance, noise, supply and model runs and the flow, which ended the rows at 82 minutes, and the planted faults after them, side by side, of which the 12 model runs under the faulted unit cell took 17.8 minutes two at a time. On a machine with 2 cores the same work would take well over CI's 120-minute limit; that was not run.
+The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. A landing may take at most 80 minutes on 8 cores and CI fails at 120: the run of record took 96.1 minutes (99.8 minutes for the same code at 224bc59), inside CI's limit and 16.1 minutes over a landing's, and two later runs of the same circuit took 77.2 and 85.1 minutes, with the same stops and the same gmin stepping, so the time swings by about 20 minutes between runs and the 80 minutes are not held (design failures, "CI above its 30 minutes (missed)"). The start-up transient is nearly all of a linearity run. With the bias and the calibration path drawn and extracted it takes about 20 % more a cycle than with their schematics, about a third of that for the dump devices and their gates and the rest for the extracted blocks. The sign-off runs the 24 linearity runs first, in the order of the rows, in three waves of eight that ended at 23, 43 and 75 minutes in the run of record (the last run of the third wave started at 55 minutes, when the ss_cold sample with gmin stepping ended), then the compliance, noise, supply and model runs and the flow, which ended the rows at 82 minutes, and the planted faults after them, side by side, of which the 12 model runs under the faulted unit cell took 17.8 minutes two at a time. On a machine with 2 cores the same work would take well over CI's 120-minute limit; that was not run.
 
 ## Tools
 
