@@ -483,9 +483,11 @@ def draw_preamp():
     drawing = Drawing("preamp")
     half1, half2 = dev["XM1"].size("w") / 2, dev["XM3"].size("w") / 2
 
-    # input pairs split in halves, ABBA between dummies, the right half mirrored
+    # input pairs split in halves, ABBA between dummies, the right half mirrored. Ties at
+    # the ends alone would leave the centre of the first pair's 45 um row 22 um from a
+    # substrate tie, past the 20 um of latch-up rule LU.b, so a third tie sits at its centre
     pair1 = [Tap("VSS"), dummy(dev["XM1"], "VSS", half1, 1),
-             mos(dev["XM1"], 1, half1), mos(dev["XM2"], 1, half1),
+             mos(dev["XM1"], 1, half1), mos(dev["XM2"], 1, half1), Tap("VSS"),
              mos(dev["XM2"], 1, half1, flip=True), mos(dev["XM1"], 1, half1, flip=True),
              dummy(dev["XM1"], "VSS", half1, 1, flip=True), Tap("VSS")]
     pair2 = [Tap("VSS"), dummy(dev["XM3"], "VSS", half2, 1),

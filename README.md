@@ -66,7 +66,7 @@ The supply bench's output current, 40.0 uA at the 40 uA range in the run of reco
 |---|---|---|---|
 | Array with switches, dump devices, cascodes, dummies and ring | 8431 um2 (167.2 um x 50.4 um) | 10000 um2 (plan) | `array.area_um2`, `signoff/array.toml` |
 | Bias with its 21.2 pF filter over its devices | 14720 um2 (160.0 um x 92.0 um) | 15000 um2 | `bias.area_um2`, `signoff/bias.toml` |
-| Calibration load, preamplifier and latch | 7857 um2 (5291, 1790 and 776 um2) | 8000 um2 | `calibration_area_um2`, `signoff/calibration.toml` |
+| Calibration load, preamplifier and latch | 7902 um2 (5291, 1835 and 776 um2) | 8000 um2 | `calibration_area_um2`, `signoff/calibration.toml` |
 | Controller, routed | 67372 um2 of cells | | `flow` bench |
 
 The drivers and the isolation switches are not drawn (66 um2 of devices from their schematics). Every drawn block passes DRC and LVS in its own sign-off.

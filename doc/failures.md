@@ -218,4 +218,7 @@ With the path drawn and extracted, the comparator bench found the node at 1.17 p
 With the bias and the calibration path drawn and extracted, the 270 operating points of a linearity run took 7.1 minutes against 2.1 minutes before (tt, 10 uA, on the same machine under the same load). The points still converged in about 19 Newton iterations each with no gmin stepping, but an iteration cost 55 ms against 26 ms with the blocks' schematics. ngspice pins every nodeset node during the first iterations of a point, and for each pinned node it searches the matrix for every other node's entry in that row, so the cost grows with the pinned nodes times all nodes. A profile put 45 % of the time in that search. The extraction had raised both counts: of the 697 pinned nodes, 466 were nets that the extractor named by position (the drawn resistor chains among them) and 109 were the thermal nodes of the kit's resistors. These nodes follow their named neighbours within a Newton step or two. The deck now pins only the 122 named nodes, and a point converges in 24 iterations at about 20 ms each, still with no gmin stepping (8 words at tt, 10 uA). Pinning fewer still (only the bias, only the bias and the array, or only the calibration path) sent every point back to gmin stepping at about 410 iterations. The points of a run took 3.5 minutes with five other simulations on the machine, and INL, DNL, the weight error and the model agreement came out as before to the fourth decimal (`linearity`, tt, 10 uA, extracted blocks: 0.1436, 0.1618, 0.0393 and 0.0007 LSB). In the CI run of record the points of ss_cold, 40 uA, sample 1 fell back to gmin stepping at 119 of 270 words and took 13 minutes, while the other 23 runs needed none. The same points deck with every node pinned, as before, fell back at 29 of its first 60 words, so the stepping of that sample does not come from the smaller set. The CI run of record at commit 224bc59 found the same sample falling back at 137 of 270 words, and its points took 819 s against 197 s at tt, 10 uA. Its first eight words, run again alone with their iterations counted, took about 400 to 490 Newton iterations where they fell back and 42 where they did not. The nodeset pins OP and ON, and the calibration load's nodes on them, at the all-OP word's values, 0.651 V and 0.700 V, since the isolation switch drops 49 mV at full scale at ss_cold in the 40 uA range; in a word with most of its current on ON the solution has them the other way round (word 1: OP 0.700 V, ON 0.651 V, COM0 0.512 V against a pinned 0.576 V). Leaving OP, ON, the load's nodes and the COM lines unpinned sent all of those eight words to gmin stepping. The other three ss_cold, 40 uA runs, with the same pinned values, needed no stepping, so the pinned OP and ON are not the whole cause. A nodeset or keepers on OP and ON at values predicted for each word from its current split is the next thing to try.
 
 ## Model bench slowed by the preamplifier's resistor stripes
-The model bench's 30 comparators in one deck took 6.0 minutes with the drawn calibration path against 2.1 minutes with its schematics, and a model run took 8.3 CPU minutes against 3.5 (tt, 10 uA, two samples side by side). The latch's extraction cost nothing measurable. The first drawn preamplifier split each load into 14 or 18 stripes of 7 um, 64 resistor instances in all, and each stripe brought its own nets, a floating piece of poly between its contact head and its body, and about 15 coupling capacitors to its neighbours. In the comparator deck, ideal resistors in place of the 64 stripes cut the time by 25 %, and leaving out the capacitors below 0.1 fF cut it by 33 %, the larger part of that in the matrix factorisation. The loads are now drawn as 8 and 10 stripes of 12 um (36 instances), which keeps the path at 7857 um2 against its 8000 um2. Six stripes would have taken it to 8004 um2. With the new stripes the threshold of the drawn path is 0.039 LSB to 0.078 LSB at every corner in both ranges (`signoff run signoff/calibration.toml`), and a model run takes 7.0 CPU minutes (tt, 10 uA, two samples side by side). KLU for the comparator deck stopped its transient with a time step too small at the first latch's enable node. The deck's time also grew faster than its size: with the new stripes, 30 comparators in one deck took 329 s of CPU time, 15 took 83 s, 6 took 26 s and 3 took 11 s (tt, 10 uA), from more Newton iterations a time point (5.1 against 3.7) and a larger share in the matrix factorisation. The bench now runs each of the 30 comparators in a deck of its own, the first with the run's seed and each other with a seed of its own derived from it. Ten decks of three took 3.9 CPU minutes a model run (`model`, ss_cold, 40 uA, two samples side by side), and a deck each 3.4 CPU minutes against 3.9 for decks of three side by side (tt, 10 uA, two samples each).
+The model bench's 30 comparators in one deck took 6.0 minutes with the drawn calibration path against 2.1 minutes with its schematics, and a model run took 8.3 CPU minutes against 3.5 (tt, 10 uA, two samples side by side). The latch's extraction cost nothing measurable. The first drawn preamplifier split each load into 14 or 18 stripes of 7 um, 64 resistor instances in all, and each stripe brought its own nets, a floating piece of poly between its contact head and its body, and about 15 coupling capacitors to its neighbours. In the comparator deck, ideal resistors in place of the 64 stripes cut the time by 25 %, and leaving out the capacitors below 0.1 fF cut it by 33 %, the larger part of that in the matrix factorisation. The loads are now drawn as 8 and 10 stripes of 12 um (36 instances), which kept the path at 7857 um2 against its 8000 um2, where six stripes would have taken it to 8004 um2 (7902 um2 now, with the preamplifier's centre tie of the entry "Preamplifier pair row beyond the latch-up distance"). With the new stripes the threshold of the drawn path is 0.039 LSB to 0.078 LSB at every corner in both ranges (`signoff run signoff/calibration.toml`), and a model run takes 7.0 CPU minutes (tt, 10 uA, two samples side by side). KLU for the comparator deck stopped its transient with a time step too small at the first latch's enable node. The deck's time also grew faster than its size: with the new stripes, 30 comparators in one deck took 329 s of CPU time, 15 took 83 s, 6 took 26 s and 3 took 11 s (tt, 10 uA), from more Newton iterations a time point (5.1 against 3.7) and a larger share in the matrix factorisation. The bench now runs each of the 30 comparators in a deck of its own, the first with the run's seed and each other with a seed of its own derived from it. Ten decks of three took 3.9 CPU minutes a model run (`model`, ss_cold, 40 uA, two samples side by side), and a deck each 3.4 CPU minutes against 3.9 for decks of three side by side (tt, 10 uA, two samples each).
+
+## Preamplifier pair row beyond the latch-up distance
+The first pair's row of the preamplifier had its substrate ties only at its two ends, 44 um apart, so the N+Activ at its centre lay 22.1 um from the nearest tie, against the 20 um that latch-up rule LU.b allows for every part of N+Activ. The sign-off's DRC passed it: the kit's KLayout form of LU.b flags only N+Activ that no tie reaches within 20 um at all. A third tie at the centre of the row, between the halves of XM2, keeps the pair's ABBA order symmetric and brings the farthest point of N+Activ to 13.0 um from a tie (measured once on the drawing with KLayout's Python; not part of CI). The preamplifier grows from 1790 um2 to 1835 um2 and the calibration path to 7902 um2 against its 8000 um2; DRC and LVS pass (`signoff run signoff/calibration.toml --only drc,lvs,pex`), and the threshold at tt is 0.047 LSB to 0.070 LSB (`signoff sim signoff/calibration.toml calibration_threshold --corner tt`).

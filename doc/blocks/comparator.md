@@ -87,26 +87,26 @@ Each block is a stack of device rows. Every transistor brings its source and dra
 | Block | Size | Area | Matching |
 |---|---|---|---|
 | `cal_load` | 112.10 um x 47.20 um | 5291 um2 | OP and ON segments in one block of stripes, ABBA; the four MIM plates over the whole circuit |
-| `preamp` | 44.11 um x 40.58 um | 1790 um2 | both pairs in halves, ABBA between dummies; each stage's loads in stripes, ABBA |
+| `preamp` | 45.23 um x 40.58 um | 1835 um2 | both pairs in halves, ABBA between dummies; each stage's loads in stripes, ABBA |
 | `latch` | 35.92 um x 21.60 um | 776 um2 | mirror-symmetric core with its supply tap on the axis; cross-coupled nets twisted at the centre |
-| Total | | 7857 um2 | budget 8000 um2 (`calibration_area_um2`) |
+| Total | | 7902 um2 | budget 8000 um2 (`calibration_area_um2`) |
 
 The MIM plates stand in one row, node P, range P, range N and node N, each 46 um tall, over the switches, the logic and the resistor block. Their bottom plates are one VSS plane of Metal5 that shields the circuit below. Each top plate reaches its net through a TopMetal1 tab into the 3.5 um gap between a node plate and its range plate, where TopVia1 lands on a Metal5 island cut out of the plane. The kit's PCell insets the TopMetal1 of a large plate by 0.32 um, so the tabs overlap it by 1 um.
 
-The preamplifier pairs stand in two rows of six devices: a dummy, the halves in ABBA order with the right two mirrored, and a dummy. Each load is a chain of stripes (8 stripes of 11.9 um for the first stage, 10 of 12.5 um for the second), both loads of a stage in ABBA order. Neighbouring stripes of a chain are joined on Metal1 at their ends and others on Metal2 over the stripes between them. Every contact pair between stripes adds its end resistance. With the first drawing's 14 and 18 stripes of 7 um the extracted loads came out 3 % above the schematic's at tt (first-stage drop 0.142 V against 0.138 V); the longer stripes have fewer contact pairs, and that drop was not measured again. The extracted calibration segments, four stripes each, come out 0.7 % above the schematic (59.10 kOhm against 58.67 kOhm). Each stripe is a resistor with nets and coupling capacitors of its own in the extraction, and the short stripes made the model bench's 30 comparators 2.6 times slower than the schematic path (design failures, "Model bench slowed by the preamplifier's resistor stripes"). Stripes of 16 um would take the path over its 8000 um2.
+The preamplifier pairs stand in two rows of six devices: a dummy, the halves in ABBA order with the right two mirrored, and a dummy. Every row has a substrate tie at each end, and the first pair's row, 45 um long, has a third one at its centre between the halves of XM2, since latch-up rule LU.b allows no part of N+Activ more than 20 um from a tie; ties at the ends alone would leave its centre 22.1 um away. Measured on the drawings as the distance from each point of N+Activ outside NWell to the nearest substrate tie, the farthest point lies 13.0 um from one in `preamp`, 10.4 um in `latch` and 4.7 um in `cal_load` (a measurement on `build/layout` with KLayout's Python, made once and not part of CI; the sign-off's DRC runs the kit's form of LU.b, which flags only N+Activ that no tie reaches at all). Each load is a chain of stripes (8 stripes of 11.9 um for the first stage, 10 of 12.5 um for the second), both loads of a stage in ABBA order. Neighbouring stripes of a chain are joined on Metal1 at their ends and others on Metal2 over the stripes between them. Every contact pair between stripes adds its end resistance. With the first drawing's 14 and 18 stripes of 7 um the extracted loads came out 3 % above the schematic's at tt (first-stage drop 0.142 V against 0.138 V); the longer stripes have fewer contact pairs, and that drop was not measured again. The extracted calibration segments, four stripes each, come out 0.7 % above the schematic (59.10 kOhm against 58.67 kOhm). Each stripe is a resistor with nets and coupling capacitors of its own in the extraction, and the short stripes made the model bench's 30 comparators 2.6 times slower than the schematic path (design failures, "Model bench slowed by the preamplifier's resistor stripes"). Stripes of 16 um would take the path over its 8000 um2.
 
 In the latch the core stands between the clock gating on the left and the set and reset latch on the right. x1 and x2, and INP and INN, share one track each, one net on each side of the axis. outa and outb share two tracks, each net on the upper track on its own side and on the lower one on the other, crossing at the centre on Metal4 and Metal2, so both see the same neighbours and each crosses the other's track as often. Both input gates sit at the outer ends of their row, away from the tail clock's gate at the centre.
 
-The extraction (Magic, capacitance only) gives these totals on the matched nets:
+The extraction (Magic, capacitance only, `signoff run signoff/calibration.toml --only pex`) gives these totals of every capacitor on each of the matched nets:
 
 | Nets | Capacitance |
 |---|---|
 | outa, outb | 18.45 fF, 18.58 fF |
 | x1, x2 | 8.69 fF, 8.81 fF |
 | latch INP, INN | 7.90 fF, 7.93 fF |
-| OUTP, OUTN | 29.5 fF, 29.1 fF |
-| o1n, o1p | 35.4 fF, 32.2 fF |
-| preamplifier INP, INN | 26.5 fF, 25.6 fF |
+| OUTP, OUTN | 24.0 fF, 23.6 fF |
+| o1n, o1p | 37.8 fF, 35.1 fF |
+| preamplifier INP, INN | 27.0 fF, 26.7 fF |
 | OP, ON, wiring in `cal_load` | 44.5 fF, 35.0 fF |
 
 o1n and o1p settle long before the latch decides, and OP and ON differ by 1 % of the node, which changes the settling of a trial by about 0.006 LSB, so neither was balanced further.
