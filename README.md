@@ -25,28 +25,28 @@ DABIM is an 8-bit differential current-steering DAC for IHP SG13G2 that cancels 
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` in a clean clone with an empty HOME on 8 cores, with no other work on the machine (the run of record). Every whole-circuit bench simulated the array, the bias, the calibration load, the preamplifier and the latch as extracted from their drawings (capacitance only), with the drivers and the isolation switches as schematics, and the model figures come from `model/dac.py` with parameters from the model bench's block runs at the same corner and seed. Each row gives the worst figure over the corners, ranges and mismatch samples that it names. That run ended in SIGNOFF PASS for the array, the bias and the calibration path, and SIGNOFF OPEN for the whole circuit, with only the listed miss of the planted fault `short_cascode` open. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest figure of each row in both ranges.
+The figures below come from the sign-off run of `.ci/run` at commit 7b891c0 in a clean clone with an empty HOME on 8 cores, with no other work on the machine (the run of record). Every whole-circuit bench simulated the array, the bias, the calibration load, the preamplifier and the latch as extracted from their drawings (capacitance only), with the drivers and the isolation switches as schematics, and the model figures come from `model/dac.py` with parameters from the model bench's block runs at the same corner and seed. Each row gives the worst figure over the corners, ranges and mismatch samples that it names. That run ended in SIGNOFF PASS for the array, the bias and the calibration path, and SIGNOFF OPEN for the whole circuit, with only the listed miss of the planted fault `short_cascode` open. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest figure of each row in both ranges.
 
 | Row | Worst | Where | Limit | Margin |
 |---|---|---|---|---|
-| INL, no mismatch, typical (`function_typical`) | 0.134 LSB | tt, 10 uA | 1 | 0.866 |
+| INL, no mismatch, typical (`function_typical`) | 0.162 LSB | tt, 40 uA | 1 | 0.838 |
 | INL, no mismatch, every corner (`function_corners`) | 0.163 LSB | ff_hot, 40 uA | 1 | 0.837 |
-| INL with mismatch (`inl`, 18 runs) | 0.206 LSB | ff_hot, 40 uA, sample 1 | 1 | 0.794 |
-| DNL with mismatch (`dnl`, 18 runs) | 0.264 LSB | ff_hot, 40 uA, sample 1 | 0.75 | 0.486 |
-| Weight error (`weight_error`, 9 runs) | 0.025 LSB rms | tt, 10 uA, sample 1 | 0.4 | 0.375 |
+| INL with mismatch (`inl`, 18 runs) | 0.169 LSB | ff_hot, 10 uA, sample 3 | 1 | 0.831 |
+| DNL with mismatch (`dnl`, 18 runs) | 0.244 LSB | tt, 40 uA, sample 2 | 0.75 | 0.506 |
+| Weight error (`weight_error`, 9 runs) | 0.043 LSB rms | ff_hot, 10 uA, sample 3 | 0.4 | 0.357 |
 | Full-scale change, 0.6 V to 0.8 V (`compliance`) | 0.027 LSB | ss_cold, 40 uA | 0.5 | 0.473 |
 | Output noise at 100 kHz (`noise`) | 3.27 pA/rtHz | ff_hot, 40 uA | 6 | 2.73 |
 | Supply current (`supply`) | 74.1 uA with the controller at its Liberty estimate without clock tree (`supply` bench); 92.2 uA with the routed controller (`flow` bench) | tt, 40 uA | 120 | 45.9; 27.8 |
 | Yield at 1 LSB, model (`yield`, 12 runs of 1000 instances) | 100.0 % | every run (12) | 99 | 1.0 |
-| Model against transistors, largest INL (`model_agreement`, 4 runs) | 0.013 LSB | tt, 10 uA, sample 2 | 0.3 | 0.287 |
+| Model against transistors, largest INL (`model_agreement`, 4 runs) | 0.016 LSB | tt, 10 uA, sample 2 | 0.3 | 0.284 |
 | Yield at 0.5 LSB, model (`yield_half_lsb`, stretch) | 100.0 % | every run (12) | 99 | 1.0 |
 | Start-up (`calibration_cycles`, stretch) | 178 cycles | every corner, both ranges | 200 | 22 |
 | Logic bench failures and unknown outputs after reset | 0 and 0 | Icarus | 0 | 0 |
 | Setup and hold slack of the routed controller (`flow_setup_slack`, `flow_hold_slack`) | 32.8 ns and 0.107 ns | slow and fast corners, 5 % derate | 0 | 0.107 ns |
 | Routing and antenna violations (`flow_violations`) | 0 | routed controller | 0 | 0 |
-| Full-scale error of the all-OP word without mismatch (`full_scale`, own row) | 4.00 % | ff_hot, 10 uA | 5 | 1.00 |
+| Full-scale error of the all-OP word without mismatch (`full_scale`, own row) | 3.99 % | ff_hot, 10 uA | 5 | 1.01 |
 | Full-scale change at ss, 1.32 V, -20 C (`compliance_high_supply`, own row) | 0.153 LSB | ss_cold, 40 uA, 1.32 V | 0.5 | 0.347 |
-| Model against transistors without mismatch, 10 uA (`function_model_agreement`, own row) | 0.0009 LSB | ff_hot, 10 uA | 0.1 | 0.099 |
+| Model against transistors without mismatch, 10 uA (`function_model_agreement`, own row) | 0.016 LSB | ff_hot, 10 uA | 0.1 | 0.084 |
 | Full-scale change of the extracted array alone (`array_compliance`, `signoff/array.toml`) | 0.024 LSB | ss_cold, 40 uA | 0.5 | 0.476 |
 | Output noise with the extracted bias (`bias_noise`, `signoff/bias.toml`) | 3.27 pA/rtHz | ff_hot, 40 uA | 6 | 2.73 |
 | Full-scale error at fast MOS, worst-case passives, 1.32 V, 85 C, without mismatch (`full_scale`, `signoff/bias.toml`) | 3.74 % | ff_wcs, 40 uA | 5 | 1.26 |
@@ -54,9 +54,9 @@ The figures below come from the sign-off run of `.ci/run` in a clean clone with 
 
 The supply row adds the controller's current estimated from the kit's Liberty energies (13.8 uA), since the co-simulated controller draws none. The routed controller with the logic bench's switching activity draws 31.8 uA (`flow` bench, 38.2 uW), the difference mostly in its clock tree, and with that figure the supply current is 92.2 uA, still inside the limit. The design failures record the difference.
 
-With the drawn path and the extracted array on OP and ON, the comparator bench (`comparator --at tau_only=1`, no row reads it) holds the calibration node's time constant at 54 ns to 78 ns at every sign-off corner in both ranges (`doc/blocks/comparator.md`, section Node time constant).
+With the drawn path and the extracted array on OP and ON, the model bench's node runs put the calibration node's time constant at 55 ns to 78 ns at every sign-off corner in both ranges (run of record; no row reads it; `doc/blocks/comparator.md`, section Node time constant).
 
-Without mismatch the start-up now agrees with the model on the run's own source currents and comparator offset to 0.0009 LSB at 10 uA (`function_model_agreement`), where the run of record before the dump devices found 0.26 and 0.30 LSB of INL at tt and ff_hot against 0.11 LSB from the model. The cause was the COM lines of idle sources, which drained during the start-up and coupled into the lines of their active neighbours (design failures, "Small sources weighed high with the extracted array"). Each source now has a dump device that keeps its COM line still, and the controller adds a residue correction to every measured weight (section Model).
+Without mismatch the start-up agrees with the model on the run's own source currents and comparator offset to 0.016 LSB at 10 uA (`function_model_agreement`: 0.0158 LSB at ff_hot, 0.0007 at tt and 0.0001 at ss_cold), where the run of record before the dump devices found 0.26 and 0.30 LSB of INL at tt and ff_hot against 0.11 LSB from the model. The cause was the COM lines of idle sources, which drained during the start-up and coupled into the lines of their active neighbours (design failures, "Small sources weighed high with the extracted array"). Each source now has a dump device that keeps its COM line still, and the controller adds a residue correction to every measured weight (section Model).
 
 The supply bench's output current, 40.0 uA at the 40 uA range in the run of record, is taken 5 us to 67 us after the bias filter bypass opens at READY (22 us to 84 us in the run before, which read 39.9 uA). The first cut read 41.6 uA there: while the bypass was closed the cells carried 4.6 % more than their settled current, and the gate leakage of the cells then pulled VG down through the 6 MOhm filter with a time constant of 0.22 ms, so the window still held part of that step. With the reference stack of 27 cells the same window reads 40.0 uA against 38.6 uA settled.
 
@@ -134,17 +134,17 @@ The `model` bench prints the yield at 1 LSB and 0.5 LSB, the 99th percentiles of
 
 | J0 | Least yield at 1 LSB | Greatest 99th percentile of INL | Greatest share with a saturated search |
 |---|---|---|---|
-| 3 | 100 % | 0.41 LSB | 78.2 % |
-| 4 | 100 % | 0.38 LSB | 49.9 % |
-| 5 | 100 % | 0.29 LSB | 3.0 % |
-| 6 | 100 % | 0.33 LSB | 2.4 % |
-| 7 | 100 % | 0.47 LSB | 1.6 % |
+| 3 | 100 % | 0.43 LSB | 80.8 % |
+| 4 | 100 % | 0.40 LSB | 56.5 % |
+| 5 | 100 % | 0.30 LSB | 5.2 % |
+| 6 | 100 % | 0.32 LSB | 4.6 % |
+| 7 | 100 % | 0.46 LSB | 3.5 % |
 
 Every choice meets the yield row. Below 5 the searches of sources 3 and 4 saturate in a large share of the instances, since their spare redundancy is smaller than the comparator's offset spread, and their clipped weights raise the INL. Above 5 more sources keep a nominal weight whose error the redundancy no longer covers. J0 = 5 gives the lowest of these worst-case percentiles, so J0 stays at 5.
 
 The search keeps the largest sum that stays below each source, so each result is low by what its last trial leaves, 1.7 eighths of u on average with these sources. The controller adds 1.5 eighths to every measured weight, which the model chose over 1 and 2 eighths and over none: over 12 runs of block figures (`model` bench with the dump devices, three corners, two ranges, samples 1 and 2) the greatest 99th percentile of INL was 0.287 LSB against 0.310 LSB without it, and 0.352 LSB of DNL against 0.381. The design failures give the whole comparison.
 
-The linearity bench compares model and transistors on one seed. It takes the source currents from its own single-source operating points, less the all-ON point, and finds the comparator offset that best repeats the recorded decisions of the start-up with those currents. The model then runs the start-up and the map with these currents and this offset, and `model_inl_difference_lsb` is the difference between its largest INL and the transistors'. The offset fit leaves up to 17 of the 136 decisions unexplained in the CI run of record, because the sources run at the calibration node's voltage there and at the TIA's in the operating points.
+The linearity bench compares model and transistors on one seed. It takes the source currents from its own single-source operating points, less the all-ON point, and finds the comparator offset that best repeats the recorded decisions of the start-up with those currents. The model then runs the start-up and the map with these currents and this offset, and `model_inl_difference_lsb` is the difference between its largest INL and the transistors'. The offset fit leaves up to 16 of the 136 decisions unexplained in the CI run of record, because the sources run at the calibration node's voltage there and at the TIA's in the operating points.
 
 ## Sign-off
 
@@ -188,24 +188,25 @@ Runs of the crossed corners (slow or fast devices at the other end of the supply
 
 ## Run times
 
-The figures come from this machine, a 2.0 GHz Xeon with 8 cores and one thread a core.
+The run of record at commit 7b891c0 ran on an AMD EPYC at 2.25 GHz with 8 cores and one thread a core; the runs before it were recorded on a 2.0 GHz Xeon with 8 cores. The first two rows come from the Xeon.
 
 | Run | Time |
 |---|---|
 | `linearity`, ss_cold, 10 uA, no mismatch, with one other run on the machine | 20.1 CPU minutes: 16.9 for the transient of 183 cycles and 2.9 for the replay and the 270 operating points |
 | `linearity`, tt, 10 uA, no mismatch, with five other simulations on the machine | 20.1 CPU minutes: 16.9 for the transient and 3.1 for the replay and the operating points |
-| `linearity` in the CI run at 224bc59, eight runs sharing 8 cores | 17.2 to 22.9 min wall for the 21 runs that ran through at once; 30.0 min for ss_cold, 40 uA, sample 1, whose operating points fell back to gmin stepping at 137 of 270 words; 21.4 and 20.9 min for two that stopped with a time step too small (at 6.0 us and 37.0 us) and ran through at their second attempt, a 39 ns step limit (design failures, "Time step too small at a rising clock edge") |
-| `model` in the CI run at 224bc59 | 2.6 to 3.3 min wall: block runs, of which the 30 comparator decks take about 2 minutes, and about 20 s for the model's 1000 instances, six times over |
-| `supply` in the CI run at 224bc59 | 19.7 min wall for 248 cycles |
-| `flow` in the CI run at 224bc59, 4 threads | 13.9 min wall |
-| the three block sign-offs side by side (`make signoff`, first step) | ended 125 s after CI began, with the install, the build and pytest before them; a `calibration_threshold` run takes 62 s to 66 s of ngspice CPU time |
-| whole CI run of record (commit 6951aec) | 96.1 min wall on 8 cores and 625 CPU minutes: 79.0 min for the rows and 15.2 min for the planted faults, which ran side by side on two cores each; exit 0 |
+| `linearity` in the CI run of record (commit 7b891c0), eight runs sharing 8 cores | 10.5 to 19.0 min wall for the 19 runs that ran through at once; 22.3 min for ss_cold, 40 uA, sample 1, whose operating points fell back to gmin stepping at 136 of 270 words; four stopped with a time step too small: ff_hot 40 uA (at 28.0 us), ss_cold 10 uA sample 2 (27.0 us) and ff_hot 10 uA sample 2 (121.0 us) ran through at their second attempt, a 39 ns step limit (12.9, 15.2 and 22.8 min), and tt 10 uA sample 3 stopped again at 158.0 us and ran through at its third, reltol 1e-4 (38.5 min) (design failures, "Time step too small at a rising clock edge") |
+| `model` in the CI run of record | 1.6 to 2.2 min wall: block runs, of which the 30 comparator decks take most, and the model's 1000 instances, six times over |
+| `supply` in the CI run of record | 13.7 min wall |
+| `flow` in the CI run of record, 4 threads | 7.8 min wall |
+| the three block sign-offs side by side (`make signoff`, first step), run of record | ended 57 s after CI began, with the install, the build and pytest before them; a `calibration_threshold` run takes 25.7 s to 28.5 s of ngspice CPU time |
+| whole CI run of record (commit 7b891c0), clean clone, empty HOME, AMD EPYC | 68.9 min wall on 8 cores and 456 CPU minutes: 56.8 min for the rows and 11.1 min for the planted faults, which ran side by side on two cores each; exit 0 |
+| CI run at commit 6951aec, Xeon | 96.1 min wall on 8 cores and 625 CPU minutes: 79.0 min for the rows and 15.2 min for the planted faults, which ran side by side on two cores each; exit 0 |
 | the same circuit at commit 66d6791 (documentation changes only), clean clone, empty HOME | 85.1 min wall on 8 cores and 539 CPU minutes: 67.5 min for the rows and 16.3 min for the planted faults; exit 0, every figure of `values.csv` equal to the cfa56db run, with the same two stopped start-ups and the same gmin stepping, `flow` 11.3 min wall |
 | the same circuit at commit cfa56db (documentation changes only), clean clone, empty HOME | 77.2 min wall on 8 cores: 62.5 min for the rows and 13.1 min for the planted faults; exit 0, with the same two stopped start-ups and the same gmin stepping at ss_cold, 40 uA, sample 1 (25.4 min for that run), `flow` 8.4 min wall; CPU time not measured |
-| the same code at commit 224bc59, whose figures the results, the datasheet and the run times above give (every figure of `values.csv` equal in both runs) | 99.8 min wall and 636 CPU minutes: 80.0 min for the rows and 17.8 min for the planted faults; exit 0 |
+| the same code at commit 224bc59 (every figure of `values.csv` equal to the 6951aec run) | 99.8 min wall and 636 CPU minutes: 80.0 min for the rows and 17.8 min for the planted faults; exit 0 |
 | the run before it (commit cbc2f00) | 122.4 min wall and 724 CPU minutes: 98.8 min for the rows and 21.7 min for the planted faults; exit 0, but over CI's 120-minute limit |
 
-The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. A landing may take at most 80 minutes on 8 cores and CI fails at 120: the run of record took 96.1 minutes (99.8 minutes for the same code at 224bc59), inside CI's limit and 16.1 minutes over a landing's, and two later runs of the same circuit took 77.2 and 85.1 minutes, with the same stops and the same gmin stepping, so the time swings by about 20 minutes between runs and the 80 minutes are not held (design failures, "CI above its 30 minutes (missed)"). The start-up transient is nearly all of a linearity run. With the bias and the calibration path drawn and extracted it takes about 20 % more a cycle than with their schematics, about a third of that for the dump devices and their gates and the rest for the extracted blocks. The sign-off runs the 24 linearity runs first, in the order of the rows, in three waves of eight that ended at 23, 43 and 75 minutes in the run of record (the last run of the third wave started at 55 minutes, when the ss_cold sample with gmin stepping ended), then the compliance, noise, supply and model runs and the flow, which ended the rows at 82 minutes, and the planted faults after them, side by side, of which the 12 model runs under the faulted unit cell took 17.8 minutes two at a time. On a machine with 2 cores the same work would take well over CI's 120-minute limit; that was not run.
+The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. A landing may take at most 80 minutes on 8 cores and CI fails at 120. The run of record took 68.9 minutes on the EPYC, within both. On the Xeon the circuit before the preamplifier's centre tie took 77.2 to 99.8 minutes in four runs of the same work, so the time swings by about 20 minutes between runs there and the 80 minutes were not held. The run of record used 456 CPU minutes against 539 to 636 in the three of those runs that measured it, although its work was no less: it still had the gmin stepping at ss_cold, 40 uA, sample 1 and four stopped start-ups against two, and its `calibration_threshold` runs took 25.7 s to 28.5 s of ngspice CPU time against 62 s to 66 s. The shorter run of record therefore comes from the machine, not from the circuit (design failures, "CI above its 30 minutes (missed)"). The start-up transient is nearly all of a linearity run. With the bias and the calibration path drawn and extracted it takes about 20 % more a cycle than with their schematics, about a third of that for the dump devices and their gates and the rest for the extracted blocks. The sign-off runs the 24 linearity runs first, in the order of the rows, eight at a time, and the other rows' runs as cores come free; in the run of record the last linearity run ended 54.2 minutes after CI began and the flow ended the rows at 57.8 minutes. The planted faults then ran side by side in 11.1 minutes. On a machine with 2 cores the same work would take well over CI's 120-minute limit; that was not run.
 
 ## Tools
 

@@ -94,7 +94,7 @@ Every operating point of the linearity bench needed gmin stepping, 260 to 700 Ne
 A DC sweep of a word index was tried next, because each `op` command sets the circuit up again and a point still cost about 0.7 s. Between two words each changed driver input stepped through fractions of the supply. At ss_cold steps of a tenth of the supply passed, with one point of 2160 falling back to gmin stepping and the currents within 7e-6 of full scale of the separate operating points. At tt and ff_hot, where the drivers switch at another input level, 47 to 81 points of a run fell back, each for about 700 iterations: Newton fails wherever an input crosses the drivers' switching region in one step, even a step of 60 mV, and that region moves with the corner. The sweep was dropped for the separate operating points.
 
 ## Time step too small at a rising clock edge
-About one start-up transient in three at a 100 ns step limit stopped at a rising clock edge, at 36.5 us to 77.5 us, with Newton failing at every step size from the edge down to 1e-19 s and the cause unrecorded or the first node, `iref`, at NaN. Changing the d_cosim output delay to 10 ns, the bridge edges to 2 ns, the bridge delay to 0.1 ns or reltol to 5e-4 each moved or removed the stop in a 42 us piece, so no one element was found to cause it. Separately, ngspice calls the co-simulated controller before it checks the truncation error of a step, so a step rejected afterwards leaves Icarus ahead of the analog time ("time reversal" in the Icarus shim, "XSPICE time is behind vtime" in d_cosim); the replay check of the linearity bench guards the decisions against this. At a 40 ns step limit the transient took 79 000 Newton iterations for 214 cycles against about 90 000 at 100 ns, because fewer steps are rejected for truncation error, and it ran through in three runs at ss_cold, 10 uA. In the CI run of record one of the 24 start-up transients (ss_cold, 10 uA, sample 2) still stopped this way and ran through again at 20 ns, so the cause is not removed and the bench keeps its second run. After the bias block's reference stack became separate instances, the start-up at ss_cold, 10 uA, without mismatch stopped at 78.0 us with a 40 ns limit and at 76.0 us with 20 ns, each a few ns after a falling clock edge with the cause unrecorded, and that sign-off run failed the row `function_corners` for it. The same deck ran through with reltol 1e-4 at both step limits, in about twice the CPU time, so the bench now makes a third attempt at 40 ns with reltol 1e-4. The cause is still not found. In the CI run of record with the drawn bias and calibration path three of the 24 start-ups stopped this way (tt, 40 uA, sample 3 at 33 us; ff_hot, 40 uA, sample 2 at 35 us; ff_hot, 10 uA, sample 2 at 48 us). The 20 ns attempt ran one of them through and stopped the other two at 110 us and 55 us, and reltol 1e-4 then ran both through in about 32 minutes each. The two runs that needed all three attempts took 52 and 46 minutes, and the later of them ended the rows' part of the sign-off. The bench then made its second attempt at reltol 1e-4 and its third at 20 ns. The three stops of that run came 15.7 ns to 25.8 ns after a falling clock edge, while the latch regenerated (ff_hot, 40 uA, sample 2 at 35.0157 us, with outa falling at 50 V/us and no digital event in the last 15 ns), and each comes back at the same time when its deck is run again alone (about 4 CPU minutes to 35 us). A comparator deck of the model bench that stopped the same way (tt, 10 uA, sample 1, at 5.516 us) named the latch's node enb, a static node at VSS that the regeneration kicks across 0 V, where its holding device has no drain voltage and Newton missed the 1 uV absolute tolerance at every step size. With vntol 10 uV that deck ran through with the same six decisions and the same final input as at reltol 1e-4, and every co-simulated transient and comparator deck was given vntol 10 uV, which bears only on nodes below 10 mV. It did not remove the stops. The whole-circuit stops name no node, and the ff_hot deck with vntol 10 uV stopped at 37.0 us instead of 35.0 us. In the CI run of record at commit 224bc59, two of the 24 start-ups stopped (ff_hot, 10 uA, no mismatch, at 6.0 us, and ff_hot, 40 uA, sample 2, at 37.0 us), and 4 of the model bench's 360 comparator decks stopped about 15 ns after a falling edge, each naming the latch's output node (cmp6 twice, cmp14, cmp22), against 1 of 120 decks of three in the run before; those decks ran through at reltol 1e-4. A step limit of 39 ns ran both reproduced stops (ff_hot and tt, 40 uA) past their times to 40 us at the same CPU time as 40 ns, so the bench now makes its second attempt at 39 ns and its third at reltol 1e-4; the 20 ns attempt, which stopped two of three runs again, is dropped. In the run of record both stopped start-ups ran through at 39 ns, and the stopped ff_hot, 40 uA run took 20.9 minutes in all, against 46 minutes for a run with three attempts in the run before. The cause of the stops is still not found, and whether vntol 10 uV changes their rate was not measured.
+About one start-up transient in three at a 100 ns step limit stopped at a rising clock edge, at 36.5 us to 77.5 us, with Newton failing at every step size from the edge down to 1e-19 s and the cause unrecorded or the first node, `iref`, at NaN. Changing the d_cosim output delay to 10 ns, the bridge edges to 2 ns, the bridge delay to 0.1 ns or reltol to 5e-4 each moved or removed the stop in a 42 us piece, so no one element was found to cause it. Separately, ngspice calls the co-simulated controller before it checks the truncation error of a step, so a step rejected afterwards leaves Icarus ahead of the analog time ("time reversal" in the Icarus shim, "XSPICE time is behind vtime" in d_cosim); the replay check of the linearity bench guards the decisions against this. At a 40 ns step limit the transient took 79 000 Newton iterations for 214 cycles against about 90 000 at 100 ns, because fewer steps are rejected for truncation error, and it ran through in three runs at ss_cold, 10 uA. In the CI run of record one of the 24 start-up transients (ss_cold, 10 uA, sample 2) still stopped this way and ran through again at 20 ns, so the cause is not removed and the bench keeps its second run. After the bias block's reference stack became separate instances, the start-up at ss_cold, 10 uA, without mismatch stopped at 78.0 us with a 40 ns limit and at 76.0 us with 20 ns, each a few ns after a falling clock edge with the cause unrecorded, and that sign-off run failed the row `function_corners` for it. The same deck ran through with reltol 1e-4 at both step limits, in about twice the CPU time, so the bench now makes a third attempt at 40 ns with reltol 1e-4. The cause is still not found. In the CI run of record with the drawn bias and calibration path three of the 24 start-ups stopped this way (tt, 40 uA, sample 3 at 33 us; ff_hot, 40 uA, sample 2 at 35 us; ff_hot, 10 uA, sample 2 at 48 us). The 20 ns attempt ran one of them through and stopped the other two at 110 us and 55 us, and reltol 1e-4 then ran both through in about 32 minutes each. The two runs that needed all three attempts took 52 and 46 minutes, and the later of them ended the rows' part of the sign-off. The bench then made its second attempt at reltol 1e-4 and its third at 20 ns. The three stops of that run came 15.7 ns to 25.8 ns after a falling clock edge, while the latch regenerated (ff_hot, 40 uA, sample 2 at 35.0157 us, with outa falling at 50 V/us and no digital event in the last 15 ns), and each comes back at the same time when its deck is run again alone (about 4 CPU minutes to 35 us). A comparator deck of the model bench that stopped the same way (tt, 10 uA, sample 1, at 5.516 us) named the latch's node enb, a static node at VSS that the regeneration kicks across 0 V, where its holding device has no drain voltage and Newton missed the 1 uV absolute tolerance at every step size. With vntol 10 uV that deck ran through with the same six decisions and the same final input as at reltol 1e-4, and every co-simulated transient and comparator deck was given vntol 10 uV, which bears only on nodes below 10 mV. It did not remove the stops. The whole-circuit stops name no node, and the ff_hot deck with vntol 10 uV stopped at 37.0 us instead of 35.0 us. In the CI run of record at commit 224bc59, two of the 24 start-ups stopped (ff_hot, 10 uA, no mismatch, at 6.0 us, and ff_hot, 40 uA, sample 2, at 37.0 us), and 4 of the model bench's 360 comparator decks stopped about 15 ns after a falling edge, each naming the latch's output node (cmp6 twice, cmp14, cmp22), against 1 of 120 decks of three in the run before; those decks ran through at reltol 1e-4. A step limit of 39 ns ran both reproduced stops (ff_hot and tt, 40 uA) past their times to 40 us at the same CPU time as 40 ns, so the bench now makes its second attempt at 39 ns and its third at reltol 1e-4; the 20 ns attempt, which stopped two of three runs again, is dropped. In the run of record both stopped start-ups ran through at 39 ns, and the stopped ff_hot, 40 uA run took 20.9 minutes in all, against 46 minutes for a run with three attempts in the run before. The cause of the stops is still not found, and whether vntol 10 uV changes their rate was not measured. In the CI run at commit 7b891c0 four of the 24 start-ups stopped (ff_hot, 40 uA, at 28.0 us; ss_cold, 10 uA, sample 2, at 27.0 us; ff_hot, 10 uA, sample 2, at 121.0 us; tt, 10 uA, sample 3, at 12.0 us). The first three ran through at 39 ns; the fourth stopped again at 158.0 us and ran through at reltol 1e-4, 38.5 minutes in all. None of the model bench's 360 comparator decks stopped in that run.
 
 ## Linearity run above 4 CPU minutes
 The plan allows one linearity run 4 CPU minutes alone at ss_cold with the extracted array. It took about 10 minutes at tt before this work. These attempts were made, each measured at ss_cold, 10 uA:
@@ -178,11 +178,11 @@ The plan asks for CI within 30 minutes on 8 cores, and a landing may take at mos
 4. The same code on a 2.0 GHz machine of the same kind: 76.5 minutes, 58 for the rows and 18 for the planted faults.
 5. The bias and the calibration path drawn and extracted into every bench, with the dump devices, the residue correction and the two block sign-offs: CI did not finish within its 120 minutes. The operating points of a linearity run took 3.4 times as long as before and a model run 2.4 times (see "Operating points slowed by the drawn blocks' nets" and "Model bench slowed by the preamplifier's resistor stripes"), and a linearity transient with the drawn blocks took about 20 % more per cycle, of which the extraction of the calibration path is about 9 % and of the bias about 3 % (40 us of the start-up, tt, 10 uA).
 6. Fewer pinned nodes in the operating points, the preamplifier's loads in longer stripes, the model bench's comparators in ten decks of three, the weights read out before READY so that the transient ends at cycle 183 instead of 198, and the three block sign-offs side by side: 122.4 minutes and 724 CPU minutes on 8 cores (commit cbc2f00), the rows 98.8 minutes and the planted faults 21.7, so CI exceeded its 120 minutes. Every run of a row that ran through took 18 to 25 minutes of wall time, about 20 % more a cycle than with the schematic blocks, and three of the 24 start-ups stopped with a time step too small and ran again, the last of them ending the rows 16 minutes after the supply bench (see "Time step too small at a rising clock edge"). The planted faults ran side by side on two cores each, so the 12 model runs under the faulted unit cell took 20 minutes.
-7. The retries reordered (a 39 ns step limit second, reltol 1e-4 third, no 20 ns attempt), vntol 10 uV in the transients, the model bench's comparators in a deck each and the supply bench's codes from cycle 184 in place of 200: 99.8 minutes and 636 CPU minutes on 8 cores (commit 224bc59), the rows 80.0 minutes and the planted faults 17.8, exit 0. CI is inside its 120 minutes, and 19.8 minutes over the 80 minutes of a landing. The same code with documentation changes only (commit 6951aec) took 96.1 minutes and 625 CPU minutes, the rows 79.0 and the planted faults 15.2, with every figure the same and the same two stops and the same gmin stepping. Two of the 24 start-ups stopped and ran through at 39 ns, at 21.4 and 20.9 minutes each. The operating points of ss_cold, 40 uA, sample 1 fell back to gmin stepping again (137 of 270 words, 30.0 minutes for that run), which delayed the last linearity run to 55 minutes and the end of the linearity runs to 75 minutes. The supply bench (19.7 minutes) and the flow (13.9 minutes, started at 68) then ended the rows at 82 minutes. The same circuit with documentation changes only (commit cfa56db) took 77.2 minutes on 8 cores, the rows 62.5 and the planted faults 13.1, exit 0, with the same two stops at 39 ns and the same gmin stepping (137 of 270 words, 25.4 minutes for that run); its CPU time was not measured. The next such run (commit 66d6791) took 85.1 minutes and 539 CPU minutes, the rows 67.5 and the planted faults 16.3, exit 0, with every figure equal. No circuit or bench differs from 6951aec, so the gap of up to 19 minutes is the spread between runs of the same work, and one run inside 80 minutes does not hold a landing's limit.
+7. The retries reordered (a 39 ns step limit second, reltol 1e-4 third, no 20 ns attempt), vntol 10 uV in the transients, the model bench's comparators in a deck each and the supply bench's codes from cycle 184 in place of 200: 99.8 minutes and 636 CPU minutes on 8 cores (commit 224bc59), the rows 80.0 minutes and the planted faults 17.8, exit 0. CI is inside its 120 minutes, and 19.8 minutes over the 80 minutes of a landing. The same code with documentation changes only (commit 6951aec) took 96.1 minutes and 625 CPU minutes, the rows 79.0 and the planted faults 15.2, with every figure the same and the same two stops and the same gmin stepping. Two of the 24 start-ups stopped and ran through at 39 ns, at 21.4 and 20.9 minutes each. The operating points of ss_cold, 40 uA, sample 1 fell back to gmin stepping again (137 of 270 words, 30.0 minutes for that run), which delayed the last linearity run to 55 minutes and the end of the linearity runs to 75 minutes. The supply bench (19.7 minutes) and the flow (13.9 minutes, started at 68) then ended the rows at 82 minutes. The same circuit with documentation changes only (commit cfa56db) took 77.2 minutes on 8 cores, the rows 62.5 and the planted faults 13.1, exit 0, with the same two stops at 39 ns and the same gmin stepping (137 of 270 words, 25.4 minutes for that run); its CPU time was not measured. The next such run (commit 66d6791) took 85.1 minutes and 539 CPU minutes, the rows 67.5 and the planted faults 16.3, exit 0, with every figure equal. No circuit or bench differs from 6951aec, so the gap of up to 19 minutes is the spread between runs of the same work, and one run inside 80 minutes does not hold a landing's limit. The run at commit 7b891c0, with a substrate tie added at the centre of the preamplifier's first pair row, took 68.9 minutes and 456 CPU minutes on 8 cores of an AMD EPYC at 2.25 GHz, where the runs above ran on a 2.0 GHz Xeon: the rows 56.8 minutes and the planted faults 11.1, exit 0. It had the same gmin stepping (136 of 270 words, 22.3 minutes for that run) and four stopped start-ups against two, so its work was no less, and the shorter time comes from the machine. That run is inside a landing's 80 minutes; on the Xeon the circuit before the tie took 77.2 to 99.8 minutes.
 
 What is left to try, in the order of what it would save: the cause of the gmin stepping at ss_cold, 40 uA, sample 1 (about 10 minutes at the end of the linearity runs); the cause of the stopped start-ups (up to a whole linearity run each); the model bench, whose 12 runs under the faulted unit cell run two at a time and end the sign-off, with about a sixth of each comparator deck spent reading the whole-circuit netlist (1.1 s of about 3.8 s) when it needs only the preamplifier and the latch; the dump devices' gates driven by the controller in place of 13 NOR gates (52 transistors in every transient); and a reduced extraction of the calibration path for the whole-circuit benches (signoff's `extracted` key, which must hold at least half of Magic's capacitance).
 
-The linearity transient sets the floor. With the drawn blocks it takes about 17 CPU minutes a run on this 2.0 GHz machine, 57 % of it in the PSP model's evaluation in an earlier profile, and 24 runs in three waves of eight make up most of the rows. Every looser integration setting that shortened it moved the search decisions (see "Linearity run above 4 CPU minutes"). The 30 minutes stay missed, and so do the 80 minutes of a landing. On a machine with 2 cores the same work would take several hours; that was not run.
+The linearity transient sets the floor. With the drawn blocks it takes about 17 CPU minutes a run on the 2.0 GHz Xeon, 57 % of it in the PSP model's evaluation in an earlier profile, and 24 runs in three waves of eight make up most of the rows. Every looser integration setting that shortened it moved the search decisions (see "Linearity run above 4 CPU minutes"). The 30 minutes stay missed. The 80 minutes of a landing were held once on the Xeon (77.2 minutes) and in the run at 7b891c0 on the EPYC, and missed in three runs on the Xeon, so they are not held on a machine like the Xeon. On a machine with 2 cores the same work would take several hours; that was not run.
 
 ## Slow tail on VG after a kick with the smaller filter capacitor
 With the filter capacitor cut from 32 pF to 21.2 pF and the plate resistor kept at 34 um (about 110 kOhm), VG in the bias testbench took 1159 ns to settle within 0.1 mV after source 12 turned off at ff_hot, 10 uA, against 293 ns before (schematic). In calibration the released bottom plate and its resistor form a slow path beside VG, and a smaller capacitor let VG follow it further. A longer plate resistor shrinks that tail but damps the kick less: 60 um gave 363 ns at ff_hot, 10 uA and 426 ns at ss_cold, 40 uA, and 130 um 452 ns there (schematic). At ss_cold, 40 uA, the 1 um bypass switch was about as large as the reference stack's own resistance. With the 60 um plate resistor and a 4 um bypass switch the slowest recovery is 356 ns, at ff_hot, 10 uA (`bias`, every corner and range, extracted bias).
@@ -221,4 +221,4 @@ With the bias and the calibration path drawn and extracted, the 270 operating po
 The model bench's 30 comparators in one deck took 6.0 minutes with the drawn calibration path against 2.1 minutes with its schematics, and a model run took 8.3 CPU minutes against 3.5 (tt, 10 uA, two samples side by side). The latch's extraction cost nothing measurable. The first drawn preamplifier split each load into 14 or 18 stripes of 7 um, 64 resistor instances in all, and each stripe brought its own nets, a floating piece of poly between its contact head and its body, and about 15 coupling capacitors to its neighbours. In the comparator deck, ideal resistors in place of the 64 stripes cut the time by 25 %, and leaving out the capacitors below 0.1 fF cut it by 33 %, the larger part of that in the matrix factorisation. The loads are now drawn as 8 and 10 stripes of 12 um (36 instances), which kept the path at 7857 um2 against its 8000 um2, where six stripes would have taken it to 8004 um2 (7902 um2 now, with the preamplifier's centre tie of the entry "Preamplifier pair row beyond the latch-up distance"). With the new stripes the threshold of the drawn path is 0.039 LSB to 0.078 LSB at every corner in both ranges (`signoff run signoff/calibration.toml`), and a model run takes 7.0 CPU minutes (tt, 10 uA, two samples side by side). KLU for the comparator deck stopped its transient with a time step too small at the first latch's enable node. The deck's time also grew faster than its size: with the new stripes, 30 comparators in one deck took 329 s of CPU time, 15 took 83 s, 6 took 26 s and 3 took 11 s (tt, 10 uA), from more Newton iterations a time point (5.1 against 3.7) and a larger share in the matrix factorisation. The bench now runs each of the 30 comparators in a deck of its own, the first with the run's seed and each other with a seed of its own derived from it. Ten decks of three took 3.9 CPU minutes a model run (`model`, ss_cold, 40 uA, two samples side by side), and a deck each 3.4 CPU minutes against 3.9 for decks of three side by side (tt, 10 uA, two samples each).
 
 ## Preamplifier pair row beyond the latch-up distance
-The first pair's row of the preamplifier had its substrate ties only at its two ends, 44 um apart, so the N+Activ at its centre lay 22.1 um from the nearest tie, against the 20 um that latch-up rule LU.b allows for every part of N+Activ. The sign-off's DRC passed it: the kit's KLayout form of LU.b flags only N+Activ that no tie reaches within 20 um at all. A third tie at the centre of the row, between the halves of XM2, keeps the pair's ABBA order symmetric and brings the farthest point of N+Activ to 13.0 um from a tie (measured once on the drawing with KLayout's Python; not part of CI). The preamplifier grows from 1790 um2 to 1835 um2 and the calibration path to 7902 um2 against its 8000 um2; DRC and LVS pass (`signoff run signoff/calibration.toml --only drc,lvs,pex`), and the threshold at tt is 0.047 LSB to 0.070 LSB (`signoff sim signoff/calibration.toml calibration_threshold --corner tt`).
+The first pair's row of the preamplifier had its substrate ties only at its two ends, 44 um apart, so the N+Activ at its centre lay 22.1 um from the nearest tie, against the 20 um that latch-up rule LU.b allows for every part of N+Activ. The sign-off's DRC passed it: the kit's KLayout form of LU.b flags only N+Activ that no tie reaches within 20 um at all. A third tie at the centre of the row, between the halves of XM2, keeps the pair's ABBA order symmetric and brings the farthest point of N+Activ to 13.0 um from a tie (measured once on the drawing with KLayout's Python; not part of CI). The preamplifier grows from 1790 um2 to 1835 um2 and the calibration path to 7902 um2 against its 8000 um2; DRC and LVS pass (`signoff run signoff/calibration.toml --only drc,lvs,pex`), and the threshold at tt is 0.047 LSB to 0.070 LSB (`signoff sim signoff/calibration.toml calibration_threshold --corner tt`). The CI run at commit 7b891c0, the first with the tie and also the first on another machine (an AMD EPYC in place of a 2.0 GHz Xeon), met every row, with figures that moved within their limits against the run before: INL with mismatch 0.169 LSB against 0.206, DNL 0.244 LSB against 0.264, weight error 0.043 LSB rms against 0.025, and the model's agreement without mismatch at 10 uA 0.016 LSB against 0.0009. The block sign-offs of the array and the bias gave the same figures as before.
