@@ -49,7 +49,7 @@ While CALEN is high the gate sits at VDD and the switch leaks from OP or ON into
 | VBN | tail bias, the gate of a 2u/1u NMOS diode carrying 2 uA |
 | EN | VDD turns the tails on |
 
-The inputs sit anywhere from VDD - 0.4 V to VDD - 5 mV. One stage with resistor loads to VDD cannot have much gain at the top of that range, because its input pair must stay saturated with its gates 5 mV below VDD, and at ff_hot the pair's gate-source voltage is only about 0.2 V. The first stage therefore has a moderate gain of about 2 to 4. Its output level does not depend on the input level, so the second stage can use the whole headroom and adds a gain of about 3.
+The inputs sit anywhere from VDD - 0.4 V to VDD - 5 mV. One stage with resistor loads to VDD cannot have much gain at the top of that range, because its input pair must stay saturated with its gates 5 mV below VDD, and at ff_hot the pair's gate-source voltage is only about 0.2 V. The first stage therefore has a moderate gain of about 2 to 4. At ff_hot with the inputs 5 mV below VDD the first pair sits at the edge of saturation: its drain-source voltage is 0.15 V against the model's saturation voltage of 0.17 V (one operating point of the schematic preamplifier alone, VBN at the bias's 0.228 V, made once and not a project bench). The preamplifier's gain at that end, 4.6 to 4.9, is still no lower than at VDD - 0.4 V, 4.4 to 4.7 (`model` bench, ff_hot, run of record). Its output level does not depend on the input level, so the second stage can use the whole headroom and adds a gain of about 3.
 
 | Stage | Pair | Loads | Tail |
 |---|---|---|---|
