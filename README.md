@@ -200,13 +200,14 @@ The run of record at commit 7b891c0 ran on an AMD EPYC at 2.25 GHz with 8 cores 
 | `flow` in the CI run of record, 4 threads | 7.8 min wall |
 | the three block sign-offs side by side (`make signoff`, first step), run of record | ended 57 s after CI began, with the install, the build and pytest before them; a `calibration_threshold` run takes 25.7 s to 28.5 s of ngspice CPU time |
 | whole CI run of record (commit 7b891c0), clean clone, empty HOME, AMD EPYC | 68.9 min wall on 8 cores and 456 CPU minutes: 56.8 min for the rows and 11.1 min for the planted faults, which ran side by side on two cores each; exit 0 |
+| the same circuit at commit 2b3b697 (a comment and documentation changed), clean clone, empty HOME, AMD EPYC | 70.5 min wall on 8 cores and 460 CPU minutes: 57.1 min for the rows and 12.0 min for the planted faults; exit 0, every figure of `values.csv` and of the three block sign-offs equal to the 7b891c0 run, with the same four stopped start-ups and the same gmin stepping; `calibration_threshold` runs 36.1 s to 40.2 s of ngspice CPU time |
 | CI run at commit 6951aec, Xeon | 96.1 min wall on 8 cores and 625 CPU minutes: 79.0 min for the rows and 15.2 min for the planted faults, which ran side by side on two cores each; exit 0 |
 | the same circuit at commit 66d6791 (documentation changes only), clean clone, empty HOME | 85.1 min wall on 8 cores and 539 CPU minutes: 67.5 min for the rows and 16.3 min for the planted faults; exit 0, every figure of `values.csv` equal to the cfa56db run, with the same two stopped start-ups and the same gmin stepping, `flow` 11.3 min wall |
 | the same circuit at commit cfa56db (documentation changes only), clean clone, empty HOME | 77.2 min wall on 8 cores: 62.5 min for the rows and 13.1 min for the planted faults; exit 0, with the same two stopped start-ups and the same gmin stepping at ss_cold, 40 uA, sample 1 (25.4 min for that run), `flow` 8.4 min wall; CPU time not measured |
 | the same code at commit 224bc59 (every figure of `values.csv` equal to the 6951aec run) | 99.8 min wall and 636 CPU minutes: 80.0 min for the rows and 17.8 min for the planted faults; exit 0 |
 | the run before it (commit cbc2f00) | 122.4 min wall and 724 CPU minutes: 98.8 min for the rows and 21.7 min for the planted faults; exit 0, but over CI's 120-minute limit |
 
-The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. A landing may take at most 80 minutes on 8 cores and CI fails at 120. The run of record took 68.9 minutes on the EPYC, within both. On the Xeon the circuit before the preamplifier's centre tie took 77.2 to 99.8 minutes in four runs of the same work, so the time swings by about 20 minutes between runs there and the 80 minutes were not held. The run of record used 456 CPU minutes against 539 to 636 in the three of those runs that measured it, although its work was no less: it still had the gmin stepping at ss_cold, 40 uA, sample 1 and four stopped start-ups against two, and its `calibration_threshold` runs took 25.7 s to 28.5 s of ngspice CPU time against 62 s to 66 s. The shorter run of record therefore comes from the machine, not from the circuit (design failures, "CI above its 30 minutes (missed)"). The start-up transient is nearly all of a linearity run. With the bias and the calibration path drawn and extracted it takes about 20 % more a cycle than with their schematics, about a third of that for the dump devices and their gates and the rest for the extracted blocks. The sign-off runs the 24 linearity runs first, in the order of the rows, eight at a time, and the other rows' runs as cores come free; in the run of record the last linearity run ended 54.2 minutes after CI began and the flow ended the rows at 57.8 minutes. The planted faults then ran side by side in 11.1 minutes. On a machine with 2 cores the same work would take well over CI's 120-minute limit; that was not run.
+The plan allows 4 CPU minutes for one linearity run at ss_cold and 30 minutes for CI, and neither is met. A landing may take at most 80 minutes on 8 cores and CI fails at 120. The run of record took 68.9 minutes on the EPYC, and the next run of the same circuit there 70.5 minutes, within both. On the Xeon the circuit before the preamplifier's centre tie took 77.2 to 99.8 minutes in four runs of the same work, so the time swings by about 20 minutes between runs there and the 80 minutes were not held. The run of record used 456 CPU minutes against 539 to 636 in the three of those runs that measured it, although its work was no less: it still had the gmin stepping at ss_cold, 40 uA, sample 1 and four stopped start-ups against two, and its `calibration_threshold` runs took 25.7 s to 28.5 s of ngspice CPU time against 62 s to 66 s. The shorter run of record therefore comes from the machine, not from the circuit (design failures, "CI above its 30 minutes (missed)"). The start-up transient is nearly all of a linearity run. With the bias and the calibration path drawn and extracted it takes about 20 % more a cycle than with their schematics, about a third of that for the dump devices and their gates and the rest for the extracted blocks. The sign-off runs the 24 linearity runs first, in the order of the rows, eight at a time, and the other rows' runs as cores come free; in the run of record the last linearity run ended 54.2 minutes after CI began and the flow ended the rows at 57.8 minutes. The planted faults then ran side by side in 11.1 minutes. On a machine with 2 cores the same work would take well over CI's 120-minute limit; that was not run.
 
 ## Tools
 

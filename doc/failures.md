@@ -178,7 +178,7 @@ The plan asks for CI within 30 minutes on 8 cores, and a landing may take at mos
 4. The same code on a 2.0 GHz machine of the same kind: 76.5 minutes, 58 for the rows and 18 for the planted faults.
 5. The bias and the calibration path drawn and extracted into every bench, with the dump devices, the residue correction and the two block sign-offs: CI did not finish within its 120 minutes. The operating points of a linearity run took 3.4 times as long as before and a model run 2.4 times (see "Operating points slowed by the drawn blocks' nets" and "Model bench slowed by the preamplifier's resistor stripes"), and a linearity transient with the drawn blocks took about 20 % more per cycle, of which the extraction of the calibration path is about 9 % and of the bias about 3 % (40 us of the start-up, tt, 10 uA).
 6. Fewer pinned nodes in the operating points, the preamplifier's loads in longer stripes, the model bench's comparators in ten decks of three, the weights read out before READY so that the transient ends at cycle 183 instead of 198, and the three block sign-offs side by side: 122.4 minutes and 724 CPU minutes on 8 cores (commit cbc2f00), the rows 98.8 minutes and the planted faults 21.7, so CI exceeded its 120 minutes. Every run of a row that ran through took 18 to 25 minutes of wall time, about 20 % more a cycle than with the schematic blocks, and three of the 24 start-ups stopped with a time step too small and ran again, the last of them ending the rows 16 minutes after the supply bench (see "Time step too small at a rising clock edge"). The planted faults ran side by side on two cores each, so the 12 model runs under the faulted unit cell took 20 minutes.
-7. The retries reordered (a 39 ns step limit second, reltol 1e-4 third, no 20 ns attempt), vntol 10 uV in the transients, the model bench's comparators in a deck each and the supply bench's codes from cycle 184 in place of 200: 99.8 minutes and 636 CPU minutes on 8 cores (commit 224bc59), the rows 80.0 minutes and the planted faults 17.8, exit 0. CI is inside its 120 minutes, and 19.8 minutes over the 80 minutes of a landing. The same code with documentation changes only (commit 6951aec) took 96.1 minutes and 625 CPU minutes, the rows 79.0 and the planted faults 15.2, with every figure the same and the same two stops and the same gmin stepping. Two of the 24 start-ups stopped and ran through at 39 ns, at 21.4 and 20.9 minutes each. The operating points of ss_cold, 40 uA, sample 1 fell back to gmin stepping again (137 of 270 words, 30.0 minutes for that run), which delayed the last linearity run to 55 minutes and the end of the linearity runs to 75 minutes. The supply bench (19.7 minutes) and the flow (13.9 minutes, started at 68) then ended the rows at 82 minutes. The same circuit with documentation changes only (commit cfa56db) took 77.2 minutes on 8 cores, the rows 62.5 and the planted faults 13.1, exit 0, with the same two stops at 39 ns and the same gmin stepping (137 of 270 words, 25.4 minutes for that run); its CPU time was not measured. The next such run (commit 66d6791) took 85.1 minutes and 539 CPU minutes, the rows 67.5 and the planted faults 16.3, exit 0, with every figure equal. No circuit or bench differs from 6951aec, so the gap of up to 19 minutes is the spread between runs of the same work, and one run inside 80 minutes does not hold a landing's limit. The run at commit 7b891c0, with a substrate tie added at the centre of the preamplifier's first pair row, took 68.9 minutes and 456 CPU minutes on 8 cores of an AMD EPYC at 2.25 GHz, where the runs above ran on a 2.0 GHz Xeon: the rows 56.8 minutes and the planted faults 11.1, exit 0. It had the same gmin stepping (136 of 270 words, 22.3 minutes for that run) and four stopped start-ups against two, so its work was no less, and the shorter time comes from the machine. That run is inside a landing's 80 minutes; on the Xeon the circuit before the tie took 77.2 to 99.8 minutes.
+7. The retries reordered (a 39 ns step limit second, reltol 1e-4 third, no 20 ns attempt), vntol 10 uV in the transients, the model bench's comparators in a deck each and the supply bench's codes from cycle 184 in place of 200: 99.8 minutes and 636 CPU minutes on 8 cores (commit 224bc59), the rows 80.0 minutes and the planted faults 17.8, exit 0. CI is inside its 120 minutes, and 19.8 minutes over the 80 minutes of a landing. The same code with documentation changes only (commit 6951aec) took 96.1 minutes and 625 CPU minutes, the rows 79.0 and the planted faults 15.2, with every figure the same and the same two stops and the same gmin stepping. Two of the 24 start-ups stopped and ran through at 39 ns, at 21.4 and 20.9 minutes each. The operating points of ss_cold, 40 uA, sample 1 fell back to gmin stepping again (137 of 270 words, 30.0 minutes for that run), which delayed the last linearity run to 55 minutes and the end of the linearity runs to 75 minutes. The supply bench (19.7 minutes) and the flow (13.9 minutes, started at 68) then ended the rows at 82 minutes. The same circuit with documentation changes only (commit cfa56db) took 77.2 minutes on 8 cores, the rows 62.5 and the planted faults 13.1, exit 0, with the same two stops at 39 ns and the same gmin stepping (137 of 270 words, 25.4 minutes for that run); its CPU time was not measured. The next such run (commit 66d6791) took 85.1 minutes and 539 CPU minutes, the rows 67.5 and the planted faults 16.3, exit 0, with every figure equal. No circuit or bench differs from 6951aec, so the gap of up to 19 minutes is the spread between runs of the same work, and one run inside 80 minutes does not hold a landing's limit. The run at commit 7b891c0, with a substrate tie added at the centre of the preamplifier's first pair row, took 68.9 minutes and 456 CPU minutes on 8 cores of an AMD EPYC at 2.25 GHz, where the runs above ran on a 2.0 GHz Xeon: the rows 56.8 minutes and the planted faults 11.1, exit 0. It had the same gmin stepping (136 of 270 words, 22.3 minutes for that run) and four stopped start-ups against two, so its work was no less, and the shorter time comes from the machine. That run is inside a landing's 80 minutes; on the Xeon the circuit before the tie took 77.2 to 99.8 minutes. The same circuit at commit 2b3b697 (a comment and documentation changed) took 70.5 minutes and 460 CPU minutes on the EPYC, the rows 57.1 and the planted faults 12.0, exit 0, with every figure equal and the same four stops and gmin stepping.
 
 What is left to try, in the order of what it would save: the cause of the gmin stepping at ss_cold, 40 uA, sample 1 (about 10 minutes at the end of the linearity runs); the cause of the stopped start-ups (up to a whole linearity run each); the model bench, whose 12 runs under the faulted unit cell run two at a time and end the sign-off, with about a sixth of each comparator deck spent reading the whole-circuit netlist (1.1 s of about 3.8 s) when it needs only the preamplifier and the latch; the dump devices' gates driven by the controller in place of 13 NOR gates (52 transistors in every transient); and a reduced extraction of the calibration path for the whole-circuit benches (signoff's `extracted` key, which must hold at least half of Magic's capacitance).
 
